@@ -6,8 +6,10 @@
 * follower, weak inversion for the lowest Vgs at ss -40 C
 XM1 vdd in out out sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
-* isolated p-well and deep n-well junctions, well area about 50 x 8 um
-XD1 out vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=400 perim=116
+* isolated p-well and deep n-well junctions, well area about 50 x 8 um. The
+* p-well junction is the kit's resistor-free model (cells/well_diode.spice),
+* since its pico-ohm series resistance made the answers at out wrong.
+XD1 out vdd sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=400 perim=116
 XD2 vss vdd sky130_fd_pr__model__parasitic__diode_ps2dn area=600 perim=132
 
 * sink, 60 uA, long channel for a follower gain near 0.985
