@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl cells test tools-test signoff times demo clean
+.PHONY: all rtl cells test tools-test signoff times demo reference crossings clean
 
 all: rtl cells
 
@@ -36,8 +36,17 @@ test: tools-test signoff
 
 # whole circuit at tt, 25 MHz: enable, search, steady tone
 demo: all
-	$(SIGNOFF) sim signoff/hometone.toml calib --corner tt --at voff=0
-	$(SIGNOFF) sim signoff/hometone.toml tone --corner tt --at fclk=25e6
+	tclsh tools/demo.tcl
+
+# tight-option tone at every corner and both clock ends, about 50 CPU-minutes a run
+REFERENCE_CORES ?= 6
+reference: all
+	$(SIGNOFF) sim signoff/hometone.toml reference --at fclk=2.5e6,25e6 -j $(REFERENCE_CORES) --out build/reference
+
+# shortest bench of each block at the crossings beyond the three corners
+CROSSING_BENCHES ?= window tg buffer2_dc buffer2_ac bias_dc clkgen_tran comparator_tran offset hold core_start pm
+crossings: all
+	$(SIGNOFF) sim crossings/hometone.toml $(CROSSING_BENCHES) --corner ff_hot_low,ss_cold_rc_low,ff_hot_rc_high --samples 0 -j 6 --out build/crossings
 
 clean:
 	rm -rf build

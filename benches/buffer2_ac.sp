@@ -4,6 +4,7 @@ buffer2 loop gain and step response
 .csparam vmid={vmid} vstep={vstep} vhalf={vhalf}
 .options reltol=1e-4
 
+.include $ROOT/cells/vcm_buffer.spice
 vdd vdd 0 {vdd}
 vin inp 0 {vmid}
 
@@ -14,12 +15,12 @@ vprobe1 o1 fb1 dc 0 ac 1
 iprobe1 0 fb1 dc 0 ac 0
 cl1 fb1 0 0.3p
 
-* loop broken at the OTA output, 2 pF
+* vcm buffer, loop broken at the OTA output, 2 pF behind its resistor
 iib2 ib2 0 10u
-xheavy inp fb2 o2 ib2 vdd 0 buffer2
+xheavy inp fb2 o2 vn ib2 vdd 0 vcm_buffer
 vprobe2 o2 fb2 dc 0 ac 1
 iprobe2 0 fb2 dc 0 ac 0
-cl2 fb2 0 2p
+cl2 vn 0 2p
 
 * follower for the steps, 2 pF
 iib3 ib3 0 10u

@@ -13,10 +13,11 @@
 .param tc={1/fhold}
 .include $ROOT/benches/sources.spice
 .include $ROOT/cells/atten.spice
+.include $ROOT/cells/vcm_buffer.spice
 
 * bias and vcm as in the top level; vbias through the sources' 1 kohm
 Xbias ibias ib_buf1 ib_buf2 ib_vcm ib_win ib_fol ib_rep ib_spare vdd 0 bias
-Xvcm vbias vcm vcm ib_vcm vdd 0 buffer2
+Xvcm vbias vcm_out vcm_out vcm ib_vcm vdd 0 vcm_buffer
 
 * tone from buffer2: 300 mV peak at f_clk/16 about vcm
 Vin in 0 sin(0.95 0.3 {fhold/16})

@@ -1,7 +1,8 @@
 * pm_measure: loop gain of buffer1 and buffer2 in each clock phase
 * The including deck breaks each loop at the OTA output with a series source
 * (Vz1, Vz2) and a shunt current source (Iz1, Iz2), and drives the phases from
-* Vp1, Vp1b, Vp2 and Vp2b. Middlebrook's double injection gives the loop gain
+* Vp1, Vp1b, Vp2 and Vp2b, and probes node 1 as node1. Middlebrook's double
+* injection gives the loop gain
 * T = (Tv Ti - 1)/(Tv + Ti + 2), with Tv = -v(o)/v(v0) from the voltage run
 * and Ti = (1 + i(Vz))/(-i(Vz)) from the current run.
 
@@ -94,4 +95,19 @@ meas ac loop_phase find loop_deg at=ugf_hz
 let pm_buffer2_deg = 180 + loop_phase
 let ugf_buffer2_mhz = ugf_hz/1e6
 print pm_buffer2_deg ugf_buffer2_mhz
+
+* node 1 and the window edges in each phase, after the loop runs so that
+* the plots above keep their numbers
+op
+let node1_mv = 1000*(v(node1) - v(vcm))
+let edge_high_mv = 1000*(v(vhi) - v(vcm))
+let edge_low_mv = 1000*(v(vlo) - v(vcm))
+print node1_mv edge_high_mv edge_low_mv
+alter Vp1 dc=$vdd_level
+alter Vp1b dc=0
+alter Vp2 dc=0
+alter Vp2b dc=$vdd_level
+op
+let node1_mv = 1000*(v(node1) - v(vcm))
+print node1_mv
 .endc

@@ -1,14 +1,16 @@
 * pm_schematic: phase margin of buffer1 and buffer2 in each phase, core with its loads
 .param fclk=25e6 voff=0 ncycles1=1e9 fclk2=25e6 ten=0
+.param side=0
 .include $ROOT/benches/sources.spice
 .include $ROOT/cells/window_bias.spice
 .include $ROOT/cells/osc_core.spice
 .include $ROOT/cells/osc_core_sch.spice
 .include $ROOT/cells/atten.spice
+.include $ROOT/cells/vcm_buffer.spice
 
 * references and bias as in the top level
 Xbias ibias ib_buf1 ib_buf2 ib_vcm ib_win ib_fol ib_rep ib_spare vdd 0 bias
-Xvcm vbias vcm vcm ib_vcm vdd 0 buffer2
+Xvcm vbias vcm_out vcm_out vcm ib_vcm vdd 0 vcm_buffer
 Xwin vbias vref vcm ib_win vhi vlo vdd 0 window_bias
 
 * static phases, reset released
@@ -30,8 +32,13 @@ Iz2 0 o2 dc 0 ac 0
 Xatt v02 vcm vbias top 0 0 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd vdd 0 atten
 Xfol top out ib_fol vdd 0 follower
 
-* floating nodes 1 and 2 held at vcm for the operating point only
-Rdc1 xcore.xcore.n1 vcm 1e12
-Rdc2 xcore.xcore.n2 vcm 1e12
+* floating nodes held for the operating point: node 2 at vcm, and node 1,
+* through 1 Mohm against the off gates' leakage, at vcm (side 0) or 50 mV beyond
+* the upper (side 1) or lower (side -1) window edge, where buffer1 works through
+* its second pair or its clamp
+Bhold hold 0 v = side > 0.5 ? v(vhi) + 0.05 : (side < -0.5 ? v(vlo) - 0.05 : v(vcm))
+Rdc1 xcore.xcore.n1 hold 1e6
+Rdc2 xcore.xcore.n2 vcm 1e9
+Eprobe node1 0 xcore.xcore.n1 0 1
 .include $ROOT/benches/pm_measure.spice
 .end

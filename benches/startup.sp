@@ -5,6 +5,7 @@
 .include $ROOT/cells/window_bias.spice
 .include $ROOT/cells/osc_core.spice
 .include $ROOT/cells/atten.spice
+.include $ROOT/cells/vcm_buffer.spice
 .include $ROOT/cells/hometone.spice
 
 Xdut clk en ibias vbias vref out code0 code1 code2 code3 done vdd 0 hometone

@@ -2,10 +2,11 @@
 .param fclk=25e6 voff=0 ncycles1=1e9 fclk2=25e6 ten=0
 .include $ROOT/benches/sources.spice
 .include $ROOT/cells/window_bias.spice
+.include $ROOT/cells/vcm_buffer.spice
 
 * bias and window as in the top level
 Xbias ibias ib_buf1 ib_buf2 ib_vcm ib_win ib_fol ib_rep ib_spare vdd 0 bias
-Xvcm vbias vcm vcm ib_vcm vdd 0 buffer2
+Xvcm vbias vcm_out vcm_out vcm ib_vcm vdd 0 vcm_buffer
 Xwin vbias vref vcm ib_win vhi vlo vdd 0 window_bias
 
 * buffer1 in unity gain, input swept about vbias

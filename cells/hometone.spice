@@ -3,7 +3,7 @@
 
 * bias and references
 Xbias ibias ib_buf1 ib_buf2 ib_vcm ib_win ib_fol ib_rep ib_spare vdd vss bias
-Xvcm vbias vcm vcm ib_vcm vdd vss buffer2
+Xvcm vbias vcm_out vcm_out vcm ib_vcm vdd vss vcm_buffer
 Xwin vbias vref vcm ib_win vhi vlo vdd vss window_bias
 
 * clocks and search

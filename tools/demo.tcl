@@ -1,0 +1,41 @@
+#!/usr/bin/env tclsh
+# Whole-circuit demonstration run
+
+set out build/demo
+puts "demo: the whole circuit at tt, 25 MHz, on the schematic: enable, the search, the steady tone"
+puts "demo: two runs in parallel, about 10 to 15 minutes; logs and decks in $out/spec"
+
+# Run the search and the tone
+set status [catch {
+    exec signoff sim signoff/hometone.toml calib tone --corner tt --at fclk=25e6 --at voff=0 \
+        -j 2 --out $out >@ stdout 2>@ stderr
+} message]
+
+# Print the figures that the runs left, and fail only where none came out
+set values [file join $out spec values.csv]
+if {![file exists $values]} {
+    puts stderr "demo: no figures in $values: $message"
+    exit 1
+}
+set handle [open $values]
+gets $handle
+set benches {}
+while {[gets $handle line] >= 0} {
+    lassign [split $line ,] row where value unit netlist
+    if {$value eq ""} {
+        puts stderr "demo: row $row has no figure"
+        exit 1
+    }
+    dict set benches $row "$value $unit at $where ($netlist)"
+}
+close $handle
+foreach row {amplitude power tone_ratio thd} {
+    if {![dict exists $benches $row]} {
+        puts stderr "demo: row $row has no figure"
+        exit 1
+    }
+    puts "demo: $row = [dict get $benches $row]"
+}
+if {$status} {
+    puts "demo: some rows above are missed; they stand in signoff/pending. A demo is not a sign-off."
+}
