@@ -52,7 +52,8 @@ not yet met, and the row stands in ``signoff/pending``.
      - buffer2 and the vcm buffer use a complementary lvt input stage with
        a folded summing stage.
      - ``benches/buffer2_dc.sp`` at tt, ss_cold and ff_hot (gain error
-       0.073 to 0.085 %, limit 0.2 %).
+       0.059 to 0.091 % over 1.62 to 1.98 V and -40 to 100 C in the
+       sign-off run of commit d91c742, limit 0.2 %).
    * - 4
      - At ss_cold and 1.62 V a standard transmission gate has a mid-rail
        dead zone that holds vcm.
@@ -74,7 +75,7 @@ not yet met, and the row stands in ``signoff/pending``.
        corner's precal amplitude to 250 mV.
      - critical
      - atten has 40 fixed units, switched units of 1, 2, 4 and 8, and an
-       output-side capacitor of 6 units, so code 8 lands near the typical
+       output-side capacitor of 2 units, so code 8 lands near the typical
        precal amplitude and the largest step is 1/40.
      - Row ``amplitude`` (bench ``calib``) at every corner.
    * - 7
@@ -126,7 +127,7 @@ not yet met, and the row stands in ``signoff/pending``.
      - major
      - A 36 fF switched capacitor with minimum switches ties the top plate
        to vbias every clock, about 1 Mohm at 25 MHz and 11 Mohm at
-       2.5 MHz, with a time constant of about 23 cycles. Without it the
+       2.5 MHz, with a time constant of about 25 cycles. Without it the
        top plate falls by about 7 mV a millisecond at ff_hot.
      - Project row ``top_plate_hold`` (bench ``hold``: the level at which
        keeper and leakage balance at 2.5 MHz, within 5 mV of vbias at every

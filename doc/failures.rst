@@ -27,7 +27,7 @@ left saturation above the window. In unity gain the output still followed
 the input to within 27 mV at 1.46 V (DC sweep at tt). Leaving saturation
 cuts the pair's gm by a factor of a few, while the loop gain in the window
 is about 500, so the follower keeps following. buffer1 now switches its tail
-current to a second pair whose non-inverting gate is vref above the window,
+current to a second pair whose non-inverting gate is vhi above the window,
 and shares the tail with a clamp device at vlo below it. The output is then
 driven to the edge level with full loop gain (window bench: 249 to 252 mV on
 both sides at tt, ss_cold and ff_hot).
@@ -64,7 +64,8 @@ time points a cycle at reltol = 1e-4. At the default reltol of 1e-3 it took
 2.3 s a cycle. Removing the search logic from the same run (code held at 8)
 halved the time points, to 78 a cycle, and the time to 0.9 s a cycle. Each
 clock edge into the d_cosim bridge restarts the analog time step, which costs
-about 45 extra points an edge. The benches run at the default reltol, and the
+about 45 extra points an edge. The benches then ran at the default reltol
+(they run at 3e-3 since, see below), and the
 logic's clock is gated off once the search is done.
 
 The oscillator's amplitude was too small for the attenuator
@@ -252,3 +253,35 @@ also move the figures: the ratio at tt read 15.959 at 2.5 MHz and 16.003 at
 25 MHz (15.983 and 15.985 before) and calib at tt with voff = +12 mV read
 283.3 mV instead of 274.8 mV, both at final code 8. Those benches keep
 their settings until their figures are compared at every corner.
+
+The follower's well diode made the answers at out wrong
+--------------------------------------------------------
+
+In the combined models that the sign-off runs load,
+``sky130_fd_pr__model__parasitic__diode_pw2dn`` has a series resistance of
+900e-12 ohm per um^2, which the follower's 400 um^2 divides to about
+2e-12 ohm. The matrix was then ill-conditioned: with its gate held, the
+replica's output wandered between 642.6 and 676.6 mV at tt and between 795
+and 935 mV at ff_hot, in jumps of 13 to 31 mV, and the offset bench read
+one ff_hot deck as -14.25 or +5.25 mV depending only on the saved vectors.
+The follower's p-well junction now uses the kit's resistor-free model of the
+same junction, with its two capacitance multipliers taken from the corner's
+own parameters (``cells/well_diode.spice``, loaded through the
+configuration's ``[spice] include``). An AC run of both models side by side
+read 143.4 fF at tt, 113.1 fF at ff and 173.7 fF at ss for each, so the
+junction's capacitance is unchanged. The substrate junction (ps2dn, between
+vss and vdd) keeps the kit's model, since both its ends are supplies.
+
+The vcm buffer had 51 degrees with 2 pF
+---------------------------------------
+
+buffer2_ac read 51.3 degrees with 2 pF on buffer2's output at ff and 100 C,
+at every supply (schematic, ``signoff sim``). The Miller resistor was swept
+first: 2, 3, 4, 5 and 6 squares of res_high_po_0p35 read 48.3, 51.3, 51.5,
+47.8 and 40.4 degrees there, so the nulling zero could not recover it. The
+vcm buffer is now its own cell, buffer2 fed back from its own output ahead
+of a series resistor of about 0.41 kohm (res_high_po_2p85, one square) that
+hides the switched load from the loop. With 2 pF behind the resistor the
+bench reads 62.7 to 86.7 degrees over the 27 points of the three corners
+(``signoff sim`` of buffer2_ac, schematic). The resistor with 2 pF adds a
+0.8 ns time constant, short against a 17 ns phase.
