@@ -285,3 +285,26 @@ hides the switched load from the loop. With 2 pF behind the resistor the
 bench reads 62.7 to 86.7 degrees over the 27 points of the three corners
 (``signoff sim`` of buffer2_ac, schematic). The resistor with 2 pF adds a
 0.8 ns time constant, short against a 17 ns phase.
+
+Sign-off runs that failed or ran long
+-------------------------------------
+
+The sign-off run of commit c6a57c0 ended SIGNOFF FAIL on buffer1_sampled
+alone, whose 2.5 MHz runs at tt and ss_cold reached the 45-minute limit:
+over the bench's time step of 20 ns at 2.5 MHz the trapezoidal rule rang
+(see "The sampled bench ran past its time-out at 2.5 MHz"). The offset
+bench selects Sparse 1.3, as 88 of 90 offset runs stopped at their operating
+point under KLU in the run of commit 35d6d4e. That run, with three
+single-bench runs beside it for its first 30 minutes, took 113 minutes and
+587 CPU-minutes, its longest run 23 minutes. The clean-clone run of commit
+d91c742 took 36 minutes of wall time and 279 CPU-minutes (16726 s of user
+time), its longest runs startup (14.1 minutes) and tone (10.4 minutes).
+
+The whole circuit costs about 3 s of CPU for each 25 MHz clock cycle at
+reltol 1e-3 while the search runs (tone bench at tt, 200 cycles in about 10
+minutes), and about 1 s a cycle with the logic replaced by a fixed code
+(profile runs of 12 cycles). Each clock edge into the d_cosim bridge
+restarts the analog time step, which doubles the time points, so the
+logic's clock is gated once the search is done. At reltol 3e-3 the
+``sampled`` bench (core, clock generator and attenuator, no logic) took
+175 s for its first 24 cycles at tt and 25 MHz, operating point included.
