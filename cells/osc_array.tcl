@@ -1,17 +1,19 @@
 #!/usr/bin/env tclsh
 # Oscillator capacitor array netlist
 
-# unit counts: C1 C2 C3 C4, then dummies up to the 210-site array
+# unit counts: C1 C2 C3 C4 and the loss CL, then dummies up to the 210-site array
 set unit_w 2.5
 set unit_l 2.5
-set counts {C1 54 C2 58 C3 23 C4 27}
+set counts {C1 53 C2 57 C3 23 C4 27 CL 8}
 set sites 210
 
 # fractional trim units, as a share of one unit's area, on the same sites
-set trims {C1 0.5}
+set trims {C1 0.75 C2 0.25}
 
 # plates: top (node side) first, then far side
-set plates {C1 {n1 vss} C2 {n2 vss} C3 {c3t c3b} C4 {c4t c4b}}
+# CL hangs on C3's node-side plate, so it is switched between vcm and node 2
+# with C3 and takes charge from node 2 as a loss
+set plates {C1 {n1 vss} C2 {n2 vss} C3 {c3t c3b} C4 {c4t c4b} CL {c3t vss}}
 
 set out [open [file join [file dirname [info script]] osc_array.spice] w]
 puts $out "* osc_array: C1 to C4 and dummies, unit cap_mim_m3_1 ${unit_w} x ${unit_l} um"

@@ -1,33 +1,41 @@
 * osc_core: switched-capacitor sine oscillator
 * p1 samples, p2 transfers. While rst is high both phases are off, node 1 and
-* the C3 and C4 plates sit at vcm and node 2 at the precharge tap.
+* the far plates sit at vcm and node 2 at the precharge tap.
 .subckt osc_core p1 p1b p2 p2b rst rstb vcm vbias vref vhi vlo ib1 ib2 o1 v01 o2 v02 vdd vss
 
-* capacitor array
+* capacitor array, with the loss capacitor on C3's node-side plate
 Xarray n1 n2 c3t c3b c4t c4b vss osc_array
 
 * C4: v02 against vcm, then onto node 1 against v01
-XS1 v02 c4t p1 p1b vdd vss tg
-XS2 vcm c4b p1 p1b vdd vss tg
-XS3 c4t n1 p2 p2b vdd vss tg
-XS4 c4b v01 p2 p2b vdd vss tg
+XS1 v02 c4t p1 p1b vdd vss tgs
+XS2a vcm c4b p1 p1b vdd vss tg
+XS2b vcm c4b p1 p1b vdd vss tg
+XS3 c4t n1 p2 p2b vdd vss tgs
+XS4a c4b v01 p2 p2b vdd vss tg
+XS4b c4b v01 p2 p2b vdd vss tg
 
-* C3: vcm against v01, then onto node 2 against v02
-XS5 vcm c3t p1 p1b vdd vss tg
-XS6 v01 c3b p1 p1b vdd vss tg
-XS7 c3t n2 p2 p2b vdd vss tg
-XS8 c3b v02 p2 p2b vdd vss tg
+* C3 and the loss: vcm against v01, then onto node 2 against v02
+XS5 vcm c3t p1 p1b vdd vss tgs
+XS6a v01 c3b p1 p1b vdd vss tg
+XS6b v01 c3b p1 p1b vdd vss tg
+XS7 c3t n2 p2 p2b vdd vss tgs
+XS8a c3b v02 p2 p2b vdd vss tg
+XS8b c3b v02 p2 p2b vdd vss tg
+
+* dummies on the nodes for the channel charge of XS3 and XS7
+XD3 n1 p2b p2 vdd vss tgd
+XD7 n2 p2b p2 vdd vss tgd
 
 * buffers, outputs brought out apart from the nets they drive
 Xbuf1 n1 v01 o1 vhi vlo ib1 vdd vss buffer1
 Xbuf2 n2 v02 o2 ib2 vdd vss buffer2
 
-* reset
+* reset of the nodes and the far plates only. The node-side plates of C3 and
+* C4 take no reset gate, whose junctions would add to their strays: the
+* reset releases into a sampling phase, which sets them afresh.
 XR1 vcm n1 rst rstb vdd vss tg
 XR2 pre n2 rst rstb vdd vss tg
-XR3 vcm c3t rst rstb vdd vss tg
 XR4 vcm c3b rst rstb vdd vss tg
-XR5 vcm c4t rst rstb vdd vss tg
 XR6 vcm c4b rst rstb vdd vss tg
 
 * precharge tap at vbias + 0.16 V, drawing from vref only during reset

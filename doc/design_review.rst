@@ -4,7 +4,9 @@ Design review findings
 The oscillator plan was reviewed before any circuit was drawn, by working
 concrete cases through it (headroom, range, stability and start-up at the
 worst corner, the search sequence, run lengths). A second pass over the plan
-and the specification added cases 13 to 17. The table gives each failing
+and the specification added cases 13 to 17, and a review of the oscillator change
+after the first circuit (stray charge, loss, amplitude and run accuracy)
+added cases 18 to 22. The table gives each failing
 case, its severity, what the design does about it, and the run that covers
 it. "Pending" in the last column means that the run exists but its figure is
 not yet met, and the row stands in ``signoff/pending``.
@@ -23,11 +25,12 @@ not yet met, and the row stands in ``signoff/pending``.
        thresholds while vcm is fixed, so the limit level, the ratio and the
        precal amplitude move by tens of percent over the corners.
      - critical
-     - Both window edges are bench-referenced: vcm +/- 1.2 (vref - vbias),
+     - Both window edges are bench-referenced: vcm +/- 1.5 (vref - vbias),
        from the window bias block through a buffered copy of vref. buffer1
        switches its input pair over to these levels outside the window. The
-       factor 1.2 (300 mV) replaces the plan's 250 mV, because the softer
-       limit left v02 too small for the attenuator (see the design failures).
+       factor 1.5 (375 mV) replaces the plan's 250 mV, because the softer
+       limit left v02 too small for the attenuator, and the oscillator's
+       loss (case 20) shrinks it further (see the design failures).
      - Project rows ``window_vs_high``, ``window_vs_low`` and
        ``window_edges_equal`` (bench ``window``: both clip levels at tt,
        ss_cold and ff_hot, each at 1.62, 1.8 and 1.98 V and at -40, 27 and
@@ -57,7 +60,8 @@ not yet met, and the row stands in ``signoff/pending``.
      - At ss_cold and 1.62 V a standard transmission gate has a mid-rail
        dead zone that holds vcm.
      - critical
-     - Every transmission gate is lvt (nfet 8/0.15, pfet 20/0.35).
+     - Every transmission gate is lvt: ``tg`` (nfet 8/0.15, pfet 20/0.35)
+       and, on the node-side plates, ``tgs`` (nfet 4/0.15, pfet 10/0.35).
      - Project row ``tg_resistance`` (bench ``tg``: worst on-resistance
        from 0 to vdd).
    * - 5
@@ -104,8 +108,8 @@ not yet met, and the row stands in ``signoff/pending``.
      - 145 units with a dummy ring of 20 fF units need 4.2 pF of
        cap_mim_m3_1.
      - minor
-     - Units of 14 fF (2.5 x 2.5 um): 162 active units, a half trim unit on
-       C1 and 47 dummies fill 210 sites, about 2.93 pF.
+     - Units of 14 fF (2.5 x 2.5 um): 168 active units, quarter-unit
+       trims on C1 and C2 and 40 dummies fill 210 sites.
      - Project row ``mim_total`` (bench ``mim``: every cap_mim_m3_1 in
        osc_core).
    * - 11
@@ -161,3 +165,50 @@ not yet met, and the row stands in ``signoff/pending``.
      - minor
      - Units of 14 fF, as case 10.
      - Project row ``mim_total``.
+   * - 18
+     - A 9% loss leaves v02 near 1.0 Vs. With Vs 10% low v02 is about
+       227 mV and the search runs out of codes below 225 mV at the load.
+     - critical
+     - The window is 1.5 (vref - vbias), about 375 mV each side, and the
+       precharge tap stays at vbias + 0.16 V, half of v02's amplitude.
+       At ff_hot v02 is 273 mV at the nominal Vs, so 10% low leaves it
+       short of 272 mV (see the design failures).
+     - Project rows ``window_vs_high``, ``window_vs_low`` and
+       ``window_edges_equal`` (375 mV within 10%, edges within 2%);
+       ``coeff.amp02_mv``; row ``amplitude``.
+   * - 19
+     - Node-side strays below 1% of C4 need gates too slow to settle, and
+       gates that settle carry 6% of C4 in junction and channel charge,
+       which follows the corner.
+     - critical
+     - No reset gate on a node-side plate, half-size node-side gates
+       (``tgs``) with half-size dummies (``tgd``) on node 1 and node 2,
+       double far-side gates. The spread of p3 and p4 over the corners
+       is bounded at 0.3% each.
+     - Bench ``coeff`` at every corner (a_eff, b_eff, p3_pct, p4_pct).
+       Pending: the spread is 1.7% for p4 and 1.0% for p3.
+   * - 20
+     - A 4.5% loss clips near 70% and gives about -25.7 dBc; -30 dBc
+       needs about 9% and clips near 84%.
+     - major
+     - The loss is set from THD and amplitude: 8 MIM units on C3's
+       node-side plate, about 16% of C2 with the strays.
+     - Row ``thd`` (bench ``tone``); ``coeff.clip_high_mv`` and
+       ``coeff.clip_low_mv``.
+   * - 21
+     - A reference run costs about 30 CPU-minutes for 200 cycles of the
+       whole circuit, and one window of 136 cycles can sit 0.4% off the
+       long-run ratio.
+     - major
+     - Trims are made on the core-only ``coeff`` deck at reltol 1e-4
+       (about 1.3 s of CPU a cycle), with the ratio from two windows
+       (cycles 64 and 72 on), and the tone bench at its CI settings is
+       compared with it.
+     - The reference study in the design failures.
+   * - 22
+     - One 14 fF loss unit is 1.7% of C2 and moves the ratio by about
+       1.4%.
+     - minor
+     - The ratio is trimmed on C1 and C2 with quarter units, and the loss
+       stays in whole units.
+     - Bench ``coeff`` (ratio from its long record).

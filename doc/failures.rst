@@ -252,3 +252,159 @@ also move the figures: the ratio at tt read 15.959 at 2.5 MHz and 16.003 at
 25 MHz (15.983 and 15.985 before) and calib at tt with voff = +12 mV read
 283.3 mV instead of 274.8 mV, both at final code 8. Those benches keep
 their settings until their figures are compared at every corner.
+
+Stray charge on the node-side plates spread the ratio over the corners
+----------------------------------------------------------------------
+
+The tone bench read 15.98 at tt but 16.47 to 16.49 at ss_cold and 15.50 to
+15.55 at ff_hot (schematic, reltol 3e-3), and reference runs agreed. The
+node-side plates of C3 and C4 carried the junctions of three full-size
+transmission gates each (transfer, sampling and reset), and every gate that
+opened left a channel charge that followed the signal. The ``coeff`` bench
+(reltol 1e-4, 0.2 ns step limit, 42 cycles at 25 MHz, schematic) fitted the
+charge that each transfer moved against the state equations:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Circuit
+     - Corner
+     - a_eff
+     - b_eff
+     - p4, %
+     - p3, %
+     - hold1, %
+     - hold2, %
+   * - first circuit
+     - tt
+     - 0.414
+     - 0.368
+     - 12.81
+     - 11.50
+     - 5.39
+     - 4.72
+   * - first circuit
+     - ss_cold
+     - 0.433
+     - 0.370
+     - 9.36
+     - 8.24
+     - 3.49
+     - 2.90
+   * - first circuit
+     - ff_hot
+     - 0.396
+     - 0.363
+     - 15.80
+     - 14.18
+     - 6.74
+     - 5.92
+   * - no loss capacitor
+     - tt
+     - 0.450
+     - 0.362
+     - 3.41
+     - 3.14
+     - 1.53
+     - 1.05
+   * - no loss capacitor
+     - ss_cold
+     - 0.459
+     - 0.366
+     - 2.53
+     - 2.37
+     - 1.10
+     - 0.69
+   * - no loss capacitor
+     - ff_hot
+     - 0.440
+     - 0.356
+     - 4.27
+     - 3.82
+     - 1.65
+     - 1.22
+
+hold1 and hold2 are the steps of node 1 and node 2, in percent of their
+level, while the transfer gates open. The fix removes the reset gates from
+the node-side plates, since the reset releases into a sampling phase that
+sets both plates afresh. The four node-side gates are the ``tgs`` cell
+(half the ``tg``), each far-side gate is two ``tg`` in parallel, which
+costs nothing in the ratio, and a half-size dummy (``tgd``) on node 1 and on
+node 2 takes back the channel charge that the transfer gate leaves there.
+The spread of p4 over the three corners fell from 6.4% to 1.7% and that of
+p3 from 5.9% to 1.5%, still above the 0.3% that the budget allows. The rest
+is mostly channel charge, which grows with the supply and falls with the
+thresholds: a_eff moves by 4% over the corners while a_eff + p4 stays at
+0.484 within 0.1%. The ratio itself moved only 0.5% between the corners
+(core-only reference runs below), so the terms cancel in part, but the
+budget on p3 and p4 is not met.
+
+The loss is a MIM ratio
+-----------------------
+
+The node-2 loss is the capacitor CL, 8 units from C3's node-side plate to
+vss. It is switched with C3, between vcm in the sampling phase and node 2
+in the transfer phase, so it takes no switch of its own and its ratio to C2
+holds over the corners. The loss was set from THD and amplitude in
+core-only reference runs (``coeff`` bench at 210 cycles, reltol 1e-4,
+schematic, tt, ratio and THD from ``tools/tone.tcl`` over cycles 64 to 200):
+
+.. list-table::
+   :header-rows: 1
+
+   * - CL, units
+     - Window
+     - Ratio
+     - THD, dBc
+     - H2, dBc
+     - H3, dBc
+     - v02, mV
+   * - 5
+     - 1.4
+     - 16.71
+     - -27.6
+     - -35.2
+     - -29.5
+     - 358
+   * - 7
+     - 1.4
+     - 16.29
+     - -29.8
+     - -32.9
+     - -33.3
+     - 310
+   * - 8
+     - 1.4
+     - 16.13
+     - -30.6
+     - -32.0
+     - -37.1
+     - 282
+   * - 9
+     - 1.4
+     - 16.00
+     - -30.0
+     - -30.1
+     - -47.7
+     - 246
+   * - 7
+     - 1.5
+     - 16.32
+     - -30.3
+     - -34.3
+     - -33.1
+     - 336
+   * - 8
+     - 1.5
+     - 16.15
+     - -31.2
+     - -32.8
+     - -37.2
+     - 307
+
+With more loss the third harmonic falls fast but the second rises, because
+buffer1's limit is not symmetric: its upper corner overshoots by about
+13 mV before it settles (window bench, reversal_mv) while the lower one does
+not, and v01 sits about 10 mV above node 1 in the running loop. The window
+was widened from 1.2 to 1.5 (vref - vbias) to hold the amplitude, and CL is
+8 units.

@@ -173,3 +173,78 @@ sampled_record sampled_neg_last.txt 40 {0.003 0.0 -0.0045 0.001}
 sampled_record sampled_pos_last.txt 40 {-0.003 0.0 0.0045 -0.001}
 sampled_record sampled_short.txt 10 {0.0}
 sampled_record sampled_no_clock.txt 40 {0.0} 0.0
+
+# Coefficient records: the core's nodes a cycle each at 25 MHz, stepped by
+# the state equations with strays, hold steps and a hard clip of buffer1 at
+# vcm + high and vcm - low. p1 is high from 0.5 to 18.5 ns of each cycle and
+# p2 from 20.5 to 38.5 ns; every node is flat within a phase.
+proc clip {v high low} {
+    expr {min($high, max(-$low, $v))}
+}
+proc coeff_record {name cycles a b p3 p4 {hold {0.02 -0.01 0.001 -0.002}} {columns {}}} {
+    global fclk banner cases
+    if {$hold eq ""} {
+        set hold {0.02 -0.01 0.001 -0.002}
+    }
+    lassign $hold h1 h2 d1 d2
+    set vcm 0.95
+    set high 0.30
+    set low 0.26
+    set offset2 0.002
+    set v1 0.25
+    set v2 0.15
+    if {$columns eq ""} {
+        set columns {v(p1) v(p2) n1 n2 v(v01) v(v02) v(vcm)}
+    }
+    set channel [open [file join $cases $name] w]
+    puts $channel $banner
+    puts $channel "time [join $columns]"
+    for {set cycle 0} {$cycle < $cycles} {incr cycle} {
+        set start [expr {$cycle / $fclk}]
+        set s [expr {$v2 + $offset2}]
+        set g [clip $v1 $high $low]
+
+        # Node 1 after the transfer, on each piece of the clip
+        foreach f [list $high -$low {}] {
+            if {$f eq ""} {
+                set v1n [expr {($v1 + $a * $s + $p4 * $s) / (1 + $p4)}]
+                set f $v1n
+            } else {
+                set v1n [expr {($v1 + $a * ($s + $f) + $p4 * $s) / (1 + $a + $p4)}]
+            }
+            if {abs([clip $v1n $high $low] - $f) < 1e-12} {
+                break
+            }
+        }
+        set v2n [expr {($v2 + $b * (-$g + $offset2)) / (1 + $p3)}]
+        set h [expr {$v2n + $offset2}]
+
+        set held [list [expr {$vcm + $v1}] [expr {$vcm + $v2}] [expr {$vcm + $g}] [expr {$vcm + $s}] $vcm]
+        set moved [list [expr {$vcm + $v1n}] [expr {$vcm + $v2n}] [expr {$vcm + $f}] [expr {$vcm + $h}] $vcm]
+        foreach {offset p1 p2 levels} [list 0.0 0 0 $held 0.5e-9 0 0 $held 0.6e-9 1.8 0 $held \
+                18.5e-9 1.8 0 $held 18.6e-9 0 0 $held 20.5e-9 0 0 $held 20.6e-9 0 1.8 $moved \
+                38.5e-9 0 1.8 $moved 38.6e-9 0 0 $moved] {
+            lassign $levels n1 n2 v01 v02 level
+            set row [format "%.8e %.3f %.3f" [expr {$start + $offset}] $p1 $p2]
+            foreach value [list $n1 $n2 $v01 $v02 $level] {
+                append row [format " %.9e" $value]
+            }
+            puts $channel $row
+        }
+
+        # Hold step as the node-side gates open
+        set v1 [expr {$v1n + $h1 * $v1n + $d1}]
+        set v2 [expr {$v2n + $h2 * $v2n + $d2}]
+    }
+    close $channel
+    puts "wrote $name ($cycles cycles)"
+}
+coeff_record coeff_known.txt 40 0.47 0.376 0.09 0.03
+coeff_record coeff_negative.txt 40 0.47 0.376 -0.02 -0.015
+coeff_record coeff_short.txt 6 0.47 0.376 0.09 0.03
+coeff_record coeff_no_node2.txt 40 0.47 0.376 0.09 0.03 {} {v(p1) v(p2) n1 n3 v(v01) v(v02) v(vcm)}
+set channel [open [file join $cases coeff_known.txt]]
+set text [read $channel]
+close $channel
+set at [string first "9.500000000e-01" $text 2000]
+write_text coeff_garbled.txt [string replace $text $at [expr {$at + 14}] "9.5OOOOOOOOe-01"]

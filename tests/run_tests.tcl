@@ -388,5 +388,19 @@ expect_failure "sampled: no clock" sampled \
 expect_failure "sampled: truncated record" sampled \
     [list --tran [case truncated_midline.txt]] "truncated"
 
+puts "# coeff"
+set known {a_eff 0.47 0.0005 b_eff 0.376 0.0005 p4_pct 3.0 0.01 p3_pct 9.0 0.01 hold1_pct 2.0 0.01 hold2_pct -1.0 0.01
+    hold1_mv 1.0 0.01 hold2_mv -2.0 0.01 clip_high_mv 300.0 0.01 clip_low_mv 260.0 0.01}
+expect_figures "coeff: known coefficients, strays and clip levels" coeff \
+    [list --file [case coeff_known.txt]] $known
+expect_figures "coeff: strays of the other sign" coeff \
+    [list --file [case coeff_negative.txt]] {a_eff 0.47 0.0005 b_eff 0.376 0.0005 p4_pct -1.5 0.01 p3_pct -2.0 0.01}
+expect_failure "coeff: too few transfers" coeff [list --file [case coeff_short.txt]] "8 are needed"
+expect_failure "coeff: node 2 missing" coeff [list --file [case coeff_no_node2.txt]] "no vector named 'n2'"
+expect_failure "coeff: record of another bench" coeff [list --file [case tone_held.txt]] "no vector named"
+expect_failure "coeff: truncated record" coeff [list --file [case truncated_midline.txt]] "truncated"
+expect_failure "coeff: garbled field" coeff [list --file [case coeff_garbled.txt]] "not a number: '9.5OOOOOOOOe-01'"
+expect_failure "coeff: missing file" coeff [list --file [case absent.txt]] "does not exist"
+
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

@@ -1,0 +1,219 @@
+#!/usr/bin/env tclsh
+# Effective oscillator coefficients
+
+source [file join [file dirname [file normalize [info script]]] waveform.tcl]
+
+# Solves the normal equations of y = sum(c_i x_i) by Gaussian elimination.
+# Returns the coefficients and the rms residual.
+proc least_squares {rows targets} {
+    set width [llength [lindex $rows 0]]
+    set count [llength $rows]
+    if {$count < $width + 2} {
+        waveform::fail "$count transfers are too few to fit $width terms"
+    }
+
+    # Build the normal equations
+    for {set i 0} {$i < $width} {incr i} {
+        for {set j 0} {$j <= $width} {incr j} {
+            set m($i,$j) 0.0
+        }
+    }
+    foreach row $rows target $targets {
+        for {set i 0} {$i < $width} {incr i} {
+            set xi [lindex $row $i]
+            for {set j 0} {$j < $width} {incr j} {
+                set m($i,$j) [expr {$m($i,$j) + $xi * [lindex $row $j]}]
+            }
+            set m($i,$width) [expr {$m($i,$width) + $xi * $target}]
+        }
+    }
+
+    # Eliminate with partial pivoting
+    set scale 0.0
+    for {set i 0} {$i < $width} {incr i} {
+        set scale [expr {max($scale, abs($m($i,$i)))}]
+    }
+    for {set k 0} {$k < $width} {incr k} {
+        set pivot $k
+        for {set i [expr {$k + 1}]} {$i < $width} {incr i} {
+            if {abs($m($i,$k)) > abs($m($pivot,$k))} {
+                set pivot $i
+            }
+        }
+        if {abs($m($pivot,$k)) <= 1e-9 * $scale} {
+            waveform::fail "the levels do not separate the terms of the fit (singular at term [expr {$k + 1}])"
+        }
+        if {$pivot != $k} {
+            for {set j 0} {$j <= $width} {incr j} {
+                set swap $m($k,$j)
+                set m($k,$j) $m($pivot,$j)
+                set m($pivot,$j) $swap
+            }
+        }
+        for {set i [expr {$k + 1}]} {$i < $width} {incr i} {
+            set factor [expr {$m($i,$k) / $m($k,$k)}]
+            for {set j $k} {$j <= $width} {incr j} {
+                set m($i,$j) [expr {$m($i,$j) - $factor * $m($k,$j)}]
+            }
+        }
+    }
+    set solution [lrepeat $width 0.0]
+    for {set i [expr {$width - 1}]} {$i >= 0} {incr i -1} {
+        set sum $m($i,$width)
+        for {set j [expr {$i + 1}]} {$j < $width} {incr j} {
+            set sum [expr {$sum - $m($i,$j) * [lindex $solution $j]}]
+        }
+        lset solution $i [expr {$sum / $m($i,$i)}]
+    }
+
+    # Residual of the fit
+    set squares 0.0
+    foreach row $rows target $targets {
+        set estimate 0.0
+        foreach x $row c $solution {
+            set estimate [expr {$estimate + $x * $c}]
+        }
+        set squares [expr {$squares + ($target - $estimate) ** 2}]
+    }
+    return [list $solution [expr {sqrt($squares / $count)}]]
+}
+
+# Instants a short lead before each falling edge through mid-swing
+proc falling_edges {times phase name lead} {
+    set high [tcl::mathfunc::max {*}$phase]
+    set low [tcl::mathfunc::min {*}$phase]
+    if {$high - $low < 0.5} {
+        waveform::fail "$name swings only [format %.3f [expr {$high - $low}]] V, no clock in the record"
+    }
+    set level [expr {($high + $low) / 2.0}]
+    set start [lindex $times 0]
+    set edges {}
+    for {set k 1} {$k < [llength $times]} {incr k} {
+        set v0 [lindex $phase $k-1]
+        set v1 [lindex $phase $k]
+        if {$v0 >= $level && $v1 < $level} {
+            set t0 [lindex $times $k-1]
+            set t1 [lindex $times $k]
+            set instant [expr {$t0 + ($t1 - $t0) * ($v0 - $level) / ($v0 - $v1) - $lead}]
+            if {$instant >= $start} {
+                lappend edges $instant
+            }
+        }
+    }
+    return $edges
+}
+
+waveform::main coeff {
+    set options [waveform::options $argv {
+        file required lead 0.5e-9 skip 1 verbose flag
+    }]
+    set lead [waveform::number $options lead nonnegative]
+    set skip [waveform::count $options skip 0]
+    set path [dict get $options file]
+
+    # Read the record
+    set columns {p1 v(p1) p2 v(p2) n1 n1 n2 n2 v01 v(v01) v02 v(v02) vcm v(vcm)}
+    set names [dict keys $columns]
+    foreach name $names {
+        lassign [waveform::read $path [dict get $columns $name]] scale values($name)
+        if {$name eq "p1"} {
+            set times $scale
+        } elseif {$scale ne $times} {
+            waveform::fail "vector [dict get $columns $name] has another time base"
+        }
+    }
+
+    # Pair each sampling phase with the transfer after it
+    set holds [falling_edges $times $values(p1) p1 $lead]
+    set ends [falling_edges $times $values(p2) p2 $lead]
+    set pairs {}
+    set previous {}
+    foreach end $ends {
+        set hold {}
+        foreach instant $holds {
+            if {$instant < $end && ($previous eq "" || $instant > $previous)} {
+                set hold $instant
+            }
+        }
+        if {$hold ne ""} {
+            lappend pairs [list $previous $hold $end]
+        }
+        set previous $end
+    }
+    set pairs [lrange $pairs $skip end]
+    if {[llength $pairs] < 8} {
+        waveform::fail "record holds [llength $pairs] transfers after the first $skip, 8 are needed"
+    }
+
+    # Sample every node at the end of each phase
+    set holdInstants [lmap pair $pairs {lindex $pair 1}]
+    set endInstants [lmap pair $pairs {lindex $pair 2}]
+    foreach name $names {
+        set held($name) [waveform::sample $times $values($name) $holdInstants]
+        set final($name) [waveform::sample $times $values($name) $endInstants]
+    }
+
+    # Transfer onto node 1: v1n - v1p = a (s - vcm - v1n + f) + p4 (s - v1n) + c
+    set rows1 {}
+    set targets1 {}
+    set rows2 {}
+    set targets2 {}
+    foreach v1p $held(n1) s $held(v02) g $held(v01) vcm $held(vcm) v2p $held(n2) \
+            v1n $final(n1) f $final(v01) v2n $final(n2) h $final(v02) {
+        lappend rows1 [list [expr {$s - $vcm - $v1n + $f}] [expr {$s - $v1n}] 1.0]
+        lappend targets1 [expr {$v1n - $v1p}]
+        # Transfer onto node 2: v2n - v2p = b (vcm - g - v2n + h) + p3 (vcm - v2n) + c
+        lappend rows2 [list [expr {$vcm - $g - $v2n + $h}] [expr {$vcm - $v2n}] 1.0]
+        lappend targets2 [expr {$v2n - $v2p}]
+    }
+    lassign [least_squares $rows1 $targets1] fit1 rms1
+    lassign [least_squares $rows2 $targets2] fit2 rms2
+    lassign $fit1 a p4 offset1
+    lassign $fit2 b p3 offset2
+
+    # Step of each node while its gate opens, from one transfer's end to the next hold
+    set rows {}
+    set steps1 {}
+    set steps2 {}
+    set count [llength $pairs]
+    for {set k 0} {$k < $count - 1} {incr k} {
+        set vcm [lindex $held(vcm) $k+1]
+        lappend rows [list [expr {[lindex $final(n1) $k] - $vcm}] [expr {[lindex $final(n2) $k] - $vcm}] 1.0]
+        lappend steps1 [expr {[lindex $held(n1) $k+1] - [lindex $final(n1) $k]}]
+        lappend steps2 [expr {[lindex $held(n2) $k+1] - [lindex $final(n2) $k]}]
+    }
+    lassign [least_squares $rows $steps1] hold1
+    lassign [least_squares $rows $steps2] hold2
+
+    # Clip levels of buffer1 as C3 samples them, and the swing of each node
+    set vcmMean [expr {[tcl::mathop::+ {*}$held(vcm)] / double($count)}]
+    set clipHigh [expr {[tcl::mathfunc::max {*}$held(v01)] - $vcmMean}]
+    set clipLow [expr {$vcmMean - [tcl::mathfunc::min {*}$held(v01)]}]
+    if {$clipHigh <= 0 || $clipLow <= 0} {
+        waveform::fail "v01 stays on one side of vcm, no clip levels in the record"
+    }
+    set node1High [expr {[tcl::mathfunc::max {*}$held(n1)] - $vcmMean}]
+    set node1Low [expr {$vcmMean - [tcl::mathfunc::min {*}$held(n1)]}]
+
+    waveform::note coeff $options "$count transfers, fit residuals [format %.3g $rms1] and [format %.3g $rms2] V"
+    waveform::report [list \
+        a_eff %.5f $a \
+        b_eff %.5f $b \
+        p4_pct %.4f [expr {100.0 * $p4}] \
+        p3_pct %.4f [expr {100.0 * $p3}] \
+        ratio_ab %.5f [expr {$a / $b}] \
+        offset1_mv %.4f [expr {1000.0 * $offset1}] \
+        offset2_mv %.4f [expr {1000.0 * $offset2}] \
+        fit1_rms_mv %.4f [expr {1000.0 * $rms1}] \
+        fit2_rms_mv %.4f [expr {1000.0 * $rms2}] \
+        hold1_pct %.4f [expr {100.0 * [lindex $hold1 0]}] \
+        hold2_pct %.4f [expr {100.0 * [lindex $hold2 1]}] \
+        hold1_mv %.4f [expr {1000.0 * [lindex $hold1 2]}] \
+        hold2_mv %.4f [expr {1000.0 * [lindex $hold2 2]}] \
+        clip_high_mv %.3f [expr {1000.0 * $clipHigh}] \
+        clip_low_mv %.3f [expr {1000.0 * $clipLow}] \
+        node1_high_mv %.3f [expr {1000.0 * $node1High}] \
+        node1_low_mv %.3f [expr {1000.0 * $node1Low}] \
+        amp02_mv %.3f [expr {1000.0 * [waveform::half_span $held(v02)]}] \
+        transfers %d $count]
+}

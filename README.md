@@ -8,7 +8,7 @@ and the temperature from -40 to 100 C.
 
 The tone comes from a switched-capacitor sine oscillator with two unity-gain
 buffers and no virtual ground. The first buffer limits softly at a window of
-vbias +/- 1.2 (vref - vbias), so the oscillation amplitude follows the bench
+vbias +/- 1.5 (vref - vbias), so the oscillation amplitude follows the bench
 references and not the transistor thresholds. A 4-bit capacitive
 attenuator and a deep n-well source follower deliver the tone. A StrongARM
 comparator compares the follower output with a replica follower at vref,
@@ -140,7 +140,7 @@ single-bench runs beside it for its first 30 minutes, took 113 minutes and
 | en | input | low holds the reset; high starts the tone and the search |
 | ibias | input | 10 uA into the IP |
 | vbias | input | 0.95 V; attenuator reset level and the oscillator's common mode |
-| vref | input | vbias + 250 mV; replica gate, calibration threshold, and the window's half-width as 1.2 (vref - vbias) |
+| vref | input | vbias + 250 mV; replica gate, calibration threshold, and the window's half-width as 1.5 (vref - vbias) |
 | out | output | tone into the receiver's 1 pF |
 | code0 to code3, done | output | calibrated attenuator code and end of search |
 
