@@ -6,6 +6,10 @@
 * capacitor array, with the loss capacitor on C3's node-side plate
 Xarray n1 n2 c3t c3b c4t c4b vss osc_array
 
+* Node-side gates are the half-size tgs, whose junction and channel charge
+* enter the coefficients. Far-side gates see only buffer outputs and vcm, so
+* each is two tg in parallel for settling.
+
 * C4: v02 against vcm, then onto node 1 against v01
 XS1 v02 c4t p1 p1b vdd vss tgs
 XS2a vcm c4b p1 p1b vdd vss tg

@@ -337,7 +337,14 @@ is mostly channel charge, which grows with the supply and falls with the
 thresholds: a_eff moves by 4% over the corners while a_eff + p4 stays at
 0.484 within 0.1%. The ratio itself moved only 0.5% between the corners
 (core-only reference runs below), so the terms cancel in part, but the
-budget on p3 and p4 is not met.
+budget on p3 and p4 is not met. With the loss capacitor and the final trim
+the ``coeff`` bench reads p4 = 3.45, 2.58 and 4.25% and p3 = 15.84, 15.26
+and 16.25% at tt, ss_cold and ff_hot (25 MHz, schematic). At 2.5 MHz the
+same bench reads a_eff and b_eff within 0.1% of the 25 MHz figures at every
+corner, so the half-size gates settle within the 25 MHz phase at ss_cold.
+Further steps, not tried yet: bottom-plate timing of the far-side gates
+(an early phase from the clock generator), and gate sizes that make the
+channel charge on C3's node-side plate track that on C4's.
 
 The loss is a MIM ratio
 -----------------------
@@ -408,3 +415,114 @@ buffer1's limit is not symmetric: its upper corner overshoots by about
 not, and v01 sits about 10 mV above node 1 in the running loop. The window
 was widened from 1.2 to 1.5 (vref - vbias) to hold the amplitude, and CL is
 8 units.
+
+The ratio was trimmed on reference runs
+---------------------------------------
+
+With the loss in place, C1 = 54 and C2 = 58 units read 16.15 at tt (core-only
+``coeff`` deck, reltol 1e-4, 25 MHz, schematic). C1 and C2 were lowered
+together, keeping (C4/C1)/(C3/C2) at 1.25 within 0.5%, to 53.75 and 57.25
+units (quarter-unit trims, each on a site of its own). The reference runs
+are the ``coeff`` deck with a longer record (``signoff sim ... coeff
+--at cycles=210``, and ``--at fclk=2.5e6 --at cycles=170`` at 2.5 MHz),
+with the ratio and THD from ``tools/tone.tcl`` over 136 cycles from two
+starting cycles. The tone bench ran at its sign-off options (reltol 3e-3,
+KLU, search running, code 8 from cycle 64), on the schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Clock
+     - tt
+     - ss_cold
+     - ff_hot
+   * - reference, ratio (windows from cycle 64 and 72)
+     - 25 MHz
+     - 16.004, 16.004
+     - 16.000, 16.000
+     - 16.000, 16.000
+   * - reference, THD, dBc
+     - 25 MHz
+     - -31.10
+     - -31.56
+     - -30.32
+   * - reference, v02 half span, mV
+     - 25 MHz
+     - 307
+     - 332
+     - 273
+   * - reference, ratio (windows from cycle 12 and 32)
+     - 2.5 MHz
+     - 15.984, 15.987
+     - 15.979, 15.982
+     - 15.978, 15.978
+   * - reference, THD, dBc
+     - 2.5 MHz
+     - -31.09
+     - -31.40
+     - -30.29
+   * - tone bench, ratio
+     - 25 MHz
+     - 16.006
+     - 15.999
+     - 15.999
+   * - tone bench, THD, dBc
+     - 25 MHz
+     - -30.98
+     - -31.49
+     - -30.15
+   * - tone bench, ratio
+     - 2.5 MHz
+     - 15.984
+     - 15.982
+     - 15.986
+   * - tone bench, THD, dBc
+     - 2.5 MHz
+     - -30.94
+     - -31.27
+     - -30.38
+
+The 25 MHz reference runs had the upper window resistor at 23.6 um. It is
+23.35 um in the tone runs, which moves the upper edge down by about 1.2 mV.
+The tone bench agrees with the reference within 0.05% on the ratio and
+0.17 dB on THD at both clocks. Each reference run took 195 to 300 s and each
+tone run 190 to 210 s of CPU (one ngspice thread a run). At 25 MHz every corner reads 16.000 within 0.03%, which
+looks like the mode locking of the sampled loop; at 2.5 MHz the same
+circuit reads 15.98, so the trim does not rest on the locking band. The
+coefficients at 2.5 MHz agree with those at 25 MHz within 0.1% on a_eff and
+b_eff (``coeff`` bench, ``--at fclk=2.5e6``), so the half-size node-side
+gates settle at 25 MHz.
+
+v02 falls short of the amplitude margin at ff_hot
+-------------------------------------------------
+
+At ff_hot v02 peaks at 273 mV in the reference run and 278 mV in the tone
+bench at 25 MHz, against 272 mV that the attenuator needs with Vs 10% low
+(about 302 mV at the nominal Vs). A window of 1.7 (vref - vbias) would give
+about 309 mV, but the window bench then read edges 3.8% apart at ff_hot
+(1.98 V, 100 C) and -1.8% at ss_cold (1.62 V, -40 C), beyond the 2%
+that the edges must match (``signoff sim ... window``, schematic). At 1.5 the
+same three points read 0.4%, -1.5% and 2.2% with the upper resistor at
+23.6 um, and the resistor was cut to 23.35 um to centre them. Not fixed:
+the lower clip level at ff_hot (308 mV against 362 mV above, ``coeff``
+bench) is what costs the amplitude.
+
+THD at -30 dBc
+--------------
+
+Three attempts are recorded. All figures are core-only reference runs at
+tt and 25 MHz unless stated (schematic, ``coeff`` deck, reltol 1e-4).
+
+1. Loss of 5 units, window 1.4 (vref - vbias): -27.6 dBc at tt, -27.1 at
+   ss_cold and -28.5 at ff_hot (336 cycles). H3 dominated (-29.5 dBc).
+2. Loss of 7 and of 9 units, window 1.4: -29.8 and -30.0 dBc. H3 fell to
+   -47.7 dBc at 9 units, but H2 rose to -30.1 dBc and v02 fell to
+   246 mV. The second harmonic comes from buffer1's asymmetric limit
+   (upper corner overshooting, lower edge softer) and from v01 sitting
+   about 10 mV above node 1 in the running loop.
+3. Loss of 8 units, window 1.5: -31.2 dBc at tt with C1 = 54 and C2 = 58;
+   after the trim, -31.1, -31.6 and -30.3 dBc at tt, ss_cold and ff_hot,
+   and -31.0, -31.5 and -30.1 dBc in the tone bench at its sign-off
+   options. The row is met on the schematic with 0.15 dB to spare at
+   ff_hot, where H2 is -30.9 dBc.

@@ -131,6 +131,49 @@ minutes (startup, tone). The sign-off run of commit 35d6d4e, with three
 single-bench runs beside it for its first 30 minutes, took 113 minutes and
 587 CPU-minutes, its longest run 23 minutes.
 
+### Oscillator coefficients
+
+The oscillator core changed after that run: the node-side plates of C3 and
+C4 lost their reset gates, the node-side gates are half-size (`tgs`) with
+half-size dummies (`tgd`) on node 1 and node 2, the loss is 8 MIM units on
+C3's node-side plate and the window is 1.5 (vref - vbias). The `coeff`
+bench runs the core alone from set levels for 40 cycles at reltol 1e-4 and
+fits the charge that each transfer really moves against the state
+equations
+
+    (1 + a + p4) v1[n] - a f(v1[n]) = v1[n-1] + (a + p4) v2[n-1]
+    (1 + p3) v2[n] = v2[n-1] - b f(v1[n-1])
+
+using the levels of node 1, node 2, v01, v02 and vcm at the end of each
+phase. It also prints the step of each node while its transfer gate opens
+(hold1, hold2, as a share of the node's level and as an offset) and buffer1's
+clip levels as C3 samples them. The real-number model is to take its parameters
+from these figures once it is written. Figures from `signoff sim signoff/hometone.toml coeff`
+at each corner (schematic, 25 MHz, about 55 s of CPU a run):
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| a_eff | 0.4570 | 0.4648 | 0.4479 |
+| b_eff | 0.3643 | 0.3701 | 0.3575 |
+| p4_pct | 3.45 | 2.58 | 4.25 |
+| p3_pct | 15.84 | 15.26 | 16.25 |
+| hold1_pct | 1.50 | 1.10 | 1.65 |
+| hold2_pct | 0.48 | 0.32 | 0.52 |
+| clip_high_mv | 371.4 | 375.7 | 362.5 |
+| clip_low_mv | 335.9 | 359.9 | 308.3 |
+| amp02_mv | 303.6 | 328.4 | 276.6 |
+
+p3 holds the 8-unit loss (about 13% of C2) and the strays on C3's
+node-side plate. The tone bench reads 16.006, 15.999 and 15.999 at 25 MHz
+and -31.0, -31.5 and -30.1 dBc at tt, ss_cold and ff_hot (schematic); the
+reference runs behind the trim are in the design failures. After the
+change, `signoff sim` (schematic) met the rows of `window` at tt 1.8 V 27 C,
+ss_cold 1.62 V -40 C and ff_hot 1.98 V 100 C (edges 370 to 379 mV, within
+-1.9% to 1.8% of each other), `pm_schematic` (61.4 degrees at least),
+`core_start`, `mim` (2.936 pF) and `sampled` at 25 MHz (3.4 mV at most).
+The whole sign-off run, `calib`, `startup`, `drift`, `pm` and the other
+window points were not run after the change.
+
 ## Ports
 
 | Port | Direction | Function |
@@ -169,7 +212,7 @@ The test command is `make test`; `.ci/run` installs what it needs and calls it.
 | cells/ | one SPICE subcircuit per block; `hometone.spice` joins them |
 | rtl/ | the search logic and its build |
 | benches/ | ngspice decks, sharing `sources.spice` |
-| tools/ | tone ratio, distortion, amplitude, start-up and drift measurement in Tcl |
+| tools/ | tone ratio, distortion, amplitude, start-up, drift and oscillator coefficient measurement in Tcl |
 | tests/ | tests of the tools, with their generated inputs in `tests/cases/` |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | design review findings and design failures |
