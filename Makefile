@@ -4,9 +4,12 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl cells test tools-test signoff times demo clean
+.PHONY: all rtl cells layout picture test tools-test signoff times demo clean
 
-all: rtl cells
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
+
+all: rtl cells layout
 
 # compiled search logic for ngspice's d_cosim
 rtl:
@@ -16,6 +19,20 @@ rtl:
 cells:
 	tclsh cells/osc_array.tcl
 	git diff --exit-code -- cells/osc_array.spice
+
+# drawn oscillator core: GDS and .mag in build/layout, Magic's log beside them
+layout: build/layout/osc_core.gds
+
+build/layout/osc_core.gds: layout/osc_core.tcl
+	rm -rf build/layout
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/osc_core.tcl \
+	  < /dev/null > magic.log 2>&1 || { grep '^osc_core' magic.log; exit 1; }
+	grep '^osc_core' build/layout/magic.log
+
+# picture of the drawn core for the documents
+picture: layout
+	$(PYTHON_EXE) layout/osc_core_png.py build/layout/osc_core.gds doc/osc_core.png
 
 tools-test:
 	tclsh tests/run_tests.tcl

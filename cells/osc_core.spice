@@ -35,9 +35,4 @@ XR7 vref tapt rst rstb vdd vss tg
 XRt tapt pre vss sky130_fd_pr__res_high_po w=0.35 l=18
 XRb pre vbias vss sky130_fd_pr__res_high_po w=0.35 l=32
 
-* estimated wiring
-Cw1 n1 vss 15f
-Cw2 n2 vss 15f
-Cw3 v01 vss 20f
-Cw4 v02 vss 20f
 .ends osc_core

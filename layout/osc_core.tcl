@@ -1,0 +1,992 @@
+# Oscillator core layout
+
+# capacitor array, unit cap_mim_m3_1 in um
+set unit_side 2.5
+set counts {C1 54 C2 58 C3 23 C4 27}
+set trims {C1 0.5}
+set plates {C1 {n1 vss} C2 {n2 vss} C3 {c3t c3b} C4 {c4t c4b}}
+set ring_depth 1.2
+set deal_order {C3 C4 C1 C2}
+set mim_limit_ff 3000.0
+
+# transmission gates, finger width in um
+set tg_nfet {model nlvt w 8 l 0.15 fingers 1}
+set tg_pfet {model plvt w 10 l 0.35 fingers 2}
+
+# gates in drawing order: name, a, b, on, onb
+set gates {
+    R1 vcm n1 rst rstb
+    S3 c4t n1 p2 p2b
+    S1 v02 c4t p1 p1b
+    R5 vcm c4t rst rstb
+    S2 vcm c4b p1 p1b
+    S4 c4b v01 p2 p2b
+    R6 vcm c4b rst rstb
+    R7 vref tapt rst rstb
+    R4 vcm c3b rst rstb
+    S6 v01 c3b p1 p1b
+    S8 c3b v02 p2 p2b
+    R3 vcm c3t rst rstb
+    S5 vcm c3t p1 p1b
+    S7 c3t n2 p2 p2b
+    R2 pre n2 rst rstb
+}
+
+# precharge tap: ends, width, total length, segments
+set tap_resistors {
+    Rt tapt pre 0.35 18 2
+    Rb pre vbias 0.35 32 4
+}
+
+# buffer1: name model total_w l fingers d g s b
+set buffer1 {
+    XA1 nlvt 10 0.5 2 c1 inn taila vss
+    XA2 nlvt 10 0.5 2 c2 inp taila vss
+    XA3 nlvt 10 0.5 2 c2 vlo taila vss
+    XB1 nlvt 10 0.5 2 c1 inn tailb vss
+    XB2 nlvt 10 0.5 2 c2 vhi tailb vss
+    XTA nfet 8 1 2 taila ntaila vss vss
+    XTB nfet 8 1 2 tailb ntailb vss vss
+    XF1 nlvt 4 0.5 1 vdd inp sinp vss
+    XF2 nlvt 3 0.5 1 vdd vhi shi vss
+    XF3 nfet 2 1 1 sinp nb vss vss
+    XF4 nfet 2 1 1 shi nb vss vss
+    XS1 plvt 16 0.5 2 ntaila sinp steer vdd
+    XS2 plvt 16 0.5 2 ntailb shi steer vdd
+    XS3 pfet 2 1 1 steer ib vdd vdd
+    XS4 nfet 2 1 1 ntaila ntaila vss vss
+    XS5 nfet 2 1 1 ntailb ntailb vss vss
+    XL1 plvt 6 0.5 1 c1 c1 vdd vdd
+    XL2 plvt 6 0.5 1 c2 c1 vdd vdd
+    XO1 plvt 36 0.5 4 out c2 vdd vdd
+    XO2 nfet 24 1 3 out nb vss vss
+    XG0 pfet 2 1 1 ib ib vdd vdd
+    XG1 pfet 2 1 1 nb ib vdd vdd
+    XG2 nfet 2 1 1 nb nb vss vss
+}
+set buffer1_passives {
+    XRz res 0.69 3.3 1 c2 zc
+    XCc cap 14 14 1 zc out
+}
+set buffer1_ports {inp n1 inn v01 out o1 vhi vhi vlo vlo ib ib1 vdd vdd vss vss}
+
+# buffer2: name model total_w l fingers d g s b
+set buffer2 {
+    XMPB plvt 8 1 1 ib ib vdd vdd
+    XMPT plvt 40 1 5 tailp ib vdd vdd
+    XMPS1 plvt 36 1 4 topl ib vdd vdd
+    XMPS2 plvt 36 1 4 topr ib vdd vdd
+    XMPO plvt 208 1 26 out ib vdd vdd
+    XMPR1 plvt 4 1 1 vsteer ib vdd vdd
+    XMPR2 plvt 2 1 1 vcasn ib vdd vdd
+    XMNB nlvt 10 0.25 1 vgsn vgsn vss vss
+    XMNCN nfet 0.75 2 1 vcasn vcasn vss vss
+    XMNCP nlvt 5 0.25 1 vcasp vgsn vss vss
+    XMPCP plvt 1 2 1 vcasp vcasp vdd vdd
+    XMP1 plvt 20 0.35 2 botl inn srcp1 tailp
+    XMP2 plvt 20 0.35 2 botr inp srcp2 tailp
+    XMPW plvt 80 0.35 8 steer vsteer tailp tailp
+    XMNW nfet 40 0.5 4 steer steer vss vss
+    XMNT nfet 40 0.5 4 tailn steer vss vss
+    XMN1 nlvt 20 0.25 2 topl inn srcn1 vss
+    XMN2 nlvt 20 0.25 2 topr inp srcn2 vss
+    XMPC1 plvt 24 0.5 2 mirror vcasp topl vdd
+    XMPC2 plvt 24 0.5 2 first vcasp topr vdd
+    XMNC1 nlvt 24 0.35 2 mirror vcasn botl vss
+    XMNC2 nlvt 24 0.35 2 first vcasn botr vss
+    XMNS1 nfet 40 1 4 botl mirror vss vss
+    XMNS2 nfet 40 1 4 botr mirror vss vss
+    XMNO nlvt 80 0.25 16 out first vss vss
+}
+set buffer2_passives {
+    XRSW res 0.35 40 4 vsteer vgsn
+    XRP1 res 0.35 1 1 tailp srcp1
+    XRP2 res 0.35 1 1 tailp srcp2
+    XRN1 res 0.35 1 1 srcn1 tailn
+    XRN2 res 0.35 1 1 srcn2 tailn
+    XRZ res 0.35 3 1 first zero
+    XCB cap 22 22 1 ib vdd
+    XCC cap 12.5 12.5 1 zero out
+}
+set buffer2_ports {inp n2 inn v02 out o2 ib ib2 vdd vdd vss vss}
+
+# rows from the array upwards, one finger taken per name; input pairs in ABBA order
+set rows {
+    buffer1_n {
+        XA1 XA2 XA3 XA3 XA2 XA1 XB1 XB2 XB2 XB1 XRz XO2 XO2 XO2
+        XTA XTB XTB XTA XF1 XF2 XF3 XF4 XS4 XS5 XG2 Rt Rt Rb Rb Rb Rb
+    }
+    buffer1_p {
+        XL1 XL2 XO1 XO1 XO1 XO1 XCc XS1 XS2 XS2 XS1 XS3 XG0 XG1
+    }
+    buffer2_n {
+        XMN1 XMN2 XMN2 XMN1 XRN1 XRN2 XMNT XMNW XMNT XMNW XMNT XMNW XMNT XMNW
+        XMNC1 XMNC2 XMNC2 XMNC1 XMNS1 XMNS2 XMNS2 XMNS1 XMNS1 XMNS2 XMNS2 XMNS1
+        XRZ XCC XMNO*16 XMNB XMNCN XMNCP XRP1 XRP2 XRSW*4
+    }
+    buffer2_p {
+        XMP1 XMP2 XMP2 XMP1 XMPW*8 XMPC1 XMPC2 XMPC2 XMPC1 XMPS1 XMPS2 XMPS2 XMPS1
+        XMPS1 XMPS2 XMPS2 XMPS1 XMPO*26 XMPT*5 XMPB XMPR1 XMPR2 XMPCP XCB
+    }
+}
+
+# drawing rules in um
+set strap_m1 0.23
+set track_pitch 0.6
+set link_pitch 0.9
+set gap_same 0.6
+set gap_other 1.6
+set taps_every 5
+
+set models {
+    nlvt sky130_fd_pr__nfet_01v8_lvt
+    nfet sky130_fd_pr__nfet_01v8
+    plvt sky130_fd_pr__pfet_01v8_lvt
+    pfet sky130_fd_pr__pfet_01v8
+}
+set ports {p1 p1b p2 p2b rst rstb vcm vbias vref vhi vlo ib1 ib2 o1 v01 o2 v02 vdd vss}
+
+# Paint helpers, all in um on the 5 nm grid
+
+proc on_grid {value} {
+    return [expr {round($value * 200.0) / 200.0}]
+}
+
+proc um {value} {
+    return "[format %.3f [on_grid $value]]um"
+}
+
+proc draw_rect {layer x1 y1 x2 y2} {
+    if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
+    if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+
+proc draw_square {layer x y side} {
+    set half [expr {$side / 2.0}]
+    draw_rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# Draw one via with its landing pads
+proc draw_via {cut x y} {
+    switch $cut {
+        via1 { draw_square m1 $x $y 0.34; draw_square m2 $x $y 0.34; draw_square via1 $x $y 0.26 }
+        via2 { draw_square m2 $x $y 0.38; draw_square m3 $x $y 0.5; draw_square via2 $x $y 0.28 }
+        via3 { draw_square m3 $x $y 0.5; draw_square m4 $x $y 0.42; draw_square via3 $x $y 0.32 }
+        via4 { draw_square m4 $x $y 1.4; draw_square m5 $x $y 1.8; draw_square via4 $x $y 1.18 }
+    }
+}
+
+proc draw_wire {layer x1 y1 x2 y2 width} {
+    set half [expr {$width / 2.0}]
+    if {$x1 == $x2} {
+        draw_rect $layer [expr {$x1 - $half}] $y1 [expr {$x2 + $half}] $y2
+    } else {
+        draw_rect $layer $x1 [expr {$y1 - $half}] $x2 [expr {$y2 + $half}]
+    }
+}
+
+proc fail {message} {
+    puts stderr "osc_core: error: $message"
+    exit 1
+}
+
+# Read a generated cell's rectangles per layer, in um
+proc cell_shapes {def} {
+    writeall force $def
+    set channel [open $def.mag]
+    set shapes [dict create]
+    set section ""
+    set unit 0.01
+    while {[gets $channel line] >= 0} {
+        if {[regexp {^magscale (\d+) (\d+)} $line -> numerator denominator]} {
+            set unit [expr {0.01 * $numerator / $denominator}]
+        }
+        if {[regexp {^<< (\S+) >>} $line -> section]} { continue }
+        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} {
+            dict lappend shapes $section [list [expr {$x1 * $unit}] [expr {$y1 * $unit}] \
+                [expr {$x2 * $unit}] [expr {$y2 * $unit}]]
+        }
+        if {[regexp {^string FIXED_BBOX (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} {
+            dict set shapes fixed [list [expr {$x1 * $unit}] [expr {$y1 * $unit}] \
+                [expr {$x2 * $unit}] [expr {$y2 * $unit}]]
+        }
+    }
+    close $channel
+    return $shapes
+}
+
+proc bounds {rects} {
+    set first [lindex $rects 0]
+    lassign $first x1 y1 x2 y2
+    foreach r $rects {
+        lassign $r a b c d
+        set x1 [expr {min($x1, $a)}]; set y1 [expr {min($y1, $b)}]
+        set x2 [expr {max($x2, $c)}]; set y2 [expr {max($y2, $d)}]
+    }
+    return [list $x1 $y1 $x2 $y2]
+}
+
+# Generate a device once and keep its outline and terminals
+set device_cache [dict create]
+proc generate_device {gencell parameters} {
+    global device_cache
+    set key "$gencell $parameters"
+    if {[dict exists $device_cache $key]} { return [dict get $device_cache $key] }
+    box 5000um 5000um 5000um 5000um
+    magic::gencell sky130::$gencell generated {*}$parameters
+    select cell generated
+    set def [instance list celldef]
+    delete
+    set shapes [cell_shapes $def]
+    set every {}
+    dict for {layer rects} $shapes {
+        if {$layer ni {checkpaint fixed properties}} { set every [concat $every $rects] }
+    }
+    set outline [bounds $every]
+    set origin [expr {[dict exists $shapes fixed] ? [dict get $shapes fixed] : $outline}]
+    set info [dict create def $def outline $outline origin [lrange $origin 0 1] shapes $shapes]
+    dict set device_cache $key $info
+    return $info
+}
+
+# Place a generated cell with its outline's lower-left corner at x, y
+set instance_count 0
+proc place_cell {info x y} {
+    global instance_count
+    lassign [dict get $info outline] ox1 oy1 ox2 oy2
+    lassign [dict get $info origin] gx gy
+    set dx [expr {$x - $ox1}]
+    set dy [expr {$y - $oy1}]
+    box [um [expr {$gx + $dx}]] [um [expr {$gy + $dy}]] [um [expr {$gx + $dx}]] [um [expr {$gy + $dy}]]
+    getcell [dict get $info def]
+    identify [format "dev%03d" [incr instance_count]]
+    return [list $dx $dy]
+}
+
+# MIM unit: plate, cap, contact and top metal
+set mim_drawn_ff 0.0
+proc mim_unit {x y w l} {
+    global mim_drawn_ff
+    draw_rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + $w + 0.2}] [expr {$y + $l + 0.2}]
+    draw_rect mimcap $x $y [expr {$x + $w}] [expr {$y + $l}]
+    draw_rect mimcc [expr {$x + 0.2}] [expr {$y + 0.2}] [expr {$x + $w - 0.2}] [expr {$y + $l - 0.2}]
+    draw_rect m4 [expr {$x + 0.195}] [expr {$y + 0.195}] [expr {$x + $w - 0.195}] [expr {$y + $l - 0.195}]
+    set defaults [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
+    set mim_drawn_ff [expr {$mim_drawn_ff + [dict get $defaults carea] * $w * $l \
+        + [dict get $defaults cperi] * 2 * ($w + $l)}]
+}
+
+# Common-centroid placement of the units: point-symmetric pairs dealt in turn,
+# odd units and trims next to the centre
+proc assign_sites {rows cols counts trims order} {
+    set centre [list [expr {($rows - 1) / 2.0}] [expr {($cols - 1) / 2.0}]]
+    set pairs {}
+    set middle {}
+    for {set i 0} {$i < $rows} {incr i} {
+        for {set j 0} {$j < $cols} {incr j} {
+            set mi [expr {$rows - 1 - $i}]
+            set mj [expr {$cols - 1 - $j}]
+            if {$i == $mi && $j == $mj} {
+                set middle [list $i $j]
+            } elseif {$i * $cols + $j < $mi * $cols + $mj} {
+                set distance [expr {hypot($i - [lindex $centre 0], $j - [lindex $centre 1])}]
+                lappend pairs [list $distance [list $i $j] [list $mi $mj]]
+            }
+        }
+    }
+    set pairs [lsort -real -index 0 $pairs]
+
+    set singles {}
+    set units 0
+    foreach {name count} $counts {
+        if {$count % 2} { lappend singles $name }
+        incr units $count
+    }
+    foreach {name fraction} $trims {
+        lappend singles "$name trim"
+        incr units
+    }
+    set spare [expr {$rows * $cols - $units}]
+    if {$spare < 0} { fail "the array has fewer sites than units" }
+
+    set sites [dict create]
+    if {$middle ne ""} {
+        if {[llength $singles] % 2} {
+            dict set sites $middle [lindex $singles 0]
+            set singles [lrange $singles 1 end]
+        } else {
+            dict set sites $middle dummy
+            incr spare -1
+        }
+    }
+    while {[llength $singles]} {
+        set pairs [lassign $pairs pair]
+        dict set sites [lindex $pair 1] [lindex $singles 0]
+        if {[llength $singles] > 1} {
+            dict set sites [lindex $pair 2] [lindex $singles 1]
+        } else {
+            dict set sites [lindex $pair 2] dummy
+            incr spare -1
+        }
+        set singles [lrange $singles 2 end]
+    }
+    if {$spare % 2} { fail "an odd number of spare sites is left" }
+
+    # Spare pairs take the outermost sites
+    for {set k 0} {$k < $spare / 2} {incr k} {
+        set pair [lindex $pairs end]
+        set pairs [lrange $pairs 0 end-1]
+        dict set sites [lindex $pair 1] dummy
+        dict set sites [lindex $pair 2] dummy
+    }
+
+    # Deal the remaining pairs in bands from the centre column outwards, so
+    # that each column holds few plates and the plate wiring stays short
+    set pairs [lsort -command [list apply {{centre a b} {
+        set ka [expr {abs([lindex $a 1 1] - $centre) * 1000 + [lindex $a 1 0]}]
+        set kb [expr {abs([lindex $b 1 1] - $centre) * 1000 + [lindex $b 1 0]}]
+        expr {$ka < $kb ? -1 : ($ka > $kb ? 1 : 0)}
+    }} [lindex $centre 1]] $pairs]
+    set queue {}
+    foreach name $order {
+        for {set k 0} {$k < [dict get $counts $name] / 2} {incr k} { lappend queue $name }
+    }
+    foreach pair $pairs name $queue {
+        dict set sites [lindex $pair 1] $name
+        dict set sites [lindex $pair 2] $name
+    }
+    return $sites
+}
+
+# Track bookkeeping: channels hold one metal2 track per net
+set channels {}
+proc channel_add {name y0 nets} {
+    global channels track_pitch
+    set tracks [dict create]
+    set k 0
+    foreach net $nets {
+        dict set tracks $net [expr {$y0 + 0.5 + $k * $track_pitch}]
+        incr k
+    }
+    set height [expr {[llength $nets] ? 0.4 + [llength $nets] * $track_pitch : 0.0}]
+    dict set channels $name [dict create y0 $y0 top [expr {$y0 + $height}] tracks $tracks pins {}]
+    return [expr {$y0 + $height}]
+}
+
+proc track_y {channel net} {
+    global channels
+    return [dict get $channels $channel tracks $net]
+}
+
+# A pin is a strap from a terminal at x, y to the net's track
+proc add_pin {channel net kind x y} {
+    global channels
+    set pins [dict get $channels $channel pins]
+    lappend pins [list $net $kind $x $y]
+    dict set channels $channel pins $pins
+}
+
+proc draw_pin {channel net kind x y} {
+    global strap_m1
+    set ty [track_y $channel $net]
+    switch $kind {
+        m1 { draw_wire m1 $x $y $x $ty $strap_m1; draw_via via1 $x $ty }
+        m3 { draw_wire m3 $x $y $x $ty 0.5; draw_via via2 $x $ty }
+        m4 { draw_wire m4 $x $y $x $ty 0.42; draw_via via3 $x $ty; draw_via via2 $x $ty }
+        plate { draw_wire m4 $x $y $x $ty 0.6; draw_via via3 $x $ty; draw_via via2 $x $ty }
+        top { draw_wire m5 $x $y $x $ty 1.8; draw_via via4 $x $ty; draw_via via3 $x $ty; draw_via via2 $x $ty }
+    }
+}
+
+# ---------------------------------------------------------------------------
+puts "osc_core: drawing"
+load osc_core
+drc off
+box 0 0 0 0
+
+# Array size from the unit counts
+set units 0
+foreach {name count} $counts { incr units $count }
+incr units [expr {[llength $trims] / 2}]
+set cols [expr {int(ceil(sqrt($units)))}]
+set rows_inner [expr {int(ceil(double($units) / $cols))}]
+set order $deal_order
+foreach {name count} $counts { if {$name ni $order} { lappend order $name } }
+set sites [assign_sites $rows_inner $cols $counts $trims $order]
+puts "osc_core: array of $rows_inner x $cols units inside a ring of dummies"
+
+# Nets in each column's channel: the column's top plates, then the spines
+# that collect the far-side plates next to their units
+set top_slots {n1 c4t c3t n2}
+set bottom_slots {c3b vss c4b}
+set column_nets [dict create]
+set plate_columns [dict create]
+dict for {site what} $sites {
+    set name [lindex $what 0]
+    if {$name eq "dummy"} { continue }
+    lassign [dict get $plates $name] top bottom
+    dict lappend column_nets [expr {[lindex $site 1] + 1}] $top
+    if {$bottom ne "vss"} { dict lappend plate_columns $bottom [expr {[lindex $site 1] + 1}] }
+}
+dict for {j nets} $column_nets {
+    set ordered {}
+    foreach net $top_slots { if {$net in $nets} { lappend ordered $net } }
+    dict set column_nets $j $ordered
+}
+set spine_column [dict create]
+dict for {net columns} $plate_columns {
+    set mean [expr {[tcl::mathop::+ {*}$columns] / double([llength $columns])}]
+    set j [expr {min($cols, max(1, int(round($mean))))}]
+    dict set spine_column $net $j
+    dict lappend column_nets $j $net
+}
+
+# Column and row geometry, ring included. Metal3 that is not a bottom plate
+# keeps 1.34 um from every MIM, so the jumpers and tracks sit mid-channel.
+set jumper_offset 1.4
+set track_offset 2.16
+set slot_pitch 0.72
+set ring_channel 2.0
+set row_channel 2.6
+set x 0.0
+for {set j 0} {$j < $cols + 2} {incr j} {
+    set ring [expr {$j == 0 || $j == $cols + 1}]
+    set side [expr {$ring ? $ring_depth : $unit_side}]
+    set slots [expr {[dict exists $column_nets $j] ? [llength [dict get $column_nets $j]] : 0}]
+    lappend column_x [expr {$x + 0.2}]
+    lappend column_w $side
+    set channel [expr {$slots ? $track_offset + ($slots - 1) * $slot_pitch + 0.25 + 1.14 : $ring_channel}]
+    set x [expr {$x + $side + 0.4 + $channel}]
+}
+set array_right $x
+set y 0.0
+for {set i 0} {$i < $rows_inner + 2} {incr i} {
+    set side [expr {$i == 0 || $i == $rows_inner + 1 ? $ring_depth : $unit_side}]
+    set y [expr {$y + $row_channel}]
+    lappend row_y [expr {$y + 0.2}]
+    lappend row_h $side
+    set y [expr {$y + $side + 0.4}]
+}
+set array_top $y
+
+proc slot_x {j net} {
+    global column_x column_w column_nets track_offset slot_pitch
+    set channel_x [expr {[lindex $column_x $j] + [lindex $column_w $j] + 0.2}]
+    return [expr {$channel_x + $track_offset + [lsearch [dict get $column_nets $j] $net] * $slot_pitch}]
+}
+
+# Units with their top and bottom connections
+set column_low [dict create]
+set row_span [dict create]
+for {set i 0} {$i < $rows_inner + 2} {incr i} {
+    for {set j 0} {$j < $cols + 2} {incr j} {
+        set inner [expr {$i > 0 && $i <= $rows_inner && $j > 0 && $j <= $cols}]
+        set what [expr {$inner ? [dict get $sites [list [expr {$i - 1}] [expr {$j - 1}]]] : "dummy"}]
+        set name [lindex $what 0]
+        lassign [expr {$name eq "dummy" ? {vss vss} : [dict get $plates $name]}] top bottom
+        set w [lindex $column_w $j]
+        set l [lindex $row_h $i]
+        set x0 [lindex $column_x $j]
+        set y0 [lindex $row_y $i]
+        if {[lindex $what 1] eq "trim"} {
+            set side [on_grid [expr {$unit_side * sqrt([dict get $trims $name])}]]
+            set x0 [on_grid [expr {$x0 + ($w - $side) / 2.0}]]
+            set y0 [on_grid [expr {$y0 + ($l - $side) / 2.0}]]
+            set w $side
+            set l $side
+        }
+        mim_unit $x0 $y0 $w $l
+        set channel_x [expr {[lindex $column_x $j] + [lindex $column_w $j] + 0.2}]
+        set yc [on_grid [expr {$y0 + $l / 2.0}]]
+
+        if {$name eq "dummy"} {
+            # dummy: top plate tied to its own bottom plate beside the MIM
+            draw_wire m3 [expr {$x0 + $w}] $yc [expr {$x0 + $w + 0.9}] $yc 0.5
+            draw_wire m4 [expr {$x0 + $w - 0.3}] $yc [expr {$x0 + $w + 0.6}] $yc 0.5
+            draw_via via3 [expr {$x0 + $w + 0.6}] $yc
+        } else {
+            # top plate: metal4 to mid-channel, metal3 under the tracks
+            set track_x [slot_x $j $top]
+            draw_wire m4 [expr {$x0 + $w - 0.3}] $yc [expr {$channel_x + $jumper_offset}] $yc 0.5
+            draw_via via3 [expr {$channel_x + $jumper_offset}] $yc
+            draw_wire m3 [expr {$channel_x + $jumper_offset}] $yc $track_x $yc 0.5
+            draw_via via3 $track_x $yc
+            set key [list $j $top]
+            if {![dict exists $column_low $key] || [dict get $column_low $key] > $yc} {
+                dict set column_low $key $yc
+            }
+        }
+
+        # bottom plate: a tab, then metal1 down to the row's metal2 track
+        set stub_x [expr {$x0 + 0.3}]
+        set plate_bottom [expr {$y0 - 0.2}]
+        set slot [lsearch $bottom_slots $bottom]
+        set track_y [expr {[lindex $row_y $i] - 0.2 - 0.95 - $slot * 0.6}]
+        draw_rect m3 [expr {$stub_x - 0.25}] [expr {$plate_bottom - 0.45}] [expr {$stub_x + 0.25}] [expr {$plate_bottom + 0.1}]
+        draw_via via2 $stub_x [expr {$plate_bottom - 0.2}]
+        draw_via via1 $stub_x [expr {$plate_bottom - 0.2}]
+        draw_wire m1 $stub_x [expr {$plate_bottom - 0.2}] $stub_x $track_y 0.23
+        draw_via via1 $stub_x $track_y
+        dict lappend row_span [list $i $bottom] $stub_x
+    }
+}
+if {$mim_drawn_ff > $mim_limit_ff} {
+    fail [format "drawn cap_mim_m3_1 is %.1f fF, above %.0f fF" $mim_drawn_ff $mim_limit_ff]
+}
+puts [format "osc_core: drawn cap_mim_m3_1 %.1f fF" $mim_drawn_ff]
+
+# Row tracks: vss to the bus on the left, far-side plates to their spines
+set bus_x -1.7
+set plate_low [dict create]
+dict for {key xs} $row_span {
+    lassign $key i net
+    set ty [expr {[lindex $row_y $i] - 0.2 - 0.95 - [lsearch $bottom_slots $net] * 0.6}]
+    if {$net eq "vss"} {
+        lappend xs $bus_x
+        draw_via via2 $bus_x $ty
+    } else {
+        set spine [slot_x [dict get $spine_column $net] $net]
+        lappend xs $spine
+        draw_via via2 $spine $ty
+        draw_via via3 $spine $ty
+    }
+    set xs [lsort -real $xs]
+    draw_wire m2 [expr {[lindex $xs 0] - 0.2}] $ty [expr {[lindex $xs end] + 0.2}] $ty 0.34
+    if {![dict exists $plate_low $net] || [dict get $plate_low $net] > $ty} {
+        dict set plate_low $net $ty
+    }
+}
+
+# ---------------------------------------------------------------------------
+# Rows of devices
+
+proc model_of {key} {
+    global models
+    return [dict get $models $key]
+}
+
+# Items: mos, res, cap and tap, each with its size and nets
+proc mos_item {model w l nets} {
+    set parameters [list w $w l $l nf 1 guard 0 topc 1 botc 0 full_metal 1]
+    set info [generate_device [model_of $model] $parameters]
+    set type [expr {[string index $model 0] eq "p" ? "p" : "n"}]
+    return [dict create kind mos type $type well $type info $info nets $nets body [lindex $nets 3]]
+}
+
+proc res_item {w l nets} {
+    set gencell [expr {$w < 0.5 ? "sky130_fd_pr__res_high_po_0p35" : "sky130_fd_pr__res_high_po_0p69"}]
+    set info [generate_device $gencell [list l $l guard 0]]
+    return [dict create kind res type r well r info $info nets $nets body ""]
+}
+
+proc cap_item {w l nets} {
+    set info [generate_device sky130_fd_pr__cap_mim_m3_2 [list w $w l $l]]
+    return [dict create kind cap type c well c info $info nets $nets body ""]
+}
+
+proc tap_item {type net} {
+    return [dict create kind tap type $type well [expr {$type eq "ntap" ? "p" : "n"}] nets [list $net] body $net]
+}
+
+# Expand a device table into fingers, nets mapped to the core's
+proc fingers_of {table passives port_map prefix} {
+    set found [dict create]
+    foreach {name model w l fingers d g s b} $table {
+        set nets {}
+        foreach net [list $d $g $s $b] {
+            lappend nets [expr {[dict exists $port_map $net] ? [dict get $port_map $net] : "${prefix}_$net"}]
+        }
+        set finger [on_grid [expr {double($w) / $fingers}]]
+        for {set k 0} {$k < $fingers} {incr k} {
+            dict lappend found $name [mos_item $model $finger $l $nets]
+        }
+    }
+    foreach {name model w l segments a b} $passives {
+        set ends {}
+        foreach net [list $a $b] {
+            lappend ends [expr {[dict exists $port_map $net] ? [dict get $port_map $net] : "${prefix}_$net"}]
+        }
+        if {$model eq "cap"} {
+            dict lappend found $name [cap_item $w $l $ends]
+        } else {
+            foreach item [series $name $w $l $segments {*}$ends] { dict lappend found $name $item }
+        }
+    }
+    return $found
+}
+
+# A resistor in even segments keeps both ends on the lower side
+proc series {name w l segments a b} {
+    if {$segments == 1} { return [list [res_item $w $l [list $b $a]]] }
+    set part [on_grid [expr {double($l) / $segments}]]
+    set items {}
+    set lower $a
+    for {set k 1} {$k <= $segments} {incr k} {
+        if {$k == $segments} {
+            set next $b
+        } else {
+            set next "${name}_joint$k"
+        }
+        if {$k % 2} {
+            lappend items [res_item $w $part [list $next $lower]]
+        } else {
+            lappend items [res_item $w $part [list $lower $next]]
+        }
+        set lower $next
+    }
+    return $items
+}
+
+set pool [dict create]
+set pool [dict merge $pool [fingers_of $buffer1 $buffer1_passives $buffer1_ports b1]]
+set pool [dict merge $pool [fingers_of $buffer2 $buffer2_passives $buffer2_ports b2]]
+foreach {name a b w l segments} $tap_resistors {
+    dict set pool $name [series $name $w $l $segments $a $b]
+}
+
+proc take {name} {
+    global pool
+    set items [dict get $pool $name]
+    if {![llength $items]} { fail "no finger of $name is left" }
+    dict set pool $name [lrange $items 1 end]
+    return [lindex $items 0]
+}
+
+# Transmission gates, mirrored in turn so that wells are shared
+set tg_items {}
+set flip 0
+foreach {name a b on onb} $gates {
+    set n_items {}
+    set p_items {}
+    for {set k 0} {$k < [dict get $tg_nfet fingers]} {incr k} {
+        lappend n_items [mos_item [dict get $tg_nfet model] [dict get $tg_nfet w] [dict get $tg_nfet l] [list $a $on $b vss]]
+    }
+    for {set k 0} {$k < [dict get $tg_pfet fingers]} {incr k} {
+        lappend p_items [mos_item [dict get $tg_pfet model] [dict get $tg_pfet w] [dict get $tg_pfet l] [list $a $onb $b vdd]]
+    }
+    set tg_items [concat $tg_items [expr {$flip ? [concat $p_items $n_items] : [concat $n_items $p_items]}]]
+    set flip [expr {!$flip}]
+}
+
+set row_items [dict create gates $tg_items]
+foreach {row names} $rows {
+    set items {}
+    foreach entry $names {
+        lassign [split $entry *] name repeat
+        if {$repeat eq ""} { set repeat 1 }
+        for {set k 0} {$k < $repeat} {incr k} { lappend items [take $name] }
+    }
+    dict set row_items $row $items
+}
+dict for {name items} $pool {
+    if {[llength $items]} { fail "[llength $items] fingers of $name are not placed" }
+}
+
+# Taps at the start of each well and every few devices
+proc with_taps {items} {
+    global taps_every
+    set out {}
+    set group ""
+    set since 0
+    foreach item $items {
+        set kind [dict get $item kind]
+        if {$kind ne "mos"} {
+            set group ""
+            lappend out $item
+            continue
+        }
+        set key "[dict get $item type] [dict get $item body]"
+        if {$key ne $group || $since >= $taps_every} {
+            lappend out [tap_item [expr {[dict get $item type] eq "p" ? "ntap" : "ptap"}] [dict get $item body]]
+            set group $key
+            set since 0
+        }
+        lappend out $item
+        incr since
+    }
+    return $out
+}
+
+# Width, height and terminals of an item at the origin
+set tap_height 2.0
+proc item_frame {item} {
+    global tap_height
+    set kind [dict get $item kind]
+    if {$kind eq "tap"} {
+        set width [expr {0.17 + 0.24 + 0.4}]
+        return [dict create width $width height [expr {$tap_height + 0.64}] \
+            below [list [list [lindex [dict get $item nets] 0] m1 [expr {$width / 2.0}] 0.3]] above {}]
+    }
+    set info [dict get $item info]
+    lassign [dict get $info outline] ox1 oy1 ox2 oy2
+    set shapes [dict get $info shapes]
+    set frame [dict create width [expr {$ox2 - $ox1}] height [expr {$oy2 - $oy1}] below {} above {}]
+    set nets [dict get $item nets]
+    if {$kind eq "mos"} {
+        set sd {}
+        foreach r [dict get $shapes viali] {
+            lassign $r x1 y1 x2 y2
+            if {$y2 - $y1 > 0.3} {
+                lappend sd [list [expr {($x1 + $x2) / 2.0 - $ox1}] [expr {$y1 - $oy1}]]
+            } else {
+                dict set frame above [list [list [lindex $nets 1] m1 [expr {($x1 + $x2) / 2.0 - $ox1}] [expr {($y1 + $y2) / 2.0 - $oy1}]]]
+            }
+        }
+        set sd [lsort -real -index 0 $sd]
+        dict set frame below [list \
+            [list [lindex $nets 0] m1 {*}[lindex $sd 0]] \
+            [list [lindex $nets 2] m1 {*}[lindex $sd 1]]]
+    } elseif {$kind eq "res"} {
+        set contacts [lsort -real -index 1 [dict get $shapes viali]]
+        lassign [lindex $contacts 0] x1 y1 x2 y2
+        dict set frame below [list [list [lindex $nets 1] m1 [expr {($x1 + $x2) / 2.0 - $ox1}] [expr {$y1 - $oy1}]]]
+        lassign [lindex $contacts end] x1 y1 x2 y2
+        dict set frame above [list [list [lindex $nets 0] m1 [expr {($x1 + $x2) / 2.0 - $ox1}] [expr {$y2 - $oy1}]]]
+    } else {
+        lassign [bounds [dict get $shapes mimcap2]] x1 y1 x2 y2
+        dict set frame below [list [list [lindex $nets 1] plate [expr {($x1 + $x2) / 2.0 - $ox1}] [expr {$y1 - $oy1 - 0.1}]]]
+        lassign [bounds [dict get $shapes mimcap2contact]] x1 y1 x2 y2
+        dict set frame above [list [list [lindex $nets 0] top [expr {($x1 + $x2) / 2.0 - $ox1}] [expr {$y2 - $oy1}]]]
+        dict set frame margin 1.6
+    }
+    return $frame
+}
+
+proc draw_tap {item x y} {
+    global tap_height
+    set cx [expr {$x + 0.405}]
+    set y1 [expr {$y + 0.32}]
+    set y2 [expr {$y1 + $tap_height}]
+    set type [dict get $item type]
+    set diff [expr {$type eq "ptap" ? "psd" : "nsd"}]
+    set contact [expr {$type eq "ptap" ? "psc" : "nsc"}]
+    draw_rect $diff [expr {$cx - 0.205}] [expr {$y1 - 0.12}] [expr {$cx + 0.205}] [expr {$y2 + 0.12}]
+    draw_rect $contact [expr {$cx - 0.085}] $y1 [expr {$cx + 0.085}] $y2
+    draw_rect li [expr {$cx - 0.085}] [expr {$y1 - 0.08}] [expr {$cx + 0.085}] [expr {$y2 + 0.08}]
+    draw_rect mcon [expr {$cx - 0.085}] $y1 [expr {$cx + 0.085}] $y2
+    draw_rect m1 [expr {$cx - 0.115}] [expr {$y1 - 0.06}] [expr {$cx + 0.115}] [expr {$y2 + 0.06}]
+    return [expr {$y1 - 0.06}]
+}
+
+# Lay out a row above the given channel bottom; returns the next free y
+set channel_count 0
+set row_right 0.0
+proc draw_row {items y0 extra_below order_below} {
+    global gap_same gap_other row_right channel_count
+    set items [with_taps $items]
+
+    # x positions and groups
+    set x 0.0
+    set previous ""
+    set placed {}
+    set frames {}
+    set margin 0.4
+    foreach item $items {
+        set frame [item_frame $item]
+        set key "[dict get $item well] [dict get $item body]"
+        if {$previous ne ""} {
+            set x [expr {$x + ($key eq $previous && [dict get $item kind] in {mos tap} ? $gap_same : $gap_other)}]
+        }
+        lappend placed [list $item $frame [on_grid $x]]
+        set x [expr {$x + [dict get $frame width]}]
+        set previous $key
+        if {[dict exists $frame margin]} { set margin [dict get $frame margin] }
+    }
+    set row_right [expr {max($row_right, $x)}]
+
+    # channel below: nets of the lower terminals
+    set nets $order_below
+    foreach {net kind px py} $extra_below { if {$net ni $nets} { lappend nets $net } }
+    foreach entry $placed {
+        foreach terminal [dict get [lindex $entry 1] below] {
+            if {[lindex $terminal 0] ni $nets} { lappend nets [lindex $terminal 0] }
+        }
+    }
+    set below "c[incr channel_count]"
+    set y [channel_add $below $y0 $nets]
+    foreach {net kind px py} $extra_below { add_pin $below $net $kind $px $py }
+    set base [expr {$y + 0.4}]
+
+    # devices
+    set height 0.0
+    set wells {}
+    foreach entry $placed {
+        lassign $entry item frame x
+        set height [expr {max($height, [dict get $frame height])}]
+        if {[info exists ::env(OSC_CORE_TRACE)]} {
+            puts "item [dict get $item kind] [dict get $item nets] [format %.2f $x] [format %.2f $base] [dict get $frame width] [dict get $frame height]"
+        }
+        if {[dict get $item kind] eq "tap"} {
+            draw_tap $item $x $base
+        } else {
+            place_cell [dict get $item info] $x $base
+        }
+        foreach terminal [dict get $frame below] {
+            lassign $terminal net kind tx ty
+            add_pin $below $net $kind [expr {$x + $tx}] [expr {$base + $ty}]
+        }
+        if {[dict get $item type] in {p ntap}} {
+            set right [expr {$x + [dict get $frame width]}]
+            set top [expr {$base + [dict get $frame height]}]
+            if {[llength $wells] && [lindex $wells end 0] eq [dict get $item body]
+                    && $x - [lindex $wells end 3] < 1.0} {
+                lset wells end 3 $right
+                lset wells end 4 [expr {max([lindex $wells end 4], $top)}]
+            } else {
+                lappend wells [list [dict get $item body] $x $base $right $top]
+            }
+        }
+    }
+    foreach well $wells {
+        lassign $well net x1 y1 x2 y2
+        draw_rect nwell [expr {$x1 - 0.1}] [expr {$y1 - 0.1}] [expr {$x2 + 0.1}] [expr {$y2 + 0.1}]
+    }
+
+    # channel above: nets of the upper terminals
+    set nets {}
+    foreach entry $placed {
+        foreach terminal [dict get [lindex $entry 1] above] {
+            if {[lindex $terminal 0] ni $nets} { lappend nets [lindex $terminal 0] }
+        }
+    }
+    set above "c[incr channel_count]"
+    set y [channel_add $above [expr {$base + $height + $margin}] $nets]
+    foreach entry $placed {
+        lassign $entry item frame x
+        foreach terminal [dict get $frame above] {
+            lassign $terminal net kind tx ty
+            add_pin $above $net $kind [expr {$x + $tx}] [expr {$base + $ty}]
+        }
+    }
+    return [expr {$y + 0.4}]
+}
+
+# Array columns, spines and the vss bus enter the gates' lower channel
+set array_pins {}
+dict for {key low} $column_low {
+    lassign $key j net
+    lappend array_pins $net m4 [slot_x $j $net] [expr {$low - 0.25}]
+}
+dict for {net low} $plate_low {
+    if {$net eq "vss"} {
+        lappend array_pins $net m3 $bus_x [expr {$low - 0.25}]
+    } else {
+        lappend array_pins $net m4 [slot_x [dict get $spine_column $net] $net] [expr {$low - 0.25}]
+    }
+}
+
+puts "osc_core: placing the gates and buffers"
+set y [expr {$array_top + 1.6}]
+set y [draw_row [dict get $row_items gates] $y $array_pins {n1 -1 c4t -2 c3t -3 n2 -4 c3b -5 c4b -6 vss}]
+foreach {row names} $rows {
+    puts "osc_core: row $row"
+    set y [draw_row [dict get $row_items $row] $y {} {}]
+}
+
+# ---------------------------------------------------------------------------
+# Straps, tracks and the links between channels
+
+set net_channels [dict create]
+dict for {name channel} $channels {
+    dict for {net ty} [dict get $channel tracks] { dict lappend net_channels $net $name }
+}
+# Each link is placed near its own pins, clear of other links and of the
+# metal3 pads of via stacks
+set obstacles {}
+dict for {name channel} $channels {
+    foreach p [dict get $channel pins] {
+        lassign $p net kind px py
+        if {$kind ne "m1"} { lappend obstacles [list $px [track_y $name $net] [track_y $name $net]] }
+    }
+}
+set links {}
+dict for {net names} $net_channels {
+    if {[llength $names] < 2} { continue }
+    set ends {}
+    set ys {}
+    foreach name $names {
+        set xs {}
+        foreach p [dict get $channels $name pins] {
+            if {[lindex $p 0] eq $net} { lappend xs [lindex $p 2] }
+        }
+        set xs [lsort -real $xs]
+        lappend ends [lindex $xs 0] [lindex $xs end]
+        lappend ys [track_y $name $net]
+    }
+    set ends [lsort -real $ends]
+    set ys [lsort -real $ys]
+    lappend links [list $net [lindex $ends [expr {[llength $ends] / 2}]] [lindex $ys 0] [lindex $ys end]]
+}
+set link_x [dict create]
+foreach link [lsort -decreasing -command {apply {{a b} {
+        set difference [expr {([lindex $a 3] - [lindex $a 2]) - ([lindex $b 3] - [lindex $b 2])}]
+        expr {$difference > 0 ? 1 : ($difference < 0 ? -1 : 0)}}}} $links] {
+    lassign $link net best low high
+    for {set step 0} {$step < 2000} {incr step} {
+        set x [on_grid [expr {$best + ($step % 2 ? 1 : -1) * ($step + 1) / 2 * 0.45}]]
+        if {$x < 0.5} { continue }
+        set clear 1
+        foreach other $obstacles {
+            lassign $other ox olow ohigh
+            if {abs($ox - $x) < $link_pitch && $olow < $high + 0.9 && $ohigh > $low - 0.9} { set clear 0; break }
+        }
+        if {$clear} { break }
+    }
+    dict set link_x $net $x
+    lappend obstacles [list $x $low $high]
+}
+
+dict for {name channel} $channels {
+    set spans [dict create]
+    foreach p [dict get $channel pins] {
+        lassign $p net kind px py
+        draw_pin $name $net $kind $px $py
+        dict lappend spans $net $px
+    }
+    dict for {net ty} [dict get $channel tracks] {
+        if {![dict exists $spans $net]} { continue }
+        set xs [dict get $spans $net]
+        if {[dict exists $link_x $net]} { lappend xs [dict get $link_x $net] }
+        set xs [lsort -real $xs]
+        draw_wire m2 [expr {[lindex $xs 0] - 0.2}] $ty [expr {[lindex $xs end] + 0.2}] $ty 0.34
+        if {[dict exists $link_x $net]} { draw_via via2 [dict get $link_x $net] $ty }
+    }
+}
+
+dict for {net lx} $link_x {
+    set ys {}
+    foreach name [dict get $net_channels $net] { lappend ys [track_y $name $net] }
+    set ys [lsort -real $ys]
+    draw_wire m3 $lx [expr {[lindex $ys 0] - 0.25}] $lx [expr {[lindex $ys end] + 0.25}] 0.5
+}
+
+# Ports, labelled on their first track in the order of the subcircuit
+set index 0
+foreach port $ports {
+    incr index
+    set found ""
+    dict for {name channel} $channels {
+        if {$found eq "" && [dict exists $channel tracks $port]} { set found $name }
+    }
+    if {$found eq ""} { fail "port $port has no track" }
+    set ty [track_y $found $port]
+    set xs {}
+    foreach p [dict get $channels $found pins] {
+        if {[lindex $p 0] eq $port} { lappend xs [lindex $p 2] }
+    }
+    if {[dict exists $link_x $port]} { lappend xs [dict get $link_x $port] }
+    set lx [lindex [lsort -real $xs] 0]
+    box [um [expr {$lx - 0.1}]] [um [expr {$ty - 0.1}]] [um [expr {$lx + 0.1}]] [um [expr {$ty + 0.1}]]
+    label $port c met2
+    port make $index
+}
+
+select top cell
+lassign [box values] bx1 by1 bx2 by2
+puts [format "osc_core: %.1f x %.1f um" [expr {($bx2 - $bx1) / 200.0}] [expr {($by2 - $by1) / 200.0}]]
+writeall force
+gds write osc_core.gds
+puts "osc_core: wrote osc_core.gds"
+quit -noprompt
