@@ -126,7 +126,10 @@ set rows {
     }
     buffer2_p {
         XMP1 XMP2 XMP2 XMP1 XMPW*8 XMPC1 XMPC2 XMPC2 XMPC1 XMPS1 XMPS2 XMPS2 XMPS1
-        XMPS1 XMPS2 XMPS2 XMPS1 XMPO*26 XMPT*5 XMPB XMPR1 XMPR2 XMPCP XCB
+        XMPS1 XMPS2 XMPS2 XMPS1 XMPT*5 XMPB XMPR1 XMPR2 XMPCP
+    }
+    buffer2_out {
+        XMPO*26 XCB
     }
 }
 
@@ -450,6 +453,7 @@ set track_offset 2.16
 set slot_pitch 0.72
 set ring_channel 2.0
 set row_channel 2.6
+set row_track_pitch 0.6
 set x 0.0
 for {set j 0} {$j < $cols + 2} {incr j} {
     set ring [expr {$j == 0 || $j == $cols + 1}]
@@ -523,7 +527,7 @@ for {set i 0} {$i < $rows_inner + 2} {incr i} {
         set stub_x [expr {$x0 + 0.3}]
         set plate_bottom [expr {$y0 - 0.2}]
         set slot [lsearch $bottom_slots $bottom]
-        set track_y [expr {[lindex $row_y $i] - 0.2 - 0.95 - $slot * 0.6}]
+        set track_y [expr {[lindex $row_y $i] - 0.2 - 0.95 - $slot * $row_track_pitch}]
         draw_rect m3 [expr {$stub_x - 0.25}] [expr {$plate_bottom - 0.45}] [expr {$stub_x + 0.25}] [expr {$plate_bottom + 0.1}]
         draw_via via2 $stub_x [expr {$plate_bottom - 0.2}]
         draw_via via1 $stub_x [expr {$plate_bottom - 0.2}]
@@ -542,7 +546,7 @@ set bus_x -1.7
 set plate_low [dict create]
 dict for {key xs} $row_span {
     lassign $key i net
-    set ty [expr {[lindex $row_y $i] - 0.2 - 0.95 - [lsearch $bottom_slots $net] * 0.6}]
+    set ty [expr {[lindex $row_y $i] - 0.2 - 0.95 - [lsearch $bottom_slots $net] * $row_track_pitch}]
     if {$net eq "vss"} {
         lappend xs $bus_x
         draw_via via2 $bus_x $ty
@@ -795,6 +799,7 @@ proc draw_row {items y0 extra_below order_below} {
         if {[dict exists $frame margin]} { set margin [dict get $frame margin] }
     }
     set row_right [expr {max($row_right, $x)}]
+    puts [format "osc_core: %d items, %.1f um wide" [llength $items] $x]
 
     # channel below: nets of the lower terminals
     set nets $order_below
