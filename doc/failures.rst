@@ -2,7 +2,7 @@ Design failures
 ===============
 
 Each note gives what failed, its cause and the fix. Figures name the run
-that showed them. All runs are on the schematic.
+that showed them. Runs are on the schematic unless a note says otherwise.
 
 Wide multi-finger devices stopped the simulator
 -----------------------------------------------
@@ -252,3 +252,35 @@ also move the figures: the ratio at tt read 15.959 at 2.5 MHz and 16.003 at
 25 MHz (15.983 and 15.985 before) and calib at tt with voff = +12 mV read
 283.3 mV instead of 274.8 mV, both at final code 8. Those benches keep
 their settings until their figures are compared at every corner.
+
+The drawn core left buffer1 with 39 degrees of phase margin
+-----------------------------------------------------------
+
+The first drawn core passed DRC and LVS, but the ``osc_core_pm`` bench on
+its extracted netlist read 46.7 and 52.5 deg for buffer1 at tt and 39.0
+and 40.3 deg at ff_hot, and 45.7 deg for buffer2 at tt, where the same
+bench on the schematic reads 62.0 to 78.3 deg. The extraction put 300 to
+350 fF of wiring on c3b, c4b, n1 and n2 and 100 to 160 fF on buffer-internal
+nets. Every capacitor was interleaved over all 13 columns, so each column
+carried a metal4 track for every node, and each far-side plate ran a
+metal2 track across every row. The links between channels all stood at the
+right edge of the block, so every linked net's tracks ran across the whole
+width, and the compensation capacitors sat in a row of their own above
+both buffers.
+
+Switching off the wiring of single nets in the extracted netlist at
+ff_hot showed that the far-side plates c3b and c4b, which buffer1 drives
+through S4 and S6, cost about 7.5 deg, and buffer1's mirror node c1 about
+4.5 deg for 27 fF.
+
+Fix: the array now deals its point-symmetric pairs in bands from the centre
+column outwards (C3 and C4 in the middle), neighbouring columns share one
+channel, each far-side plate is collected by one vertical spine next to its
+units, each link is placed next to its own pins, and the compensation
+capacitors sit in the rows beside the output devices. The full sign-off
+run of ``signoff/osc_core.toml`` then read 55.3 and 55.5 deg for buffer1 at
+ff_hot and at least 61.0 deg elsewhere (extracted, capacitance only), with
+94 to 148 fF left on each node and plate. The 0.3 deg of margin at ff_hot
+is thin. Interleaving the capacitors again will need shorter or shielded
+plate wiring first.
+

@@ -420,49 +420,79 @@ foreach {name count} $counts { if {$name ni $order} { lappend order $name } }
 set sites [assign_sites $rows_inner $cols $counts $trims $order]
 puts "osc_core: array of $rows_inner x $cols units inside a ring of dummies"
 
-# Nets in each column's channel: the column's top plates, then the spines
-# that collect the far-side plates next to their units
+# Columns share channels in mirrored pairs, and the centre column splits
+# between the two channels beside it, so that the channels stay
+# point-symmetric. Gap g lies between columns g and g + 1.
+proc serving_gap {i j} {
+    global cols rows_inner
+    set centre [expr {($cols + 1) / 2.0}]
+    if {$j == $centre} {
+        return [expr {$i < ($rows_inner + 1) / 2.0 ? $j - 1 : $j}]
+    }
+    if {$j > $centre} {
+        return [expr {$cols - [serving_gap [expr {$rows_inner + 1 - $i}] [expr {$cols + 1 - $j}]]}]
+    }
+    set left [expr {$cols / 2}]
+    if {$j % 2} { return $j }
+    return [expr {$j == $left && $left % 2 ? $j : $j - 1}]
+}
+
+# Nets in each channel: the top plates it serves, then the spines that
+# collect the far-side plates next to their units
 set top_slots {n1 c4t c3t n2}
 set bottom_slots {c3b vss c4b}
-set column_nets [dict create]
+set gap_nets [dict create]
 set plate_columns [dict create]
 dict for {site what} $sites {
     set name [lindex $what 0]
     if {$name eq "dummy"} { continue }
     lassign [dict get $plates $name] top bottom
-    dict lappend column_nets [expr {[lindex $site 1] + 1}] $top
-    if {$bottom ne "vss"} { dict lappend plate_columns $bottom [expr {[lindex $site 1] + 1}] }
+    set i [expr {[lindex $site 0] + 1}]
+    set j [expr {[lindex $site 1] + 1}]
+    dict lappend gap_nets [serving_gap $i $j] $top
+    if {$bottom ne "vss"} { dict lappend plate_columns $bottom $j }
 }
-dict for {j nets} $column_nets {
+dict for {g nets} $gap_nets {
     set ordered {}
     foreach net $top_slots { if {$net in $nets} { lappend ordered $net } }
-    dict set column_nets $j $ordered
+    dict set gap_nets $g $ordered
 }
-set spine_column [dict create]
+set spine_gap [dict create]
 dict for {net columns} $plate_columns {
     set mean [expr {[tcl::mathop::+ {*}$columns] / double([llength $columns])}]
-    set j [expr {min($cols, max(1, int(round($mean))))}]
-    dict set spine_column $net $j
-    dict lappend column_nets $j $net
+    set best ""
+    dict for {g nets} $gap_nets {
+        set score [expr {abs($g + 0.5 - $mean) * 100 + [llength $nets]}]
+        if {$best eq "" || $score < $best_score} { set best $g; set best_score $score }
+    }
+    dict set spine_gap $net $best
+    dict lappend gap_nets $best $net
 }
 
 # Column and row geometry, ring included. Metal3 that is not a bottom plate
 # keeps 1.34 um from every MIM, so the jumpers and tracks sit mid-channel.
 set jumper_offset 1.4
 set track_offset 2.16
-set slot_pitch 0.72
-set ring_channel 2.0
+set slot_pitch 1.2
+set narrow_gap 1.2
 set row_channel 2.6
 set row_track_pitch 0.6
 set x 0.0
 for {set j 0} {$j < $cols + 2} {incr j} {
-    set ring [expr {$j == 0 || $j == $cols + 1}]
-    set side [expr {$ring ? $ring_depth : $unit_side}]
-    set slots [expr {[dict exists $column_nets $j] ? [llength [dict get $column_nets $j]] : 0}]
+    set side [expr {$j == 0 || $j == $cols + 1 ? $ring_depth : $unit_side}]
     lappend column_x [expr {$x + 0.2}]
     lappend column_w $side
-    set channel [expr {$slots ? $track_offset + ($slots - 1) * $slot_pitch + 0.25 + 1.14 : $ring_channel}]
-    set x [expr {$x + $side + 0.4 + $channel}]
+    set x [expr {$x + $side + 0.4}]
+    if {$j <= $cols} {
+        set slots 0
+        foreach g [list $j [expr {$cols - $j}]] {
+            if {[dict exists $gap_nets $g]} { set slots [expr {max($slots, [llength [dict get $gap_nets $g]])}] }
+        }
+        set width [expr {$slots ? 2 * $track_offset + ($slots - 1) * $slot_pitch : $narrow_gap}]
+        lappend gap_x $x
+        lappend gap_w $width
+        set x [expr {$x + $width}]
+    }
 }
 set array_right $x
 set y 0.0
@@ -475,10 +505,9 @@ for {set i 0} {$i < $rows_inner + 2} {incr i} {
 }
 set array_top $y
 
-proc slot_x {j net} {
-    global column_x column_w column_nets track_offset slot_pitch
-    set channel_x [expr {[lindex $column_x $j] + [lindex $column_w $j] + 0.2}]
-    return [expr {$channel_x + $track_offset + [lsearch [dict get $column_nets $j] $net] * $slot_pitch}]
+proc slot_x {g net} {
+    global gap_x gap_nets track_offset slot_pitch
+    return [expr {[lindex $gap_x $g] + $track_offset + [lsearch [dict get $gap_nets $g] $net] * $slot_pitch}]
 }
 
 # Units with their top and bottom connections
@@ -502,30 +531,38 @@ for {set i 0} {$i < $rows_inner + 2} {incr i} {
             set l $side
         }
         mim_unit $x0 $y0 $w $l
-        set channel_x [expr {[lindex $column_x $j] + [lindex $column_w $j] + 0.2}]
         set yc [on_grid [expr {$y0 + $l / 2.0}]]
+        set stub_x [expr {$x0 + 0.3}]
+        set plate_bottom [expr {$y0 - 0.2}]
 
         if {$name eq "dummy"} {
-            # dummy: top plate tied to its own bottom plate beside the MIM
-            draw_wire m3 [expr {$x0 + $w}] $yc [expr {$x0 + $w + 0.9}] $yc 0.5
-            draw_wire m4 [expr {$x0 + $w - 0.3}] $yc [expr {$x0 + $w + 0.6}] $yc 0.5
-            draw_via via3 [expr {$x0 + $w + 0.6}] $yc
+            # dummy: top plate tied to its own bottom plate on the tab below
+            draw_wire m4 $stub_x $yc $stub_x [expr {$plate_bottom - 0.2}] 0.42
+            draw_via via3 $stub_x [expr {$plate_bottom - 0.2}]
         } else {
-            # top plate: metal4 to mid-channel, metal3 under the tracks
-            set track_x [slot_x $j $top]
-            draw_wire m4 [expr {$x0 + $w - 0.3}] $yc [expr {$channel_x + $jumper_offset}] $yc 0.5
-            draw_via via3 [expr {$channel_x + $jumper_offset}] $yc
-            draw_wire m3 [expr {$channel_x + $jumper_offset}] $yc $track_x $yc 0.5
-            draw_via via3 $track_x $yc
-            set key [list $j $top]
-            if {![dict exists $column_low $key] || [dict get $column_low $key] > $yc} {
-                dict set column_low $key $yc
+            # top plate: metal4 to mid-channel, metal3 under the tracks; the
+            # two columns of a pair use different heights
+            set g [serving_gap $i $j]
+            set track_x [slot_x $g $top]
+            if {$g == $j} {
+                set jumper_x [expr {[lindex $gap_x $g] + $jumper_offset}]
+                set jumper_y [expr {$yc + 0.5}]
+                draw_wire m4 [expr {$x0 + $w - 0.3}] $jumper_y $jumper_x $jumper_y 0.5
+            } else {
+                set jumper_x [expr {[lindex $gap_x $g] + [lindex $gap_w $g] - $jumper_offset}]
+                set jumper_y [expr {$yc - 0.5}]
+                draw_wire m4 $jumper_x $jumper_y $stub_x $jumper_y 0.5
+            }
+            draw_via via3 $jumper_x $jumper_y
+            draw_wire m3 $jumper_x $jumper_y $track_x $jumper_y 0.5
+            draw_via via3 $track_x $jumper_y
+            set key [list $g $top]
+            if {![dict exists $column_low $key] || [dict get $column_low $key] > $jumper_y} {
+                dict set column_low $key $jumper_y
             }
         }
 
         # bottom plate: a tab, then metal1 down to the row's metal2 track
-        set stub_x [expr {$x0 + 0.3}]
-        set plate_bottom [expr {$y0 - 0.2}]
         set slot [lsearch $bottom_slots $bottom]
         set track_y [expr {[lindex $row_y $i] - 0.2 - 0.95 - $slot * $row_track_pitch}]
         draw_rect m3 [expr {$stub_x - 0.25}] [expr {$plate_bottom - 0.45}] [expr {$stub_x + 0.25}] [expr {$plate_bottom + 0.1}]
@@ -551,7 +588,7 @@ dict for {key xs} $row_span {
         lappend xs $bus_x
         draw_via via2 $bus_x $ty
     } else {
-        set spine [slot_x [dict get $spine_column $net] $net]
+        set spine [slot_x [dict get $spine_gap $net] $net]
         lappend xs $spine
         draw_via via2 $spine $ty
         draw_via via3 $spine $ty
@@ -820,9 +857,6 @@ proc draw_row {items y0 extra_below order_below} {
     foreach entry $placed {
         lassign $entry item frame x
         set height [expr {max($height, [dict get $frame height])}]
-        if {[info exists ::env(OSC_CORE_TRACE)]} {
-            puts "item [dict get $item kind] [dict get $item nets] [format %.2f $x] [format %.2f $base] [dict get $frame width] [dict get $frame height]"
-        }
         if {[dict get $item kind] eq "tap"} {
             draw_tap $item $x $base
         } else {
@@ -871,14 +905,14 @@ proc draw_row {items y0 extra_below order_below} {
 # Array columns, spines and the vss bus enter the gates' lower channel
 set array_pins {}
 dict for {key low} $column_low {
-    lassign $key j net
-    lappend array_pins $net m4 [slot_x $j $net] [expr {$low - 0.25}]
+    lassign $key g net
+    lappend array_pins $net m4 [slot_x $g $net] [expr {$low - 0.25}]
 }
 dict for {net low} $plate_low {
     if {$net eq "vss"} {
         lappend array_pins $net m3 $bus_x [expr {$low - 0.25}]
     } else {
-        lappend array_pins $net m4 [slot_x [dict get $spine_column $net] $net] [expr {$low - 0.25}]
+        lappend array_pins $net m4 [slot_x [dict get $spine_gap $net] $net] [expr {$low - 0.25}]
     }
 }
 

@@ -35,8 +35,9 @@ estimated junction areas and wire loads, simulated by `signoff run
 signoff/hometone.toml` inside `.ci/run` on a clean clone of commit
 d91c742, the commit before the one that updated this table (reltol 3e-3, 30
 fixed-seed mismatch samples for the offset rows and 3 for the drift row).
-No layout exists yet, so no figure is extracted, and the
-real-number model is not written yet. The table is copied from the run's
+The drawn oscillator core (see "Oscillator core layout") is signed off on
+its own and is not yet simulated in these rows, so no figure here is
+extracted, and the real-number model is not written yet. The table is copied from the run's
 `spec/table.md`. Each row that is missed stands in `signoff/pending` with
 its reason.
 
@@ -131,6 +132,69 @@ minutes (startup, tone). The sign-off run of commit 35d6d4e, with three
 single-bench runs beside it for its first 30 minutes, took 113 minutes and
 587 CPU-minutes, its longest run 23 minutes.
 
+## Oscillator core layout
+
+`make layout` draws osc_core in Magic from `layout/osc_core.tcl` and writes
+`build/layout/osc_core.gds`. The script places every device with Magic's
+sky130A generators and wires it with straps and one metal2 track per net
+in the channel above and below each device row. Metal3 links join the
+channels of a net.
+
+![Drawn oscillator core](doc/osc_core.png)
+
+The capacitor array sits at the bottom, with 13 x 13 unit sites in a ring
+of narrower dummies. The units are placed in point-symmetric pairs, so
+that every capacitor's centroid lies at the centre of the array. C3 and C4
+take the centre columns and C1 and C2 the outer ones, which keeps the plate
+wiring short but does not interleave the capacitors. The MIM top plate is
+on the node side (n1, n2, c3t, c4t). The transmission gates form one row
+above the array, with their clock tracks on the side away from it, and the
+two buffers follow in four rows, their input pairs in ABBA order. The
+script stops with an error if the drawn cap_mim_m3_1 exceeds 3 pF. Sizes,
+finger counts, unit counts and the order of each row are variables at the
+top of the script.
+
+`signoff run signoff/osc_core.toml` checks the drawn core: DRC (KLayout's
+deck and Magic's full rules), LVS against `cells/osc_core.spice` and the
+phase margin of both buffers on the extracted core (bench `osc_core_pm`, the
+same loads and loop breaking as `pm`). The run of the commit that added
+this section passed with these figures:
+
+| Item | Result |
+|---|---|
+| size | 123.0 x 258.1 um, 31842 um^2 |
+| DRC, KLayout and Magic | 0 errors |
+| LVS | match, 300 devices and 19 ports after merging |
+| drawn cap_mim_m3_1, dummies included | 2827 fF from the generator's area and edge terms |
+| wiring capacitance, all nets | 1992 fF |
+
+| Net | Wiring, fF |
+|---|---|
+| n1 | 147.6 |
+| n2 | 140.3 |
+| c3t | 105.2 |
+| c4t | 104.1 |
+| c3b | 94.1 |
+| c4b | 139.6 |
+| v01 | 41.1 |
+| v02 | 54.6 |
+
+| Phase margin, deg | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| buffer1, sampling and transfer phase, extracted | 64.4, 70.8 | 78.8, 86.1 | 55.3, 55.5 |
+| buffer2, sampling and transfer phase, extracted | 61.0, 71.6 | 77.1, 87.8 | 83.6, 87.5 |
+| buffer1, same bench on the schematic | 70.7 to 78.3 | 88.8 to 97.5 | 62.0 to 63.9 |
+| buffer2, same bench on the schematic | 72.8 to 80.3 | 90.2 to 103.2 | 88.8 to 91.1 |
+
+The extracted netlist holds capacitance only. The wiring on nodes 1 and 2
+and on the node-side plates is several times the schematic's estimate of
+15 fF, and part of it couples one node to another (24 fF from n1 to c4t,
+14 fF from n1 to n2). No track is shielded yet. The schematic no longer
+carries estimated wire loads on n1 and n2, since the drawn core has its
+own. `osc_core_sch` keeps the 20 fF estimates on v01 and v02.
+
+`make picture` redraws `doc/osc_core.png` from the built GDS with KLayout.
+
 ## Ports
 
 | Port | Direction | Function |
@@ -154,9 +218,11 @@ every failing item is on the list in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
-| `make` | compiles the search logic for d_cosim and checks the generated capacitor array |
+| `make` | compiles the search logic for d_cosim, checks the generated capacitor array and draws the oscillator core |
 | `make test` | runs the measurement tools' tests, then `signoff run` on every configuration in `signoff/` |
 | `make demo` | runs the whole circuit at tt and 25 MHz: enable, the search, the steady tone |
+| `make layout` | draws the oscillator core in Magic into `build/layout/` |
+| `make picture` | writes `doc/osc_core.png` from the drawn core |
 | `make times` | prints each bench's run time in the last sign-off run (also the end of `make test`) |
 | `signoff sim signoff/hometone.toml BENCH --corner tt` | one bench at one corner, while you work |
 
@@ -172,4 +238,5 @@ The test command is `make test`; `.ci/run` installs what it needs and calls it.
 | tools/ | tone ratio, distortion, amplitude, start-up and drift measurement in Tcl |
 | tests/ | tests of the tools, with their generated inputs in `tests/cases/` |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design review findings and design failures |
+| layout/ | the oscillator core's Magic script and its picture script |
+| doc/ | design review findings, design failures and the core's picture |
