@@ -2,9 +2,16 @@
 .param fclk=25e6 voff=0 ncycles1=1e9 fclk2=25e6 ten=0
 .param side=0
 .include $ROOT/benches/sources.spice
+* leaf cells too, so that the drawn core's own configuration can run this deck;
+* where a configuration lists a cell, its copy here is dropped
+.include $ROOT/cells/bias.spice
+.include $ROOT/cells/buffer2.spice
+.include $ROOT/cells/tg.spice
+.include $ROOT/cells/inv.spice
+.include $ROOT/cells/nor2.spice
+.include $ROOT/cells/follower.spice
 .include $ROOT/cells/window_bias.spice
 .include $ROOT/cells/osc_core.spice
-.include $ROOT/cells/osc_core_sch.spice
 .include $ROOT/cells/atten.spice
 .include $ROOT/cells/vcm_buffer.spice
 
