@@ -56,10 +56,10 @@ test: tools-test signoff
 demo: all
 	tclsh tools/demo.tcl
 
-# tight-option tone at every corner and both clock ends, about 50 CPU-minutes a run
+# tight-option tone at every corner and both clock ends, 5 to 10 CPU-minutes a run
 REFERENCE_CORES ?= 6
 reference: all
-	$(SIGNOFF) sim signoff/hometone.toml reference --at fclk=2.5e6,25e6 -j $(REFERENCE_CORES) --out build/reference
+	$(SIGNOFF) sim signoff/hometone.toml reference --at fclk=2.5e6,25e6 --at cycles=336 -j $(REFERENCE_CORES) --out build/reference
 
 # shortest bench of each block at the crossings beyond the three corners
 CROSSING_BENCHES ?= window tg buffer2_dc buffer2_ac bias_dc clkgen_tran comparator_tran offset hold core_start pm

@@ -16,10 +16,11 @@
 .include $ROOT/cells/window_bias.spice
 .include $ROOT/cells/osc_core.spice
 .include $ROOT/cells/atten.spice
+.include $ROOT/cells/vcm_buffer.spice
 
 * references and bias as in the top level
 Xbias ibias ib_buf1 ib_buf2 ib_vcm ib_win ib_fol ib_rep ib_spare vdd 0 bias
-Xvcm vbias vcm vcm ib_vcm vdd 0 buffer2
+Xvcm vbias vcm_out vcm_out vcm ib_vcm vdd 0 vcm_buffer
 Xwin vbias vref vcm ib_win vhi vlo vdd 0 window_bias
 
 * phases from the clock generator, the core's reset held off
