@@ -1,43 +1,86 @@
-* calib: amplitude after the search, with the comparison offset on vref
+* calib: amplitude after the search, with the comparison offset at the replica
+* The blocks of cells/hometone.spice are placed here, connected as there,
+* except that the replica's gate has its own reference at vref + voff through
+* 1 kohm like vref. The offset then moves the comparison alone and leaves the
+* oscillator's window, which vref also sets, where it is.
 .param fclk=25e6 voff=0 ncycles1=1e9 fclk2=25e6
-.param ten={2.5/fclk}
+.param tc={1/fclk} ten={2.5*tc}
 .include $ROOT/benches/sources.spice
 .include $ROOT/cells/window_bias.spice
 .include $ROOT/cells/osc_core.spice
 .include $ROOT/cells/atten.spice
-.include $ROOT/cells/hometone.spice
 
-Xdut clk en ibias vbias vref out code0 code1 code2 code3 done vdd 0 hometone
+* bias and references
+Xbias ibias ib_buf1 ib_buf2 ib_vcm ib_win ib_fol ib_rep ib_spare vdd 0 bias
+Xvcm vbias vcm vcm ib_vcm vdd 0 buffer2
+Xwin vbias vref vcm ib_win vhi vlo vdd 0 window_bias
 
-.tran 0.4n 13.4u 0 2n
+* clocks and search
+Xclk clk en arst cmpen p1 p1b p2 p2b rst rstb cmpclk atop atopb abot abotb vdd 0 clkgen
+Xctrl clk en cmp code0 code1 code2 code3 done arst cmpen vdd 0 ctrl vhigh={vdd}
+
+* oscillator, attenuator and output follower
+Xcore p1 p1b p2 p2b rst rstb vcm vbias vref vhi vlo ib_buf1 ib_buf2 v01 v01 v02 v02 vdd 0 osc_core
+Xatt v02 vcm vbias top code0 code1 code2 code3 atop atopb abot abotb p1 p1b p2 p2b vdd 0 atten
+Xfol top out ib_fol vdd 0 follower
+
+* replica on its own reference, and the comparator
+Vvrep vrep_src 0 {0.95 + 0.25 + voff}
+Rvrep vrep_src vrep 1k
+Xrep vrep rep ib_rep vdd 0 follower
+Xrload rep 0 replica_load
+Xcmp out rep cmpclk cmp cmpn vdd 0 comparator
+
+* estimated wiring on the follower gate and vcm
+Cw1 top 0 10f
+Cw2 vcm 0 30f
+
+* clock period as a vector for the measures
+Vperiod period 0 {tc}
+Rperiod period 0 1k
+
+* Limit the step to 0.2 ns. With 2 ns the trapezoidal rule carried charge
+* errors through every switch edge and v02 settled 3% high, 10 mV at the
+* load; 0.2 ns is within 1 mV of a run at 0.1 ns and reltol 1e-4.
+.tran {0.01*tc} {335*tc} 0 0.2n
 .control
 set num_threads=1
-save v(out) v(done) v(code0) v(code1) v(code2) v(code3) v(vdd) i(Vdd)
+set wr_singlescale
+set wr_vecnames
+save out rep cmp cmpclk period done code0 code1 code2 code3 vdd i(Vdd)
 run
+let tc = v(period)[0]
+
+* comparator record for the decision check
+wrdata decisions.txt v(cmpclk) v(out) v(rep) v(cmp)
 
 * end of the search
 meas tran tdone when v(done)=0.9 rise=1
-let t1 = tdone + 4*40n
-let t2 = t1 + 128*40n
-let t0 = 2.5*40n
+let t1 = tdone + 4*tc
+let t2 = t1 + 128*tc
+let t0 = 2.5*tc
+let tend = 335*tc
 
-* tone at the load over eight periods after the search, and before it at code 8
+* tone at the load over eight periods after the search, and at code 8 before it
 meas tran load_max max v(out) from=$&t1 to=$&t2
 meas tran load_min min v(out) from=$&t1 to=$&t2
 let amp_mv = 1000*(load_max - load_min)/2
-meas tran pre_max max v(out) from=1.44u to=2.72u
-meas tran pre_min min v(out) from=1.44u to=2.72u
+let tpre1 = 36*tc
+let tpre2 = 68*tc
+meas tran pre_max max v(out) from=$&tpre1 to=$&tpre2
+meas tran pre_min min v(out) from=$&tpre1 to=$&tpre2
 let amp_precal_mv = 1000*(pre_max - pre_min)/2
 
 * supply power from enable to the end
 let supply_power = -i(Vdd)*v(vdd)
-meas tran power_w avg supply_power from=$&t0 to=13.4u
+meas tran power_w avg supply_power from=$&t0 to=$&tend
 let power_mw = 1000*power_w
 
 * final code
-let code = (v(code0) gt 0.9) + 2*(v(code1) gt 0.9) + 4*(v(code2) gt 0.9) + 8*(v(code3) gt 0.9)
+let half = v(vdd)[0]/2
+let code = (v(code0) gt half) + 2*(v(code1) gt half) + 4*(v(code2) gt half) + 8*(v(code3) gt half)
 let final_code = code[length(code)-1]
-let done_cycles = (tdone - t0)/40n
+let done_cycles = (tdone - t0)/tc
 print amp_mv amp_precal_mv power_mw final_code done_cycles
 .endc
 .end

@@ -18,8 +18,10 @@
 Xbias ibias ib_buf1 ib_buf2 ib_vcm ib_win ib_fol ib_rep ib_spare vdd 0 bias
 Xvcm vbias vcm vcm ib_vcm vdd 0 buffer2
 
-* tone from buffer2: 300 mV peak at f_clk/16 about vcm
-Vin in 0 sin(0.95 0.3 {fhold/16})
+* tone from buffer2: 300 mV peak at f_clk/16 about vcm, through 200 ohm, an
+* estimate of buffer2's closed-loop output impedance at the tone
+Vin in_src 0 sin(0.95 0.3 {fhold/16})
+Rin in_src in 200
 
 * non-overlapping phases as clkgen makes them, 2 ns gaps
 Vp1 p1 0 pulse(0 {vdd} 2n 0.5n 0.5n {tc/2-5n} {tc})

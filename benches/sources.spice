@@ -1,5 +1,5 @@
 * sources: bench supplies and references shared by every bench
-* The including deck sets fclk, ten (enable time) and voff, and for a clock
+* The including deck sets fclk and ten (enable time), and for a clock
 * that changes in the run, ncycles1 and fclk2 (otherwise 1e9 and fclk).
 
 * supply
@@ -21,7 +21,7 @@ Ribias ibias 0 10Meg
 * references through 1 kohm
 Vvbias vbias_src 0 0.95
 Rvbias vbias_src vbias 1k
-Vvref vref_src 0 {0.95 + 0.25 + voff}
+Vvref vref_src 0 {0.95 + 0.25}
 Rvref vref_src vref 1k
 
 * receiver front end

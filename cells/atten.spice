@@ -6,13 +6,13 @@
 * done.
 .subckt atten in vcm vbias top code0 code1 code2 code3 atop atopb abot abotb p1 p1b p2 p2b vdd vss
 
-* 40 fixed units, switched units 1 2 4 8, output-side 2 units (14 fF each)
+* 40 fixed units and switched units 1 2 4 8 (14 fF each). The 2 output-side
+* units sit in the follower, behind its input low-pass.
 XCF top botf sky130_fd_pr__cap_mim_m3_1 w=2.5 l=100
 XC0 top bot0 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
 XC1 top bot1 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=5
 XC2 top bot2 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=10
 XC3 top bot3 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=20
-XCO top vss sky130_fd_pr__cap_mim_m3_1 w=2.5 l=5
 
 * group selects: to in when neither the bit nor abot is set
 XG0 sel0 code0 abot vdd vss nor2

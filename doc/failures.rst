@@ -252,3 +252,90 @@ also move the figures: the ratio at tt read 15.959 at 2.5 MHz and 16.003 at
 25 MHz (15.983 and 15.985 before) and calib at tt with voff = +12 mV read
 283.3 mV instead of 274.8 mV, both at final code 8. Those benches keep
 their settings until their figures are compared at every corner.
+
+The offset bench read the simulator, not the comparison path
+------------------------------------------------------------
+
+After the follower's well junction lost its series resistance, ``signoff
+sim`` of the offset bench (30 samples, schematic, commit f26cf69) read a
+path offset sigma of 4.53, 4.23 and 3.64 mV and a mean of -3.5, -5.75 and
+0.15 mV at tt, ss_cold and ff_hot. At ss_cold every one of the 30
+comparator-alone samples read negative, with a mean near -7 mV. Three
+causes were found, each in the bench.
+
+- The bench stepped at up to 0.5 ns across the latch's regeneration. With
+  time points forced 50 ps apart for 1.5 ns after each strobe edge, the
+  same bench at ss_cold reads +0.25 mV without mismatch.
+- reltol 3e-3 lets a node stop up to 3.6 mV from its answer. Once the
+  followers had an input resistor (see the next note), tt sample 7 read
+  -7.32 mV at 3e-3, +1.68 mV at 1e-4 and +1.67 mV at 1e-4 with the
+  resistor shorted. Its comparator alone read -1.25 mV and +0.75 mV.
+- The follower gate was an ideal source. It is now driven as the
+  attenuator drives it: a staircase through 200 ohm and 55 MIM units,
+  with 20 fF of wiring. A reset switch first set the gate's level, but its
+  channel charge moved the whole staircase by +20 to +30 mV, so that the
+  trip of ff_hot sample 13 fell below the record. A 10 Mohm bleed to vref
+  now sets the level.
+
+The bench now runs at reltol 1e-4 with Sparse 1.3, writes each strobe's
+input and decision, and tools/decisions.tcl takes the offset as the input
+at which the decisions change, from the gate voltages that the run really
+reached. It also counts the decisions that disagree with that threshold,
+and every run so far counted none.
+
+The follower sink's bias sat below its compliance
+-------------------------------------------------
+
+At ss_cold the follower's bias input (ib_fol, ib_rep) sat at 0.19 V, below
+the 0.3 V that the bias block's cascode outputs need: its 2/1 pfet diode
+needed 1.43 V of Vsg at 10 uA, -40 C and 1.62 V. The diode and its mirror
+are now 16/8 lvt devices (see the next note for their size). The offset
+bench without mismatch reads 0.52 V at ss_cold and 1.16 V at ff_hot.
+
+The path offset sigma was 4.2 to 4.8 mV
+---------------------------------------
+
+With the bench corrected (reltol 1e-4), ``signoff sim`` read a path sigma
+of 4.16 mV at tt and 4.75 mV at ss_cold over 30 samples, against a
+comparator alone of 2.47 and 3.17 mV, so the followers added about 3.4 mV.
+A follower in weak inversion turns 1% of sink current into about 0.4 mV of
+Vgs, and the sink's current passed through three small mirrors. The first
+fix of the bias compliance had made the pfet mirror a 10/1 lvt pair, whose
+Vt sigma of 3.4 mV a device (10.9 mV um for pfet_01v8_lvt) gave about 7% of
+current a follower. The pfet mirror is now 16/8 lvt, the nfet diode 8/4,
+the two bias block outputs that feed the followers 8/4 with the W/L of the
+others, and the follower device 80/0.5 (0.86 mV a device).
+
+The load carried a kick that the comparator never saw
+------------------------------------------------------
+
+At the start of the sampling phase C3 and C4 switch onto v02 and vcm, and
+the attenuator's top plate dips by about 40 mV and then overshoots by about
+12 mV for 4 ns. The comparator strobes at the end of that phase, when the
+top plate has settled. In the strobe bench's circuit (code 8, cycles 48
+to 80, 2 ns step, before the follower's final sizes) the load's half peak-to-peak exceeded the half
+peak-to-peak at the strobes by 9.4 mV at tt and 9.7 mV at ff_hot, and
+amp_mv took the kick while the search did not.
+
+The follower now has an input low-pass of about 10 ns: 250 kohm of
+res_high_po with the attenuator's two output-side MIM units behind it, so
+that the attenuator's gain does not change. Filtering the recorded top
+plate showed that 5 ns still leaves 4 mV at the trough and 10 ns less than
+1 mV. The tone loses about 0.5% at f_clk/16, which the search takes up.
+The replica has the same filter, so both gates see the same source
+impedance. The ``strobe`` bench prints the difference (kick_mv) at a fixed
+code.
+
+The whole-circuit figures moved with the step limit
+---------------------------------------------------
+
+A 0.2 ns step limit instead of 2 ns moved calib's figure by 10 mV. The
+strobe bench's circuit at tt (code 8, 80 cycles, before the follower's
+final sizes), measured over cycles 48 to 80, read the tone at the strobes as
+239.5 mV with a 2 ns limit, 234.1 mV with 0.5 ns, 227.7 mV with 0.3 ns,
+229.0 mV with 0.2 ns and 230.0 mV with 0.1 ns and reltol 1e-4, and v02 as
+354 mV at 2 ns against 345 mV at 0.1 ns. The damped trapezoidal rule (xmu
+0.49, abstol 1 nA) at 2 ns read 238.9 mV. Time points forced 0.2 ns apart
+for 6 ns after each clock edge, with 2 ns between, read 230.2 mV but cost
+more than the plain 0.2 ns limit. The error is charge carried through the
+switch edges. The calib and strobe benches now limit the step to 0.2 ns.

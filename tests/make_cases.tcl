@@ -173,3 +173,39 @@ sampled_record sampled_neg_last.txt 40 {0.003 0.0 -0.0045 0.001}
 sampled_record sampled_pos_last.txt 40 {-0.003 0.0 0.0045 -0.001}
 sampled_record sampled_short.txt 10 {0.0}
 sampled_record sampled_no_clock.txt 40 {0.0} 0.0
+
+# Comparator records: one strobe a cycle, the input difference held through
+# the cycle and the decision changing 0.4 ns after the strobe
+proc decision_record {name differences decisions {swing 1.8}} {
+    global fclk
+    set rows {}
+    set previous 0
+    foreach difference $differences decision $decisions {
+        set start [expr {[llength $rows] / 5 / $fclk}]
+        set plus [expr {0.7 + $difference}]
+        foreach {offset clock level} [list 0.1e-9 0.0 $previous [expr {0.5 / $fclk - 0.1e-9}] 0.0 $previous \
+                [expr {0.5 / $fclk + 0.1e-9}] $swing $previous [expr {0.5 / $fclk + 0.5e-9}] $swing $decision \
+                [expr {1.0 / $fclk - 0.1e-9}] $swing $decision] {
+            lappend rows [list [expr {$start + $offset}] $clock $plus 0.7 [expr {$level * 1.8}]]
+        }
+        set previous $decision
+    }
+    lappend rows [list [expr {[llength $differences] / $fclk + 0.1e-9}] 0.0 $plus 0.7 [expr {$previous * 1.8}]]
+    write_record $name $rows
+}
+
+# Staircases of 0.5 mV steps through a trip at +2.25 mV, rising and falling
+set rising {}
+for {set k -20} {$k < 20} {incr k} {
+    lappend rising [expr {0.5e-3 * $k}]
+}
+set falling [lreverse $rising]
+decision_record decisions_rising.txt $rising [lmap d $rising {expr {$d > 2.25e-3}}]
+decision_record decisions_falling.txt $falling [lmap d $falling {expr {$d > 2.25e-3}}]
+decision_record decisions_flat.txt $rising [lmap d $rising {expr {1}}]
+decision_record decisions_no_clock.txt $rising [lmap d $rising {expr {$d > 0}}] 0.0
+
+# Decisions against zero with one wrong each way and one inside a 1 mV margin
+set inputs {3e-3 -3e-3 4e-3 -4e-3 0.5e-3 -2e-3 2e-3 -5e-3 5e-3 -1.5e-3}
+decision_record decisions_wrong_high_first.txt $inputs {1 1 0 0 0 0 1 0 1 0}
+decision_record decisions_wrong_low_first.txt $inputs {1 0 0 1 0 0 1 0 1 0}

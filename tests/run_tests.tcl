@@ -388,5 +388,32 @@ expect_failure "sampled: no clock" sampled \
 expect_failure "sampled: truncated record" sampled \
     [list --tran [case truncated_midline.txt]] "truncated"
 
+puts "# decisions"
+set columns {--clock 1 --plus 2 --minus 3 --decision 4}
+expect_figures "decisions: trip of a rising staircase" decisions \
+    [list --file [case decisions_rising.txt] {*}$columns --trip] {decision_offset_mv 2.25 0.001 decision_errors 0 0 decision_count 40 0}
+expect_figures "decisions: trip of a falling staircase" decisions \
+    [list --file [case decisions_falling.txt] {*}$columns --trip --name path] {path_offset_mv 2.25 0.001 path_errors 0 0 path_count 40 0}
+expect_figures "decisions: swapped inputs disagree" decisions \
+    [list --file [case decisions_rising.txt] --clock 1 --plus 3 --minus 2 --decision 4] {decision_errors 35 0}
+expect_figures "decisions: wrong high first" decisions \
+    [list --file [case decisions_wrong_high_first.txt] {*}$columns --margin 1] {decision_errors 2 0 decision_count 10 0}
+expect_figures "decisions: wrong low first" decisions \
+    [list --file [case decisions_wrong_low_first.txt] {*}$columns --margin 1] {decision_errors 2 0 decision_count 10 0}
+expect_figures "decisions: no margin counts the small input" decisions \
+    [list --file [case decisions_wrong_low_first.txt] {*}$columns] {decision_errors 3 0}
+expect_figures "decisions: skipped strobes" decisions \
+    [list --file [case decisions_wrong_low_first.txt] {*}$columns --margin 1 --skip 3 --min-decisions 5] {decision_errors 1 0 decision_count 7 0}
+expect_failure "decisions: no trip in the record" decisions \
+    [list --file [case decisions_flat.txt] {*}$columns --trip] "trip level lies outside the record"
+expect_failure "decisions: no clock" decisions \
+    [list --file [case decisions_no_clock.txt] {*}$columns] "no strobe in the record"
+expect_failure "decisions: too few strobes" decisions \
+    [list --file [case decisions_wrong_low_first.txt] {*}$columns --min-decisions 20] "10 complete strobes, 20 are needed"
+expect_failure "decisions: garbled record" decisions \
+    [list --file [case garbled.txt] {*}$columns] "not a number"
+expect_failure "decisions: truncated record" decisions \
+    [list --file [case truncated_midline.txt] {*}$columns] "truncated"
+
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

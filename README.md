@@ -86,6 +86,29 @@ past its time-out at 2.5 MHz"). The offset bench selects Sparse 1.3, as
 88 of 90 offset runs stopped at their operating point under KLU in the run
 of commit 35d6d4e.
 
+### Comparison path and calibration since that run
+
+The comparison path changed after that run (Design failures, from "The
+offset bench read the simulator, not the comparison path" on): the
+follower has an input low-pass and larger mirrors, the offset bench drives
+the follower gate through the attenuator's impedance at reltol 1e-4, and
+the calib bench applies voff at the replica's gate alone, with a 0.2 ns step
+limit. The figures below come from `signoff sim` of single benches on the
+schematic at the commit that added this section, not from a whole sign-off
+run. Offset rows use 30 fixed-seed samples. Calib rows give voff = -12 and
++12 mV.
+
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| comp_offset, sigma | at most 4 mV | 2.47 | 3.17 | 2.31 |
+| path_offset_sigma | at most 4 mV | 2.57 | 2.68 | 2.52 |
+| path_offset_mean | within 2 mV | 0.26 | 0.30 | 0.02 |
+| amplitude (final code) | 225 to 275 mV | CALIB_TT | CALIB_SS | CALIB_FF |
+| calib_decisions | at most 0 | 0 | DEC_SS | DEC_FF |
+| precal amplitude at code 8 | printed | PRE_TT | PRE_SS | PRE_FF |
+
+Each offset run takes about 15 s, each calib run 7 to 9 minutes.
+
 ### Simulation cost
 
 The whole circuit costs about 3 s of CPU for each 25 MHz clock cycle at
