@@ -339,3 +339,28 @@ final sizes), measured over cycles 48 to 80, read the tone at the strobes as
 for 6 ns after each clock edge, with 2 ns between, read 230.2 mV but cost
 more than the plain 0.2 ns limit. The error is charge carried through the
 switch edges. The calib and strobe benches now limit the step to 0.2 ns.
+
+The search runs out of range at ff_hot
+--------------------------------------
+
+With the follower's final sizes the calib bench (``signoff sim``,
+schematic, 0.2 ns step) read 241.6 and 265.5 mV at tt (final codes 6 and
+1), 255.4 and 274.2 mV at ss_cold (codes 8 and 4) and 241.7 and 241.8 mV at
+ff_hot (code 0 both) for voff = -12 and +12 mV. Every run judged its 112
+decisions against the comparator's input and found none that disagreed by
+more than 1 mV. At ff_hot the tone at code 8 is only 201.5 mV (228.4 mV at
+tt, 248.2 mV at ss_cold), so no code reaches the threshold and the search
+keeps every bit clear. The larger follower's gate capacitance and the
+input filter also cost the attenuator about 3% of gain, which moved the
+tt codes down. The range is to be set again with the oscillator core of
+higher amplitude. Not fixed.
+
+The offset bench is not yet converged to 1 mV
+---------------------------------------------
+
+ngspice on a copy of one offset run (tt sample 7, drawn with ngspice's
+default seed) read the path offset as -4.27 mV at the bench's setting
+(reltol 1e-4, 0.5 ns step, 50 ps points after each strobe) and -2.90 mV at
+reltol 1e-5 or with a 0.1 ns step, while the comparator alone read
+-2.25 mV in all three. The 30-sample figures in the README carry that
+error. Not fixed yet.

@@ -103,11 +103,18 @@ run. Offset rows use 30 fixed-seed samples. Calib rows give voff = -12 and
 | comp_offset, sigma | at most 4 mV | 2.47 | 3.17 | 2.31 |
 | path_offset_sigma | at most 4 mV | 2.57 | 2.68 | 2.52 |
 | path_offset_mean | within 2 mV | 0.26 | 0.30 | 0.02 |
-| amplitude (final code) | 225 to 275 mV | CALIB_TT | CALIB_SS | CALIB_FF |
-| calib_decisions | at most 0 | 0 | DEC_SS | DEC_FF |
-| precal amplitude at code 8 | printed | PRE_TT | PRE_SS | PRE_FF |
+| amplitude (final code) | 225 to 275 mV | 241.6 (6), 265.5 (1) | 255.4 (8), 274.2 (4) | 241.7 (0), 241.8 (0) |
+| calib_decisions | at most 0 | 0 | 0 | 0 |
+| precal amplitude at code 8 | printed | 228.4 | 248.2 | 201.5 |
 
-Each offset run takes about 15 s, each calib run 7 to 9 minutes.
+| strobe.kick_mv, load minus strobes, code 8 | printed | 0.62 | 0.18 | 1.33 |
+| strobe.vgs_diff_mv, at the crest strobe | printed | -0.19 | 0.13 | 0.09 |
+| top_plate_hold | within 5 mV | 0.10 | -0.25 | 0.11 |
+
+Each offset run takes about 15 s, each calib run 7 to 9 minutes. At ff_hot
+the search ends on code 0 with the present oscillator core, so the
+amplitude there is the attenuator's largest gain and not a calibrated
+figure.
 
 ### Simulation cost
 
