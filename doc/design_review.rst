@@ -213,3 +213,105 @@ not yet met, and the row stands in ``signoff/pending``.
      - The ratio is trimmed on C1 and C2 with quarter units, and the loss
        stays in whole units.
      - Bench ``coeff`` (ratio from its long record).
+
+Findings on the first circuit
+-----------------------------
+
+The first circuit that ran at every corner was reviewed again from
+``signoff sim`` runs of its netlists on the schematic, and from the ideal
+state equations where noted. Cases 23 to 30 give what was found, with the
+fix and the run that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covering run
+   * - 23
+     - The follower's p-well diode carries a series resistance of
+       900e-12 ohm per um^2 in the combined models, a few pico-ohms for
+       the follower's well. The matrix was ill-conditioned: the replica's
+       output wandered by 13 to 31 mV with its gate held, and one ff_hot
+       offset deck read -14.25 or +5.25 mV depending on the saved vectors.
+     - critical
+     - The junction uses the kit's resistor-free model with the corner's own
+       capacitance multipliers (``cells/well_diode.spice``). Its capacitance
+       is unchanged (143.4 fF at tt in both models).
+     - Bench ``offset`` (rows ``comp_offset``, ``path_offset_sigma``,
+       ``path_offset_mean``), ``hold`` and ``calib``, all measured again
+       after the change.
+   * - 24
+     - The latch regenerates in about 0.1 ns, and at a 0.5 ns step
+       ngspice recorded decisions of the wrong sign with 4 mV at the input,
+       which pulled the offset mean negative.
+     - major
+     - The offset bench runs at reltol 1e-4 with time points 50 ps apart
+       for 1.5 ns after each strobe. The calib bench checks every decision
+       of the search against the sign of the comparator's input at the
+       strobe (``tools/decisions.tcl``).
+     - Row ``calib_decisions`` (at most 0 disagreements beyond 1 mV);
+       bench ``offset``. Pending ``offset_convergence``: one sample moved
+       by 1.4 mV at reltol 1e-5.
+   * - 25
+     - A fixed-code deck at the sign-off options read the ratio 6% wrong at
+       ff_hot, and the array had been trimmed in such decks.
+     - major
+     - ``make reference`` runs the core-only coefficient deck at reltol
+       1e-4 over 336 cycles and takes the ratio over two windows. Trims
+       are made against it, and the tone bench at its sign-off options is
+       compared with it (ratio within 0.1%, THD within 0.5 dB).
+     - The page on simulation accuracy and the design failures ("The
+       ratio was trimmed on reference runs").
+   * - 26
+     - The ratio read 16.49 at ss_cold and 15.50 at ff_hot: the node-side
+       plates of C3 and C4 carried about 40 fF of switch junction each,
+       and the gates' channel charge followed the signal.
+     - critical
+     - No reset gate on a node-side plate, half-size node-side gates
+       (``tgs``) with half-size dummies (``tgd``) on nodes 1 and 2, double
+       far-side gates, and the array retrimmed against the reference.
+     - Rows ``tone_ratio`` and ``coeff_ab_ratio``; bench ``coeff``
+       (p3, p4). Pending ``stray_spread``: p4 spreads by 1.7% and p3 by
+       1.0% over the corners, against 0.3% each.
+   * - 27
+     - The loop's loss was made of junctions (near 9% a cycle), so it moved
+       with the corner, and it set the clip point and THD.
+     - critical
+     - The loss is CL, 8 MIM units on C3's node-side plate, switched with
+       C3, and the window is 1.5 (vref - vbias).
+     - Row ``thd`` (bench ``tone``); ``coeff_p3``.
+   * - 28
+     - The calibrated amplitude read 245.0 to 292.8 mV. The load peaked on
+       a kick 3 ns into the sampling phase that the strobe never saw, the
+       two followers differed by 12 to 21 mV at the strobe, the bench
+       applied voff on vref, which also sets the window, and the followers'
+       sinks sat at 0.19 V at ss_cold.
+     - critical
+     - Each follower has an input low-pass of about 10 ns (250 kohm with
+       28 fF), the followers' mirrors are larger and their sink bias sits
+       at 0.52 V at ss_cold, voff is applied at the replica's gate alone,
+       and the calib bench limits its step to 0.2 ns.
+     - Row ``amplitude`` (bench ``calib``); bench ``strobe`` (load against
+       the strobe's view, 0.18 to 1.33 mV). Pending ``atten_range``.
+   * - 29
+     - Buffer1's phase margin was shown only with node 1 at vcm, while at
+       the crest it works through its second pair or its clamp.
+     - major
+     - Node 1 is held 50 mV beyond each window edge in the phase-margin
+       benches.
+     - Rows ``buffer1_pm_edges`` and ``buffer1_pm_edges_schematic``.
+   * - 30
+     - Open from the first circuit: the vcm buffer's margin (51.3 degrees
+       at ff and 100 C), the window bias's resistive loops, the path
+       offset rows and THD.
+     - major
+     - The vcm buffer is buffer2 behind a 0.41 kohm series resistor; the
+       window bias's stages are judged by their closed-loop peaking; the
+       path offset and THD as in cases 24, 27 and 28.
+     - Rows ``vcm_buffer_pm``, ``window_bias_peaking``,
+       ``window_bias_peaking_low``, ``path_offset_sigma``,
+       ``path_offset_mean`` and ``thd``.
