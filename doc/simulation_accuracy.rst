@@ -9,17 +9,17 @@ own settings have been compared with a reference run at tight settings.
 The reference
 -------------
 
-``make reference`` runs ``benches/reference.sp`` at tt, ss_cold and ff_hot,
-each at 2.5 and 25 MHz (six runs, ``REFERENCE_CORES`` at a time, results in
-``build/reference``). The deck holds the oscillator, clock generator, bias,
-vcm buffer, window bias, attenuator and follower, with the attenuator code
-held at 8 and reset once in cycle 3, and no search logic, so that no bridge
-edge forces time points. It runs at reltol 1e-4 with the step limited to
-1% of a clock cycle, to cycle 328. ``tools/reference.tcl`` takes the ratio
-over cycles 64 to 200 (the tone bench's window), over cycles 192 to 328 and
-over the whole record, and THD and the peak of v02 over the last eight
-periods of the first window. A run takes 60 to 70 minutes of CPU, so the
-target is never part of the sign-off run.
+``make reference`` runs the core-only coefficient deck (``benches/coeff.sp``:
+oscillator, clock generator, bias, vcm buffer, window bias, attenuator at
+code 8 and follower, no search logic, so that no bridge edge forces time
+points) at tt, ss_cold and ff_hot, each at 2.5 and 25 MHz, over 336 cycles
+at reltol 1e-4 with a 0.2 ns step limit at 25 MHz (0.005 of a cycle). Six
+runs go ``REFERENCE_CORES`` at a time and leave their results in
+``build/reference``. ``tools/reference.tcl`` takes the ratio over cycles 64
+to 200 (the tone bench's window), over cycles 192 to 328 and over the whole
+record, and THD and the peak of v02 over the last eight periods of the first
+window. A run takes 10 to 11 minutes with several runs sharing the machine,
+so the target is never part of the sign-off run.
 
 You compare each bench with it at the same netlist: the ratio must agree
 within 0.1%, THD within 0.5 dB and the amplitude within 2 mV. What is left
@@ -28,9 +28,13 @@ of the ratio's difference stays in its budget as a simulator term.
 Results
 -------
 
-All figures below are from the schematic at commit f26cf69 (the netlist
-before the vcm buffer's series resistor), tt, run with ``signoff sim`` one
-run to a core.
+The first comparison was made on the netlist of commit f26cf69, before the
+oscillator core changed, with the reference deck of that time
+(``benches/reference.sp`` at commit ec97cc0: the same blocks from the
+precharge, step limit 0.01 of a cycle, 4094 s for 328 cycles at 25 MHz). At
+2.5 MHz that deck had not finished after 90 minutes, which is why the
+reference now uses the coefficient deck. All figures are from the schematic
+at tt, run with ``signoff sim``.
 
 .. list-table::
    :header-rows: 1
@@ -79,3 +83,68 @@ high, outside the 2 mV bound. The two windows of the reference agree within
 loop near a mode-locking band can show. The tone bench keeps its settings.
 The amplitude at v02 is printed only; the amplitude row is taken at the load
 by the calib bench, whose own convergence is in the design failures.
+
+Reference of the present core
+-----------------------------
+
+``make reference`` at commit ed13b2b (schematic, the core with its
+half-size node-side gates, the 8-unit loss and the vcm buffer's series
+resistor; the follower as it was before its input filter, which loads v02
+only through the attenuator):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Clock
+     - Ratio, 64 to 200
+     - Ratio, 192 to 328
+     - Ratio, 64 to 328
+     - THD, dBc
+     - v02 peak, mV
+   * - tt
+     - 25 MHz
+     - 16.006
+     - 16.006
+     - 16.006
+     - -31.66
+     - 306.2
+   * - tt
+     - 2.5 MHz
+     - 15.990
+     - 15.989
+     - 15.989
+     - -31.65
+     - 308.8
+   * - ss_cold
+     - 25 MHz
+     - 16.001
+     - 16.000
+     - 16.000
+     - -32.06
+     - 331.2
+   * - ss_cold
+     - 2.5 MHz
+     - 15.983
+     - 15.978
+     - 15.981
+     - -31.83
+     - 331.9
+   * - ff_hot
+     - 25 MHz
+     - 16.003
+     - 16.003
+     - 16.003
+     - -30.94
+     - 273.3
+   * - ff_hot
+     - 2.5 MHz
+     - 15.983
+     - 15.983
+     - 15.983
+     - -30.84
+     - 274.3
+
+The two windows agree within 0.03% at every corner. The tone bench's
+figures of the same netlist, at its sign-off settings, are in the README's
+results, from the clean-clone sign-off run that the README names.
