@@ -614,3 +614,61 @@ ff_hot and at least 61.0 deg elsewhere (extracted, capacitance only), with
 is thin. Interleaving the capacitors again will need shorter or shielded
 plate wiring first.
 
+
+The drawn core fell behind the netlist
+--------------------------------------
+
+After the node-side gates were halved, the far-side gates doubled, the
+dummies added, the reset gates taken off c3t and c4t and the array
+retrimmed, the drawn core no longer matched the netlist. LVS reported one
+capacitor too few, two gates on p2 and p2b missing and two extra gates on
+rst and rstb.
+
+Fix: the script now takes a size for each gate (tg, tgs or tgd), draws the
+far-side pairs as two gates each and the dummies with both ends on their
+node, drops R3 and R5, and draws C1 = 53.75, C2 = 57.25, C3 = 23, C4 = 27
+and the 8-unit loss capacitor on c3t. The 170 units no longer fit 13 x 13,
+and 13 x 14 draws 3022 fF of MIM, above the 3 pF limit, so the array is
+12 x 15 inside its ring (2993.4 fF). LVS then matched on the first build.
+
+Two DRC errors followed. The via pads of the two ends of a dummy gate sat
+0.10 um apart on one track (met1.2), so close pins of one net now share one
+pad. The jumper of the quarter-unit trim of C2 stepped past its 1.25 um
+plate and left a metal4 notch (met4.1), so a trim's jumper now crosses
+the whole plate. Magic's full rules and KLayout's deck then read zero
+errors.
+
+The phase margin at ff_hot is below 55 deg
+------------------------------------------
+
+The sign-off run of the drawn core's configuration (extracted,
+capacitance only, reltol 3e-3) reads 51.5 deg for buffer1 and 51.6 deg for
+buffer2 at ff_hot in one phase (59.0 and 56.9 deg in the other), and at
+least 61.4 deg at tt and ss_cold. The schematic reads 57.3 deg for buffer1
+and 64.4 deg for buffer2 at ff_hot (``pm``, hometone configuration,
+schematic). The wiring of n1, n2, c3t and c4t is 90 to 166 fF against the
+schematic's 15 fF estimate.
+
+Removing groups of wiring capacitors from the extracted ff_hot deck gave
+these margins for buffer1 and buffer2 in the failing phase:
+
+==========================================  =========  =========
+Wiring removed                              buffer1    buffer2
+==========================================  =========  =========
+none                                        51.5       51.6
+all                                         58.8       61.0
+n1, n2, c3t, c4t, c3b, c4b                  54.6       52.9
+o1, o2, v01, v02                            52.0       51.6
+buffer1 internal nets                       54.5       51.7
+buffer2 botl, botr, topl, topr              51.6       59.0
+buffer2 mirror, first, zero                 51.6       52.0
+==========================================  =========  =========
+
+Buffer2 loses most of its margin on the four folding nodes, and buffer1
+loses it in equal parts on the core nets and its own internal nets.
+Moving buffer2's cascode and mirror devices beside its input pairs
+shortened the folding-node wiring only from 38 to 41 fF to 36 to 38 fF
+and lowered buffer2's margin to 50.8 deg, so that order was not kept.
+The rows remain open. Most of the folding-node capacitance is local to
+the 8-finger devices and their channels, so it will need a denser
+buffer2 layout, not a new row order.

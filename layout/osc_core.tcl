@@ -2,34 +2,43 @@
 
 # capacitor array, unit cap_mim_m3_1 in um
 set unit_side 2.5
-set counts {C1 54 C2 58 C3 23 C4 27}
-set trims {C1 0.5}
-set plates {C1 {n1 vss} C2 {n2 vss} C3 {c3t c3b} C4 {c4t c4b}}
+set counts {C1 53 C2 57 C3 23 C4 27 CL 8}
+set trims {C1 0.75 C2 0.25}
+set plates {C1 {n1 vss} C2 {n2 vss} C3 {c3t c3b} C4 {c4t c4b} CL {c3t vss}}
 set ring_depth 1.2
+set array_cols 15
 set deal_order {C3 C4 C1 C2}
 set mim_limit_ff 3000.0
 
-# transmission gates, finger width in um
-set tg_nfet {model nlvt w 8 l 0.15 fingers 1}
-set tg_pfet {model plvt w 10 l 0.35 fingers 2}
+# transmission gates: nfet and pfet as model, finger width, length, fingers
+set gate_sizes {
+    tg {n {nlvt 8 0.15 1} p {plvt 10 0.35 2}}
+    tgs {n {nlvt 4 0.15 1} p {plvt 10 0.35 1}}
+    tgd {n {nlvt 2 0.15 1} p {plvt 5 0.35 1}}
+}
 
-# gates in drawing order: name, a, b, on, onb
+# gates in drawing order: name, size, a, b, on, onb. A dummy has both
+# terminals on its node.
 set gates {
-    R1 vcm n1 rst rstb
-    S3 c4t n1 p2 p2b
-    S1 v02 c4t p1 p1b
-    R5 vcm c4t rst rstb
-    S2 vcm c4b p1 p1b
-    S4 c4b v01 p2 p2b
-    R6 vcm c4b rst rstb
-    R7 vref tapt rst rstb
-    R4 vcm c3b rst rstb
-    S6 v01 c3b p1 p1b
-    S8 c3b v02 p2 p2b
-    R3 vcm c3t rst rstb
-    S5 vcm c3t p1 p1b
-    S7 c3t n2 p2 p2b
-    R2 pre n2 rst rstb
+    R1 tg vcm n1 rst rstb
+    D3 tgd n1 n1 p2b p2
+    S3 tgs c4t n1 p2 p2b
+    S1 tgs v02 c4t p1 p1b
+    S2a tg vcm c4b p1 p1b
+    S2b tg vcm c4b p1 p1b
+    S4a tg c4b v01 p2 p2b
+    S4b tg c4b v01 p2 p2b
+    R6 tg vcm c4b rst rstb
+    R7 tg vref tapt rst rstb
+    R4 tg vcm c3b rst rstb
+    S6a tg v01 c3b p1 p1b
+    S6b tg v01 c3b p1 p1b
+    S8a tg c3b v02 p2 p2b
+    S8b tg c3b v02 p2 p2b
+    S5 tgs vcm c3t p1 p1b
+    S7 tgs c3t n2 p2 p2b
+    D7 tgd n2 n2 p2b p2
+    R2 tg pre n2 rst rstb
 }
 
 # precharge tap: ends, width, total length, segments
@@ -413,7 +422,7 @@ box 0 0 0 0
 set units 0
 foreach {name count} $counts { incr units $count }
 incr units [expr {[llength $trims] / 2}]
-set cols [expr {int(ceil(sqrt($units)))}]
+set cols $array_cols
 set rows_inner [expr {int(ceil(double($units) / $cols))}]
 set order $deal_order
 foreach {name count} $counts { if {$name ni $order} { lappend order $name } }
@@ -544,14 +553,19 @@ for {set i 0} {$i < $rows_inner + 2} {incr i} {
             # two columns of a pair use different heights
             set g [serving_gap $i $j]
             set track_x [slot_x $g $top]
+            # A trim's plate can be narrower than the jumper's offset, so
+            # its jumper crosses the whole plate to leave no narrow step.
+            set inset [expr {[lindex $what 1] eq "trim" ? 0.195 : 0.3}]
             if {$g == $j} {
                 set jumper_x [expr {[lindex $gap_x $g] + $jumper_offset}]
                 set jumper_y [expr {$yc + 0.5}]
-                draw_wire m4 [expr {$x0 + $w - 0.3}] $jumper_y $jumper_x $jumper_y 0.5
+                set start [expr {[lindex $what 1] eq "trim" ? $x0 + $inset : $x0 + $w - $inset}]
+                draw_wire m4 $start $jumper_y $jumper_x $jumper_y 0.5
             } else {
                 set jumper_x [expr {[lindex $gap_x $g] + [lindex $gap_w $g] - $jumper_offset}]
                 set jumper_y [expr {$yc - 0.5}]
-                draw_wire m4 $jumper_x $jumper_y $stub_x $jumper_y 0.5
+                set start [expr {[lindex $what 1] eq "trim" ? $x0 + $w - $inset : $stub_x}]
+                draw_wire m4 $jumper_x $jumper_y $start $jumper_y 0.5
             }
             draw_via via3 $jumper_x $jumper_y
             draw_wire m3 $jumper_x $jumper_y $track_x $jumper_y 0.5
@@ -698,14 +712,16 @@ proc take {name} {
 # Transmission gates, mirrored in turn so that wells are shared
 set tg_items {}
 set flip 0
-foreach {name a b on onb} $gates {
+foreach {name size a b on onb} $gates {
     set n_items {}
     set p_items {}
-    for {set k 0} {$k < [dict get $tg_nfet fingers]} {incr k} {
-        lappend n_items [mos_item [dict get $tg_nfet model] [dict get $tg_nfet w] [dict get $tg_nfet l] [list $a $on $b vss]]
+    lassign [dict get $gate_sizes $size n] model w l fingers
+    for {set k 0} {$k < $fingers} {incr k} {
+        lappend n_items [mos_item $model $w $l [list $a $on $b vss]]
     }
-    for {set k 0} {$k < [dict get $tg_pfet fingers]} {incr k} {
-        lappend p_items [mos_item [dict get $tg_pfet model] [dict get $tg_pfet w] [dict get $tg_pfet l] [list $a $onb $b vdd]]
+    lassign [dict get $gate_sizes $size p] model w l fingers
+    for {set k 0} {$k < $fingers} {incr k} {
+        lappend p_items [mos_item $model $w $l [list $a $onb $b vdd]]
     }
     set tg_items [concat $tg_items [expr {$flip ? [concat $p_items $n_items] : [concat $n_items $p_items]}]]
     set flip [expr {!$flip}]
@@ -983,6 +999,17 @@ dict for {name channel} $channels {
         lassign $p net kind px py
         draw_pin $name $net $kind $px $py
         dict lappend spans $net $px
+    }
+    # Join the landing pads of close pins on one net, such as both ends of
+    # a dummy gate, whose separate pads would sit under metal1 spacing.
+    dict for {net xs} $spans {
+        set xs [lsort -real $xs]
+        foreach a [lrange $xs 0 end-1] b [lrange $xs 1 end] {
+            if {$b - $a < 0.6} {
+                set ty [track_y $name $net]
+                draw_rect m1 [expr {$a - 0.17}] [expr {$ty - 0.17}] [expr {$b + 0.17}] [expr {$ty + 0.17}]
+            }
+        }
     }
     dict for {net ty} [dict get $channel tracks] {
         if {![dict exists $spans $net]} { continue }

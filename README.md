@@ -185,56 +185,57 @@ channels of a net.
 
 ![Drawn oscillator core](doc/osc_core.png)
 
-The capacitor array sits at the bottom, with 13 x 13 unit sites in a ring
+The capacitor array sits at the bottom, with 12 x 15 unit sites in a ring
 of narrower dummies. The units are placed in point-symmetric pairs, so
 that every capacitor's centroid lies at the centre of the array. C3 and C4
-take the centre columns and C1 and C2 the outer ones, which keeps the plate
-wiring short but does not interleave the capacitors. The MIM top plate is
-on the node side (n1, n2, c3t, c4t). The transmission gates form one row
-above the array, with their clock tracks on the side away from it, and the
-two buffers follow in four rows, their input pairs in ABBA order. The
-script stops with an error if the drawn cap_mim_m3_1 exceeds 3 pF. Sizes,
-finger counts, unit counts and the order of each row are variables at the
-top of the script.
+take the centre columns and C1, C2 and the loss capacitor CL the outer
+ones, which keeps the plate wiring short but does not interleave the
+capacitors. The quarter-unit trims of C1 and C2 are square and sit near the
+centre. The MIM top plate is on the node side (n1, n2, c3t, c4t). The
+transmission gates form one row above the array, with their clock tracks
+on the side away from it, and the two buffers follow in four rows, their
+input pairs in ABBA order. The script stops with an error if the drawn
+cap_mim_m3_1 exceeds 3 pF. Sizes, finger counts, unit counts and the order
+of each row are variables at the top of the script.
 
 `signoff run signoff/osc_core.toml` checks the drawn core: DRC (KLayout's
-deck and Magic's full rules), LVS against `cells/osc_core.spice` and the
-phase margin of both buffers on the extracted core (bench `osc_core_pm`, the
-same loads and loop breaking as `pm`). The run of the commit that added
-this section passed with these figures:
+deck and Magic's full rules), LVS against `cells/osc_core.spice` without
+its wiring estimates, the phase margin of both buffers on the extracted
+core (bench `pm`) and one planted layout fault, which LVS must catch. The
+run on the commit that added this text read:
 
 | Item | Result |
 |---|---|
-| size | 123.0 x 258.1 um, 31842 um^2 |
+| size | 134.4 x 252.6 um, 33944 um^2 |
 | DRC, KLayout and Magic | 0 errors |
-| LVS | match, 300 devices and 19 ports after merging |
-| drawn cap_mim_m3_1, dummies included | 2827 fF from the generator's area and edge terms |
-| wiring capacitance, all nets | 1992 fF |
+| LVS | match |
+| drawn cap_mim_m3_1, dummies included | 2993.4 fF from the generator's area and edge terms |
+| wiring capacitance, all nets | 2062 fF |
+| planted fault (open via on S4b) | caught by LVS |
 
-| Net | Wiring, fF |
-|---|---|
-| n1 | 147.6 |
-| n2 | 140.3 |
-| c3t | 105.2 |
-| c4t | 104.1 |
-| c3b | 94.1 |
-| c4b | 139.6 |
-| v01 | 41.1 |
-| v02 | 54.6 |
-
-| Phase margin, deg | tt | ss_cold | ff_hot |
+| Net | Wiring, fF | Net | Wiring, fF |
 |---|---|---|---|
-| buffer1, sampling and transfer phase, extracted | 64.4, 70.8 | 78.8, 86.1 | 55.3, 55.5 |
-| buffer2, sampling and transfer phase, extracted | 61.0, 71.6 | 77.1, 87.8 | 83.6, 87.5 |
-| buffer1, same bench on the schematic | 70.7 to 78.3 | 88.8 to 97.5 | 62.0 to 63.9 |
-| buffer2, same bench on the schematic | 72.8 to 80.3 | 90.2 to 103.2 | 88.8 to 91.1 |
+| n1 | 159.2 | p1, p1b | 19.8, 29.2 |
+| n2 | 166.3 | p2, p2b | 31.1, 35.0 |
+| c3t | 99.0 | rst, rstb | 23.0, 34.6 |
+| c4t | 90.4 | vcm | 75.0 |
+| c3b | 120.2 | vbias, vref | 0.7, 9.4 |
+| c4b | 151.2 | vhi, vlo | 8.3, 3.5 |
+| v01, o1 | 60.2, 48.0 | ib1, ib2 | 8.7, 148.9 |
+| v02, o2 | 65.3, 119.9 | vdd, vss | 583.0, 1143.9 |
 
-The extracted netlist holds capacitance only. The wiring on nodes 1 and 2
-and on the node-side plates is several times the schematic's estimate of
-15 fF, and part of it couples one node to another (24 fF from n1 to c4t,
-14 fF from n1 to n2). No track is shielded yet. The schematic no longer
-carries estimated wire loads on n1 and n2, since the drawn core has its
-own. `osc_core_sch` keeps the 20 fF estimates on v01 and v02.
+The wiring figures sum every extracted capacitor on the net, coupling
+included.
+
+| Phase margin, deg, extracted | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| buffer1, both phases | 61.4, 68.5 | 76.6, 85.5 | 51.5, 59.0 |
+| buffer2, both phases | 62.9, 69.9 | 77.7, 86.8 | 51.6, 56.9 |
+
+Both rows miss 55 deg at ff_hot, so the drawn core is not signed off (see
+the design failure notes). The extracted netlist holds capacitance only.
+The wiring on nodes 1 and 2 and on the node-side plates is six to eleven
+times the schematic's estimate of 15 fF, and no track is shielded yet.
 
 `make picture` redraws `doc/osc_core.png` from the built GDS with KLayout.
 
