@@ -29,6 +29,7 @@ build/layout/osc_core.gds: layout/osc_core.tcl cells/osc_core.spice
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/osc_core.tcl \
 	  < /dev/null > magic.log 2>&1 || { grep '^osc_core' magic.log; exit 1; }
 	grep '^osc_core' build/layout/magic.log
+	test -s build/layout/osc_core.gds || { echo 'make layout: Magic wrote no GDS' >&2; tail -5 build/layout/magic.log >&2; exit 1; }
 	sed '/^Cw[0-9]/d' cells/osc_core.spice > build/layout/osc_core_lvs.spice
 
 # picture of the drawn core for the documents
