@@ -22,6 +22,6 @@ XR2 sumlo vlo vss sky130_fd_pr__res_high_po w=0.35 l=75
 
 * non-inverting stage on vrb, returning to vcm, gain 1.5 about vcm
 Xnon vrb sumhi vhi ibc vdd vss buffer2
-XR3 vhi sumhi vss sky130_fd_pr__res_high_po w=0.35 l=23.35
+XR3 vhi sumhi vss sky130_fd_pr__res_high_po w=0.35 l=23.6
 XR4 sumhi vcm vss sky130_fd_pr__res_high_po w=0.35 l=50
 .ends window_bias

@@ -784,3 +784,34 @@ and lowered buffer2's margin to 50.8 deg, so that order was not kept.
 The rows remain open. Most of the folding-node capacitance is local to
 the 8-finger devices and their channels, so it will need a denser
 buffer2 layout, not a new row order.
+
+Crossings
+---------
+
+``make crossings`` ran each block's shortest bench (window, window_ac, tg,
+buffer2_dc, buffer2_ac, bias_dc, clkgen_tran, comparator_tran, offset
+without mismatch, hold, core_start, coeff and pm) once at three corners
+beyond the sign-off three, on the schematic of commit 2d8d1b3 with the
+window resistor at 23.35 um: ff at 1.62 V and 100 C with resistors and
+capacitors low (ff_hot_low), ss at 1.62 V and -40 C with them low
+(ss_cold_rc_low), and ff at 1.98 V and 100 C with them high
+(ff_hot_rc_high). The clock generator, comparator and bias block worked at
+all three (reset released 30.5 to 31.0 ns after en, comparator offset
+0.08 mV without mismatch, every bias output 10.1 to 12.7 uA). Two rows
+missed:
+
+- At ff_hot_low the coefficient bench read an effective a/b of 1.210
+  against 1.25 within 1% (a_eff 0.432 against 0.448 at ff_hot), with node
+  1 stepping by 3.4% of its level while its transfer gate opens (1.5% at
+  tt) and the fit's residue three times that of ff_hot. C4's transfer onto
+  node 1 is short at low supply and high temperature. Not mended yet: the
+  case stands in ``signoff/pending`` under ``crossings``, and the tone's
+  ratio was not run there.
+- At ss_cold_rc_low the window's edges differed by -2.14% against 2%.
+  The sign-off run of the same commit read -2.19% at ss_cold, 1.62 V and
+  -40 C as well (see "The window edges missed 2% at ss_cold").
+
+Every other row of those benches was met at the three crossings, among
+them buffer1 and buffer2's phase margins (57.1 degrees at least, with node
+1 beyond the window edges), the vcm buffer's (62.7 degrees at least) and the
+path offset without mismatch (0.26 to 0.81 mV).
