@@ -815,3 +815,27 @@ Every other row of those benches was met at the three crossings, among
 them buffer1 and buffer2's phase margins (57.1 degrees at least, with node
 1 beyond the window edges), the vcm buffer's (62.7 degrees at least) and the
 path offset without mismatch (0.26 to 0.81 mV).
+
+The window edges missed 2% at ss_cold
+-------------------------------------
+
+With the upper window resistor at 23.35 um the clean-clone sign-off run of
+commit 2d8d1b3 read the edges -2.19% apart at ss_cold, 1.62 V and -40 C,
+and 1.53% at most elsewhere over the 27 points (schematic). The earlier
+choice of 23.35 um rested on three points. At 23.6 um ``signoff sim`` of
+the window bench read -1.85% at ss_cold, 1.62 V and -40 C and 1.88% at
+ff_hot, 1.98 V and 100 C (schematic, the 27 points of the three corners),
+so the resistor is back at 23.6 um. The margin is thin at both ends: the
+edges' difference spans 3.7% over the grid, against the 4% that the row
+allows.
+
+The drift bench rang at 2.5 MHz
+-------------------------------
+
+In the clean-clone sign-off run of commit 2d8d1b3 the drift row read 1.24%
+at ss_cold, mismatch sample 3, against 1% (0.10 to 0.67% in the other eight
+runs): 15.83 at 2.5 MHz and 16.03 at 25 MHz. ngspice on a copy of that
+run's deck with a 2 ns step limit, abstol 1 nA and xmu 0.49, the settings
+that the sampled bench needed at 2.5 MHz, read 15.96 and 16.00, a drift of
+0.29%, in 256 s against the 315 s of the 20 ns limit. The bench now uses
+those settings.
