@@ -829,13 +829,21 @@ so the resistor is back at 23.6 um. The margin is thin at both ends: the
 edges' difference spans 3.7% over the grid, against the 4% that the row
 allows.
 
-The drift bench rang at 2.5 MHz
--------------------------------
+The ratio drifts by 1.2% in one mismatch sample at ss_cold
+-----------------------------------------------------------
 
 In the clean-clone sign-off run of commit 2d8d1b3 the drift row read 1.24%
 at ss_cold, mismatch sample 3, against 1% (0.10 to 0.67% in the other eight
-runs): 15.83 at 2.5 MHz and 16.03 at 25 MHz. ngspice on a copy of that
-run's deck with a 2 ns step limit, abstol 1 nA and xmu 0.49, the settings
-that the sampled bench needed at 2.5 MHz, read 15.96 and 16.00, a drift of
-0.29%, in 256 s against the 315 s of the 20 ns limit. The bench now uses
-those settings.
+runs): 15.83 at 2.5 MHz and 16.03 at 25 MHz. At 25 MHz the loop sits at
+16.00 to 16.03 in most runs, which looks like the mode locking that the
+oscillator description warns of, while at 2.5 MHz the same sample reads
+1% lower. Two changes were tried with ``signoff sim`` of the drift bench
+(schematic, all nine runs): a 2 ns step limit with abstol 1 nA and xmu 0.49
+read 1.30% (upper window resistor at 23.6 um) and 1.25% (at 23.35 um) for
+the same sample, so neither the step nor the window's edges move it. Copies
+of the run's deck run by hand had read 0.29% and 0.30% at tighter options,
+but without the sign-off's ngspice start-up file (HSPICE-compatible parsing
+among others), so those two figures are discarded. The bench keeps its 20 ns
+step. Not fixed: the row stands in ``signoff/pending``. The stray charge's
+spread over the corners (``stray_spread``) and the locking band are the
+causes to look at first.
