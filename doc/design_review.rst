@@ -156,11 +156,11 @@ not yet met, and the row stands in ``signoff/pending``.
      - major
      - buffer2's loop is shown for 0.3 pF to 2 pF, which holds the vcm
        buffer's largest load (C3, C4 and every attenuator unit).
-     - Project row ``vcm_buffer_pm`` (bench ``buffer2_ac``, 2 pF, at each
-       corner over 1.62 to 1.98 V and -40 to 100 C). Pending: at ff_hot
-       and 100 C the margin is about 51 degrees at every supply. The
-       window bias's two resistive stages feed back less than a follower and
-       are not simulated apart; they stand in ``signoff/pending``.
+     - Project row ``vcm_buffer_pm`` (bench ``buffer2_ac``, 2 pF behind
+       the vcm buffer's series resistor, at each corner over 1.62 to
+       1.98 V and -40 to 100 C: 62.7 degrees at worst); rows
+       ``window_bias_peaking`` and ``window_bias_peaking_low`` for the
+       window bias's two resistive stages (case 30).
    * - 17
      - The array with its dummy ring exceeds 3 pF with 16 fF units.
      - minor
