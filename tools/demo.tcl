@@ -3,12 +3,13 @@
 
 set out build/demo
 puts "demo: the whole circuit at tt, 25 MHz, on the schematic: enable, the search, the steady tone"
-puts "demo: two runs in parallel, about 10 to 15 minutes; logs and decks in $out/spec"
+puts "demo: three runs in parallel (the search with the comparison offset at -12 and +12 mV, the tone),"
+puts "demo: about 10 to 15 minutes; logs and decks in $out/spec"
 
 # Run the search and the tone
 set status [catch {
-    exec signoff sim signoff/hometone.toml calib tone --corner tt --at fclk=25e6 --at voff=0 \
-        -j 2 --out $out >@ stdout 2>@ stderr
+    exec signoff sim signoff/hometone.toml calib tone --corner tt --at fclk=25e6 \
+        -j 3 --out $out >@ stdout 2>@ stderr
 } message]
 
 # Print the figures that the runs left, and fail only where none came out
