@@ -31,16 +31,65 @@ code once after enable.
 ## Results
 
 Every figure below comes from `signoff run signoff/hometone.toml` inside
-`.ci/run` on a clean clone of commit @COMMIT@, on the schematic: the
+`.ci/run` on a clean clone of commit c283d7a, on the schematic: the
 hand-written netlists with estimated junction areas and wire loads
 (reltol 3e-3 unless a bench sets tighter options, 30 fixed-seed mismatch
 samples for the offset rows and 3 for the drift row). The oscillator core
 is drawn and passes DRC and LVS, but the whole-circuit rows do not take its
 extraction yet (see the layout section), so no figure here is extracted. The
 real-number model is not written yet. Rows that are missed stand in
-`signoff/pending` with their reasons. The run ended @VERDICT@.
+`signoff/pending` with their reasons. Rows that name the extracted core
+are judged on the schematic until then, as their status says. The run
+ended SIGNOFF OPEN, as did the drawn core's own configuration
+(`signoff/osc_core.toml`).
 
-@TABLE@
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| clock-to-tone ratio f_clk/f_tone at both ends of the clock range, whole circuit on transistors | at least 15.84, at most 16.16 | 15.987 |  | tt fclk=2500000.0 | 15.987 | 16.006 | met on the schematic |
+| clock-to-tone ratio f_clk/f_tone at both ends of the clock range, whole circuit on transistors | at least 15.84, at most 16.16 | 15.985 |  | ss_cold fclk=2500000.0 | 15.985 | 16.008 | met on the schematic |
+| clock-to-tone ratio at 25 MHz against its value at 2.5 MHz in the same run, with mismatch, extracted core | at least -1, at most 1 | 1.2484 | % | ss_cold sample 3 | 0.1081 | 1.2484 | missed on the schematic |
+| harmonics 2 to 5 at the second integrator's output, Hann-windowed, eight steady-state tone periods, extracted core | at most -30 | -30.892 | dBc | ff_hot fclk=25000000.0 | -31.788 | -30.892 | met on the schematic |
+| tone peak at the 1 pF load after calibration at 25 MHz, logic in the loop, with the comparison offset applied at 3 sigma of the offset limit | at least 225, at most 275 | 232.19 | mV | ss_cold voff=-0.012 | 232.19 | 264.99 | met on the schematic |
+| oscillator output amplitude 600 clock cycles after enable against its final amplitude, 25 MHz clock | at most 10 | 0.488 | % | ff_hot | 0.018 | 0.488 | met on the schematic |
+| phase margin of the first buffer in each clock phase with its switched load, extracted core | at least 55 | 57.257 | deg | ff_hot | 57.257 | 93.017 | met on the schematic |
+| phase margin of the second buffer in each clock phase with its switched load, extracted core | at least 55 | 65.253 | deg | ff_hot | 65.253 | 96.881 | met on the schematic |
+| phase margin of the first buffer in each clock phase with its switched load, schematic | at least 55 | 57.257 | deg | ff_hot | 57.257 | 93.017 | met on the schematic |
+| phase margin of the second buffer in each clock phase with its switched load, schematic | at least 55 | 65.253 | deg | ff_hot | 65.253 | 96.881 | met on the schematic |
+| average supply power from enable to the end of the record, 25 MHz clock | at most 9 | 4.6751 | mW | tt voff=-0.012 | 4.675 | 4.6751 | met on the schematic |
+| StrongARM comparator input offset, one value per mismatch sample | at most 4 | 3.1703 | mV | ss_cold, sigma of 30 samples | 2.3137 | 3.1703 | met on the schematic |
+| real-number model against transistors on the clock-to-tone ratio at 25 MHz, parameters from block runs at the same corner | at most 1 |  | % |  |  |  | not measured |
+| failed checks of the self-checking bench around the model, and unknown outputs in the reset test | at most 0 |  |  |  |  |  | not measured |
+| logic_reset | at most 0 |  |  |  |  |  | not measured |
+| violations left after detailed routing in the kit's stock OpenROAD flow | at most 0 |  |  |  |  |  | not measured |
+| setup and hold slack at the slow and fast corners with a 5% derate, one value printed for each | at least 0 |  | ns |  |  |  | not measured |
+| printed only: tone peak at the load before calibration, at the search's first code | no limit | 219.47 | mV | tt voff=-0.012 | 194.17 | 231.28 | measured on the schematic (stretch) |
+| thd_stretch | at most -36 | -30.892 | dBc | ff_hot fclk=25000000.0 | -31.788 | -30.892 | missed on the schematic (stretch) |
+| the main figure held at f_clk/16 within 1% at a 40 MHz clock | at least 15.84, at most 16.16 | 16.058 |  | ff_hot fclk=40000000.0 | 16.02 | 16.058 | met on the schematic (stretch) |
+| buffer1's upper clip level above vbias, 1.5 (vref - vbias) = 375 mV within 10% | at least 337.5, at most 412.5 | 370.44 | mV | ss_cold temp=-40 vdd=1.62 | 370.44 | 379.21 | met on the schematic |
+| buffer1's lower clip level below vbias, 1.5 (vref - vbias) = 375 mV within 10% | at least 337.5, at most 412.5 | 372.14 | mV | ff_hot temp=100 vdd=1.98 | 372.14 | 377.37 | met on the schematic |
+| difference of the two clip levels about vbias, against their mean | at least -2, at most 2 | 1.8839 | % | ff_hot temp=100 vdd=1.98 | -1.853 | 1.8839 | met on the schematic |
+| worst on-resistance of the lvt transmission gate from 0 to vdd, for 6.2 time constants in 17 ns | at most 1700 | 1290.2 | ohm | ss_cold temp=-40 vdd=1.62 | 229.17 | 1290.2 | met on the schematic |
+| node 1 moves up in the first transfer after the precharge | at least 10 | 82.783 | mV | tt | 82.783 | 82.783 | met on the schematic |
+| node 2 moves down in the second transfer | at most -10 | -49.121 | mV | tt | -49.121 | -49.121 | met on the schematic |
+| buffer2 in unity gain over vcm +/- 0.46 V, largest deviation from the unity line | at most 0.2 | 0.090508 | % | ss_cold temp=100 vdd=1.62 | 0.059029 | 0.090508 | met on the schematic |
+| the vcm buffer's phase margin (buffer2 with its series resistor) with 2 pF, above its largest load of C3, C4 and every attenuator unit | at least 55 | 62.707 | deg | ff_hot temp=100 vdd=1.62 | 62.707 | 86.692 | met on the schematic |
+| every cap_mim_m3_1 of the oscillator array, dummies included | at most 3 | 2.936 | pF | tt | 2.936 | 2.936 | met on the schematic |
+| comparator decisions of the search whose sign disagrees with the comparator's input at the strobe by more than 1 mV | at most 0 | 0 |  | tt voff=-0.012 | 0 | 0 | met on the schematic |
+| offset of the whole comparison path, comparator and both loaded followers, one value per mismatch sample | at most 4 | 2.6847 | mV | ss_cold, sigma of 30 samples | 2.5195 | 2.6847 | met on the schematic |
+| mean offset of the whole comparison path over the mismatch samples | at least -2, at most 2 | 0.3009 | mV | ss_cold, mean of 30 samples | 0.022767 | 0.3009 | met on the schematic |
+| the attenuator top plate's level against vbias after the search at 2.5 MHz, where the keeper and the junction leakage balance | at least -5, at most 5 | -0.253 | mV | ss_cold | -0.253 | 0.1127 | met on the schematic |
+| largest difference between v01 as C3 samples it in the running core and an unloaded copy of buffer1 on the same node 1 level; above the 3.6 mV tolerance of reltol 3e-3 on a 1.2 V node, far below the tens of mV of a crest left to slew | at most 5 | 2.288 | mV | ff_hot fclk=25000000.0 | 0.008 | 2.288 | met on the schematic |
+| phase margin of the first buffer in each clock phase with node 1 held 50 mV beyond the lower (side -1) or upper (side 1) window edge, extracted core | at least 55 | 53.381 | deg | ff_hot side=1 | 53.381 | 83.533 | missed on the schematic |
+| phase margin of the first buffer in each clock phase with node 1 held 50 mV beyond the lower (side -1) or upper (side 1) window edge, schematic | at least 55 | 53.381 | deg | ff_hot side=1 | 53.381 | 83.533 | missed on the schematic |
+| closed-loop peaking of the window bias's upper edge from vref, about 55 degrees of phase margin for a two-pole loop | at most 0.9 | 0 | dB | tt temp=-40 vdd=1.62 | 0 | 0 | met on the schematic |
+| closed-loop peaking of the window bias's lower edge from vref, about 55 degrees of phase margin for a two-pole loop | at most 0.9 | 0 | dB | tt temp=-40 vdd=1.62 | 0 | 0 | met on the schematic |
+| effective (C4/C1)/(C3/C2) of the running core, as the coefficient bench fits it, 1.25 within 1% | at least 1.2375, at most 1.2625 | 1.2555 |  | ss_cold | 1.2521 | 1.2555 | met on the schematic |
+| printed only: effective a = C4/C1 of the running core, coefficient bench | no limit | 0.45678 |  | tt | 0.44771 | 0.46472 | measured on the schematic (stretch) |
+| printed only: effective b = C3/C2 of the running core, coefficient bench | no limit | 0.36429 |  | tt | 0.35756 | 0.37015 | measured on the schematic (stretch) |
+| printed only: node-2 loss p3, the loss capacitor and the strays on C3's node-side plate against C2, coefficient bench | no limit | 15.838 | % | tt | 15.271 | 16.238 | measured on the schematic (stretch) |
+| printed only: stray p4 on C4's node-side plate against C1, coefficient bench | no limit | 3.4541 | % | tt | 2.5838 | 4.2502 | measured on the schematic (stretch) |
+| printed only: buffer1's upper clip level above vcm as C3 samples it, coefficient bench | no limit | 370.13 | mV | tt | 359.6 | 374.32 | measured on the schematic (stretch) |
+| printed only: buffer1's lower clip level below vcm as C3 samples it, coefficient bench | no limit | 336.01 | mV | tt | 306.03 | 361.14 | measured on the schematic (stretch) |
 
 The crossings beyond the three corners (ff at 1.62 V and 100 C, ss at
 -40 C with resistors and capacitors low, ff at 100 C with them high) are
@@ -53,7 +102,32 @@ the design failures ("Crossings").
 thread, so this is its CPU time where no more runs than cores share the
 machine. The run above, on 8 cores:
 
-@TIMES@
+| Bench | Runs | Run time, min | Longest run, min | Longest run |
+|---|---|---|---|---|
+| buffer2_ac | 27 | 5.2 | 0.2 | ss_cold_temp_100_vdd_1.62 |
+| buffer2_dc | 27 | 6.3 | 0.4 | ss_cold_temp_27_vdd_1.98 |
+| calib | 6 | 68.0 | 12.1 | ss_cold_voff_-0.012 |
+| coeff | 3 | 2.4 | 0.8 | tt |
+| core_start | 1 | 0.2 | 0.2 | tt |
+| drift | 9 | 32.3 | 3.9 | ss_cold_sample_2 |
+| hold | 3 | 1.0 | 0.3 | tt |
+| mim | 1 | 0.0 | 0.0 | tt |
+| offset | 90 | 24.8 | 0.4 | tt_sample_8 |
+| pm | 9 | 1.7 | 0.3 | ss_cold |
+| pm_schematic | 9 | 1.6 | 0.3 | ss_cold |
+| sampled | 6 | 2.6 | 0.8 | tt_fclk_2500000.0 |
+| startup | 3 | 41.7 | 14.6 | ss_cold |
+| tg | 27 | 0.1 | 0.0 | tt_temp_27_vdd_1.8 |
+| tone | 9 | 28.4 | 3.6 | tt_fclk_2500000.0 |
+| window | 27 | 62.6 | 2.8 | ss_cold_temp_100_vdd_1.62 |
+| window_ac | 12 | 0.3 | 0.0 | tt_temp_-40_vdd_1.62 |
+| all | 269 | 279.2 | 14.6 | |
+
+The spec check took 35.4 minutes of wall time for 269 runs, and the whole
+`.ci/run` 36 minutes and 255 CPU-minutes (15330 s of user time), against
+the aim of 150 CPU-minutes. The runs of startup (14.6 minutes) and calib
+(12.1 minutes) exceed 10 minutes; both stand in `signoff/pending` under
+`signoff_cpu`.
 
 ## Oscillator coefficients
 
