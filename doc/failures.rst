@@ -791,8 +791,8 @@ Crossings
 ``make crossings`` ran each block's shortest bench (window, window_ac, tg,
 buffer2_dc, buffer2_ac, bias_dc, clkgen_tran, comparator_tran, offset
 without mismatch, hold, core_start, coeff and pm) once at three corners
-beyond the sign-off three, on the schematic of commit 2d8d1b3 with the
-window resistor at 23.35 um: ff at 1.62 V and 100 C with resistors and
+beyond the sign-off three, on the schematic of commit 4b2cd09 (the
+netlists of commit 2d8d1b3, the window resistor at 23.35 um): ff at 1.62 V and 100 C with resistors and
 capacitors low (ff_hot_low), ss at 1.62 V and -40 C with them low
 (ss_cold_rc_low), and ff at 1.98 V and 100 C with them high
 (ff_hot_rc_high). The clock generator, comparator and bias block worked at

@@ -147,7 +147,10 @@ phase. It also prints the step of each node while its transfer gate opens
 (hold1, hold2, as a share of the node's level and as an offset) and buffer1's
 clip levels as C3 samples them. The real-number model is to take its parameters
 from these figures once it is written. Figures from `signoff sim signoff/hometone.toml coeff`
-at each corner (schematic, 25 MHz, about 55 s of CPU a run):
+at each corner at commit fa6c8ec, before the vcm buffer's series resistor
+and with the upper window resistor at 23.35 um (schematic, 25 MHz, about
+55 s of CPU a run); the sign-off run above prints the present figures as
+the `coeff_*` rows:
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
