@@ -14,7 +14,6 @@
 .param tstart={1/fclk} tstop={cycles/fclk}
 .include $ROOT/benches/sources.spice
 .include $ROOT/cells/window_bias.spice
-.include $ROOT/cells/osc_core.spice
 .include $ROOT/cells/atten.spice
 .include $ROOT/cells/vcm_buffer.spice
 

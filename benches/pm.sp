@@ -11,7 +11,6 @@
 .include $ROOT/cells/nor2.spice
 .include $ROOT/cells/follower.spice
 .include $ROOT/cells/window_bias.spice
-.include $ROOT/cells/osc_core.spice
 .include $ROOT/cells/atten.spice
 .include $ROOT/cells/vcm_buffer.spice
 

@@ -22,8 +22,6 @@
 .param tstart={16/fclk} tstop={40/fclk}
 .include $ROOT/benches/sources.spice
 .include $ROOT/cells/window_bias.spice
-.include $ROOT/cells/osc_core.spice
-.include $ROOT/cells/osc_core_sch.spice
 .include $ROOT/cells/atten.spice
 .include $ROOT/cells/vcm_buffer.spice
 

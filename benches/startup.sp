@@ -3,7 +3,6 @@
 .param ten={2.5/fclk}
 .include $ROOT/benches/sources.spice
 .include $ROOT/cells/window_bias.spice
-.include $ROOT/cells/osc_core.spice
 .include $ROOT/cells/atten.spice
 .include $ROOT/cells/vcm_buffer.spice
 .include $ROOT/cells/hometone.spice

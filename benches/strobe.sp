@@ -7,7 +7,6 @@
 .param tc={1/fclk} ten={2.5*tc}
 .include $ROOT/benches/sources.spice
 .include $ROOT/cells/window_bias.spice
-.include $ROOT/cells/osc_core.spice
 .include $ROOT/cells/atten.spice
 .include $ROOT/cells/vcm_buffer.spice
 

@@ -844,6 +844,15 @@ the same sample, so neither the step nor the window's edges move it. Copies
 of the run's deck run by hand had read 0.29% and 0.30% at tighter options,
 but without the sign-off's ngspice start-up file (HSPICE-compatible parsing
 among others), so those two figures are discarded. The bench keeps its 20 ns
-step. Not fixed: the row stands in ``signoff/pending``. The stray charge's
-spread over the corners (``stray_spread``) and the locking band are the
-causes to look at first.
+step.
+
+The cause was the bench. With mismatch, the oscillator's amplitude at
+2.5 MHz was still growing through the 2.5 MHz window (cycles 40 to 112), and
+a ratio taken while the amplitude grows is not the settled one. A copy of
+the drift bench with 400 cycles at 2.5 MHz (``signoff sim`` at ss_cold,
+three samples, schematic) read 0.07 to 0.17%, and the 2.5 MHz ratio taken
+from its record over 72 cycles starting at cycle 40, 64, 96, 128, 160 and
+328 read 1.24, 0.65, 0.11, 0.06, 0.07 and 0.07% for sample 3 and within
+0.25% of the settled value for the other two from cycle 64 on. The bench now
+runs 184 cycles at 2.5 MHz and takes that ratio over cycles 112 to 184, then
+96 cycles at 25 MHz as before. The run costs about a third more.
