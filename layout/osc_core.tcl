@@ -7,8 +7,9 @@ set trims {C1 0.75 C2 0.25}
 set plates {C1 {n1 vss} C2 {n2 vss} C3 {c3t c3b} C4 {c4t c4b} CL {c3t vss}}
 set ring_depth 1.2
 set array_cols 15
-set deal_order {C3 C4 C1 C2}
+set deal_order {C3 CL C4 C1 C2}
 set mim_limit_ff 3000.0
+set plate_contact 0.8
 
 # transmission gates: nfet and pfet as model, finger width, length, fingers
 set gate_sizes {
@@ -109,8 +110,8 @@ set buffer2 {
 }
 set buffer2_passives {
     XRSW res 0.35 40 4 vsteer vgsn
-    XRP1 res 0.35 1 1 tailp srcp1
-    XRP2 res 0.35 1 1 tailp srcp2
+    XRP1 res 0.35 1 1 srcp1 tailp
+    XRP2 res 0.35 1 1 srcp2 tailp
     XRN1 res 0.35 1 1 srcn1 tailn
     XRN2 res 0.35 1 1 srcn2 tailn
     XRZ res 0.35 3 1 first zero
@@ -129,18 +130,21 @@ set rows {
         XL1 XL2 XO1 XO1 XO1 XO1 XCc XS1 XS2 XS2 XS1 XS3 XG0 XG1
     }
     buffer2_n {
-        XMN1 XMN2 XMN2 XMN1 XRN1 XRN2 XMNT XMNW XMNT XMNW XMNT XMNW XMNT XMNW
-        XMNC1 XMNC2 XMNC2 XMNC1 XMNS1 XMNS2 XMNS2 XMNS1 XMNS1 XMNS2 XMNS2 XMNS1
-        XRZ XCC XMNO*16 XMNB XMNCN XMNCP XRP1 XRP2 XRSW*4
+        XRP1 XRP2 XMN1 XMN2 XMN2 XMN1 XMNC1 XMNC2 XMNC2 XMNC1
+        XMNS1 XMNS2 XMNS2 XMNS1 XMNS1 XMNS2 XMNS2 XMNS1 XRN1 XRN2
+        XMNT XMNW XMNT XMNW XMNT XMNW XMNT XMNW XRZ XCC XMNO*16 XMNB XMNCN XMNCP XRSW*4
     }
     buffer2_p {
-        XMP1 XMP2 XMP2 XMP1 XMPW*8 XMPC1 XMPC2 XMPC2 XMPC1 XMPS1 XMPS2 XMPS2 XMPS1
-        XMPS1 XMPS2 XMPS2 XMPS1 XMPT*5 XMPB XMPR1 XMPR2 XMPCP
+        XMP1 XMP2 XMP2 XMP1 XMPC1 XMPC2 XMPC2 XMPC1 XMPS1 XMPS2 XMPS2 XMPS1
+        XMPS1 XMPS2 XMPS2 XMPS1 XMPW*8 XMPT*5 XMPB XMPR1 XMPR2 XMPCP
     }
     buffer2_out {
         XMPO*26 XCB
     }
 }
+
+# rows drawn upside down, so that their drains face the next row up
+set flipped_rows {buffer1_n buffer2_n}
 
 # drawing rules in um
 set strap_m1 0.23
@@ -258,14 +262,14 @@ proc generate_device {gencell parameters} {
     }
     set outline [bounds $every]
     set origin [expr {[dict exists $shapes fixed] ? [dict get $shapes fixed] : $outline}]
-    set info [dict create def $def outline $outline origin [lrange $origin 0 1] shapes $shapes]
+    set info [dict create def $def outline $outline origin [lrange $origin 0 1] fixed $origin shapes $shapes]
     dict set device_cache $key $info
     return $info
 }
 
 # Place a generated cell with its outline's lower-left corner at x, y
 set instance_count 0
-proc place_cell {info x y} {
+proc place_cell {info x y {flip 0}} {
     global instance_count
     lassign [dict get $info outline] ox1 oy1 ox2 oy2
     lassign [dict get $info origin] gx gy
@@ -274,17 +278,35 @@ proc place_cell {info x y} {
     box [um [expr {$gx + $dx}]] [um [expr {$gy + $dy}]] [um [expr {$gx + $dx}]] [um [expr {$gy + $dy}]]
     getcell [dict get $info def]
     identify [format "dev%03d" [incr instance_count]]
+
+    # Magic flips about the cell's fixed box; shift so that the outline
+    # lands where it was
+    if {$flip} {
+        upsidedown
+        lassign [dict get $info fixed] fx1 fy1 fx2 fy2
+        set shift [on_grid [expr {($oy1 + $oy2) - ($fy1 + $fy2)}]]
+        if {$shift > 0} { move n [um $shift] }
+        if {$shift < 0} { move s [um [expr {-$shift}]] }
+    }
     return [list $dx $dy]
 }
 
 # MIM unit: plate, cap, contact and top metal
 set mim_drawn_ff 0.0
-proc mim_unit {x y w l} {
+proc mim_unit {x y w l {contact 0}} {
     global mim_drawn_ff
     draw_rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + $w + 0.2}] [expr {$y + $l + 0.2}]
     draw_rect mimcap $x $y [expr {$x + $w}] [expr {$y + $l}]
-    draw_rect mimcc [expr {$x + 0.2}] [expr {$y + 0.2}] [expr {$x + $w - 0.2}] [expr {$y + $l - 0.2}]
-    draw_rect m4 [expr {$x + 0.195}] [expr {$y + 0.195}] [expr {$x + $w - 0.195}] [expr {$y + $l - 0.195}]
+    if {$contact > 0} {
+        set cx [expr {$x + $w / 2.0}]
+        set cy [on_grid [expr {$y + $l / 2.0}]]
+        set half [expr {$contact / 2.0}]
+        draw_rect mimcc [expr {$cx - $half}] [expr {$cy - $half}] [expr {$cx + $half}] [expr {$cy + $half}]
+        draw_rect m4 [expr {$cx - $half - 0.005}] [expr {$cy - $half - 0.005}] [expr {$cx + $half + 0.005}] [expr {$cy + $half + 0.005}]
+    } else {
+        draw_rect mimcc [expr {$x + 0.2}] [expr {$y + 0.2}] [expr {$x + $w - 0.2}] [expr {$y + $l - 0.2}]
+        draw_rect m4 [expr {$x + 0.195}] [expr {$y + 0.195}] [expr {$x + $w - 0.195}] [expr {$y + $l - 0.195}]
+    }
     set defaults [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
     set mim_drawn_ff [expr {$mim_drawn_ff + [dict get $defaults carea] * $w * $l \
         + [dict get $defaults cperi] * 2 * ($w + $l)}]
@@ -429,21 +451,111 @@ foreach {name count} $counts { if {$name ni $order} { lappend order $name } }
 set sites [assign_sites $rows_inner $cols $counts $trims $order]
 puts "osc_core: array of $rows_inner x $cols units inside a ring of dummies"
 
-# Columns share channels in mirrored pairs, and the centre column splits
-# between the two channels beside it, so that the channels stay
-# point-symmetric. Gap g lies between columns g and g + 1.
+# Top-plate lines run in the gaps between columns, gap g between columns g
+# and g + 1. Columns of one top net pair up on a shared gap from the centre
+# outwards, so that no gap carries two top nets along the array's height.
+# The centre column splits between the gaps beside it and the right half
+# mirrors the left, which keeps the lines point-symmetric.
+proc plan_gaps {} {
+    global cols rows_inner sites plates
+    set centre [expr {($cols + 1) / 2}]
+    for {set j 1} {$j <= $cols} {incr j} {
+        set tally [dict create]
+        for {set i 1} {$i <= $rows_inner} {incr i} {
+            set name [lindex [dict get $sites [list [expr {$i - 1}] [expr {$j - 1}]]] 0]
+            if {$name ne "dummy"} { dict incr tally [lindex [dict get $plates $name] 0] }
+        }
+        set best ""
+        dict for {net n} $tally { if {$best eq "" || $n > [dict get $tally $best]} { set best $net } }
+        set major($j) $best
+    }
+
+    # column gaps, left half from the centre outwards
+    set column_gap($centre) {}
+    set taken [dict create [expr {$centre - 1}] 1 $centre 1]
+    set j [expr {$centre - 1}]
+    if {$major($j) eq $major($centre)} {
+        set column_gap($j) $j
+        incr j -1
+    }
+    while {$j >= 1} {
+        if {$j > 1 && $major([expr {$j - 1}]) eq $major($j) && ![dict exists $taken [expr {$j - 1}]]} {
+            set column_gap($j) [expr {$j - 1}]
+            set column_gap([expr {$j - 1}]) [expr {$j - 1}]
+            dict set taken [expr {$j - 1}] 1
+            incr j -2
+            continue
+        }
+        set column_gap($j) [expr {[dict exists $taken $j] ? $j - 1 : $j}]
+        dict set taken $column_gap($j) 1
+        incr j -1
+    }
+
+    # units of the left half and centre; a unit off its column's net
+    # takes a side gap that carries its net, else one that is free
+    set serve [dict create]
+    set nets_of [dict create]
+    for {set pass 0} {$pass < 2} {incr pass} {
+        for {set j 1} {$j <= $centre} {incr j} {
+            for {set i 1} {$i <= $rows_inner} {incr i} {
+                set name [lindex [dict get $sites [list [expr {$i - 1}] [expr {$j - 1}]]] 0]
+                if {$name eq "dummy"} { continue }
+                set top [lindex [dict get $plates $name] 0]
+                if {$j == $centre} {
+                    set g [expr {$i <= $rows_inner / 2 ? $j - 1 : $j}]
+                } elseif {$top eq $major($j)} {
+                    set g $column_gap($j)
+                } else {
+                    if {$pass == 0} { continue }
+                    set g ""
+
+                    # a neighbour of the same net in the row takes a direct strap
+                    set what [dict get $sites [list [expr {$i - 1}] [expr {$j - 1}]]]
+                    foreach side [list [expr {$j + 1}] [expr {$j - 1}]] {
+                        if {$g ne "" || $side < 1 || $side > $cols || [lindex $what 1] eq "trim"} { continue }
+                        set other [dict get $sites [list [expr {$i - 1}] [expr {$side - 1}]]]
+                        set other_name [lindex $other 0]
+                        if {$other_name eq "dummy" || [lindex $other 1] eq "trim"} { continue }
+                        if {[lindex [dict get $plates $other_name] 0] eq $top && $major($side) eq $top} {
+                            set g [list strap $side]
+                        }
+                    }
+                    if {$g ne ""} {
+                        dict set serve [list $i $j] $g
+                        continue
+                    }
+                    foreach side [list [expr {$j - 1}] $j] {
+                        if {$g eq "" && [dict exists $nets_of $side] && $top in [dict get $nets_of $side]} { set g $side }
+                    }
+                    foreach side [list $j [expr {$j - 1}]] {
+                        if {$g eq "" && ![dict exists $nets_of $side]} { set g $side }
+                    }
+                    if {$g eq ""} { set g $column_gap($j) }
+                }
+                if {[dict exists $serve [list $i $j]]} { continue }
+                dict set serve [list $i $j] $g
+                if {![dict exists $nets_of $g] || $top ni [dict get $nets_of $g]} { dict lappend nets_of $g $top }
+            }
+        }
+    }
+
+    # right half mirrored through the centre
+    dict for {site g} $serve {
+        lassign $site i j
+        if {$j == $centre} { continue }
+        if {[lindex $g 0] eq "strap"} {
+            set g [list strap [expr {$cols + 1 - [lindex $g 1]}]]
+        } else {
+            set g [expr {$cols - $g}]
+        }
+        dict set serve [list [expr {$rows_inner + 1 - $i}] [expr {$cols + 1 - $j}]] $g
+    }
+    return $serve
+}
+set unit_gaps [plan_gaps]
 proc serving_gap {i j} {
-    global cols rows_inner
-    set centre [expr {($cols + 1) / 2.0}]
-    if {$j == $centre} {
-        return [expr {$i < ($rows_inner + 1) / 2.0 ? $j - 1 : $j}]
-    }
-    if {$j > $centre} {
-        return [expr {$cols - [serving_gap [expr {$rows_inner + 1 - $i}] [expr {$cols + 1 - $j}]]}]
-    }
-    set left [expr {$cols / 2}]
-    if {$j % 2} { return $j }
-    return [expr {$j == $left && $left % 2 ? $j : $j - 1}]
+    global unit_gaps
+    return [dict get $unit_gaps [list $i $j]]
 }
 
 # Nets in each channel: the top plates it serves, then the spines that
@@ -458,7 +570,8 @@ dict for {site what} $sites {
     lassign [dict get $plates $name] top bottom
     set i [expr {[lindex $site 0] + 1}]
     set j [expr {[lindex $site 1] + 1}]
-    dict lappend gap_nets [serving_gap $i $j] $top
+    set g [serving_gap $i $j]
+    if {[lindex $g 0] ne "strap"} { dict lappend gap_nets $g $top }
     if {$bottom ne "vss"} { dict lappend plate_columns $bottom $j }
 }
 dict for {g nets} $gap_nets {
@@ -466,6 +579,7 @@ dict for {g nets} $gap_nets {
     foreach net $top_slots { if {$net in $nets} { lappend ordered $net } }
     dict set gap_nets $g $ordered
 }
+if {[info exists ::env(DEBUG_TRACKS)]} { dict for {g nets} $gap_nets { puts "gap $g $nets" } }
 set spine_gap [dict create]
 dict for {net columns} $plate_columns {
     set mean [expr {[tcl::mathop::+ {*}$columns] / double([llength $columns])}]
@@ -476,6 +590,24 @@ dict for {net columns} $plate_columns {
     }
     dict set spine_gap $net $best
     dict lappend gap_nets $best $net
+}
+
+# Put a vss line between unlike nets that share a gap, where one of them is
+# a top plate
+set shields {}
+dict for {g nets} $gap_nets {
+    set with {}
+    set k 0
+    foreach net $nets {
+        set last [lindex $with end]
+        if {$last ne "" && ($last in $top_slots || $net in $top_slots)} {
+            set name "shield[incr k]"
+            lappend with $name
+            lappend shields [list $g $name $last $net]
+        }
+        lappend with $net
+    }
+    dict set gap_nets $g $with
 }
 
 # Column and row geometry, ring included. Metal3 that is not a bottom plate
@@ -504,6 +636,7 @@ for {set j 0} {$j < $cols + 2} {incr j} {
     }
 }
 set array_right $x
+if {[info exists ::env(DEBUG_TRACKS)]} { foreach g [lsort -integer [dict keys $gap_nets]] { puts "gapx $g [lindex $gap_x $g] [lindex $gap_w $g] [dict get $gap_nets $g]" } }
 set y 0.0
 for {set i 0} {$i < $rows_inner + 2} {incr i} {
     set side [expr {$i == 0 || $i == $rows_inner + 1 ? $ring_depth : $unit_side}]
@@ -539,7 +672,8 @@ for {set i 0} {$i < $rows_inner + 2} {incr i} {
             set w $side
             set l $side
         }
-        mim_unit $x0 $y0 $w $l
+        set small [expr {$name ne "dummy" && [lindex $what 1] ne "trim"}]
+        mim_unit $x0 $y0 $w $l [expr {$small ? $plate_contact : 0}]
         set yc [on_grid [expr {$y0 + $l / 2.0}]]
         set stub_x [expr {$x0 + 0.3}]
         set plate_bottom [expr {$y0 - 0.2}]
@@ -552,6 +686,15 @@ for {set i 0} {$i < $rows_inner + 2} {incr i} {
             # top plate: metal4 to mid-channel, metal3 under the tracks; the
             # two columns of a pair use different heights
             set g [serving_gap $i $j]
+        }
+        if {$name ne "dummy" && [lindex $g 0] eq "strap"} {
+            # top plate strapped to its neighbour's in the row
+            set side [lindex $g 1]
+            set crossed [expr {min($j, $side)}]
+            if {[dict exists $gap_nets $crossed]} { fail "a strap at row $i, column $j crosses lines in gap $crossed" }
+            set other_x [expr {[lindex $column_x $side] + [lindex $column_w $side] / 2.0}]
+            draw_wire m4 [expr {$x0 + $w / 2.0}] $yc $other_x $yc 0.5
+        } elseif {$name ne "dummy"} {
             set track_x [slot_x $g $top]
             # A trim's plate can be narrower than the jumper's offset, so
             # its jumper crosses the whole plate to leave no narrow step.
@@ -559,12 +702,12 @@ for {set i 0} {$i < $rows_inner + 2} {incr i} {
             if {$g == $j} {
                 set jumper_x [expr {[lindex $gap_x $g] + $jumper_offset}]
                 set jumper_y [expr {$yc + 0.5}]
-                set start [expr {[lindex $what 1] eq "trim" ? $x0 + $inset : $x0 + $w - $inset}]
+                set start [expr {[lindex $what 1] eq "trim" ? $x0 + $inset : $x0 + $w / 2.0}]
                 draw_wire m4 $start $jumper_y $jumper_x $jumper_y 0.5
             } else {
                 set jumper_x [expr {[lindex $gap_x $g] + [lindex $gap_w $g] - $jumper_offset}]
                 set jumper_y [expr {$yc - 0.5}]
-                set start [expr {[lindex $what 1] eq "trim" ? $x0 + $w - $inset : $stub_x}]
+                set start [expr {[lindex $what 1] eq "trim" ? $x0 + $w - $inset : $x0 + $w / 2.0}]
                 draw_wire m4 $jumper_x $jumper_y $start $jumper_y 0.5
             }
             draw_via via3 $jumper_x $jumper_y
@@ -811,6 +954,23 @@ proc item_frame {item} {
     return $frame
 }
 
+# Frame of an item drawn upside down: terminals change sides
+proc flipped_frame {frame} {
+    set height [dict get $frame height]
+    set sides [dict create below {} above {}]
+    foreach {from to} {below above above below} {
+        set moved {}
+        foreach terminal [dict get $frame $from] {
+            lassign $terminal net kind tx ty
+            lappend moved [list $net $kind $tx [expr {$height - $ty}]]
+        }
+        dict set sides $to $moved
+    }
+    dict set frame below [dict get $sides below]
+    dict set frame above [dict get $sides above]
+    return $frame
+}
+
 proc draw_tap {item x y} {
     global tap_height
     set cx [expr {$x + 0.405}]
@@ -830,7 +990,7 @@ proc draw_tap {item x y} {
 # Lay out a row above the given channel bottom; returns the next free y
 set channel_count 0
 set row_right 0.0
-proc draw_row {items y0 extra_below order_below} {
+proc draw_row {items y0 extra_below order_below {flip 0}} {
     global gap_same gap_other row_right channel_count
     set items [with_taps $items]
 
@@ -842,6 +1002,7 @@ proc draw_row {items y0 extra_below order_below} {
     set margin 0.4
     foreach item $items {
         set frame [item_frame $item]
+        if {$flip} { set frame [flipped_frame $frame] }
         set key "[dict get $item well] [dict get $item body]"
         if {$previous ne ""} {
             set x [expr {$x + ($key eq $previous && [dict get $item kind] in {mos tap} ? $gap_same : $gap_other)}]
@@ -865,7 +1026,7 @@ proc draw_row {items y0 extra_below order_below} {
     set below "c[incr channel_count]"
     set y [channel_add $below $y0 $nets]
     foreach {net kind px py} $extra_below { add_pin $below $net $kind $px $py }
-    set base [expr {$y + 0.4}]
+    set base [expr {$y + ($flip ? $margin : 0.4)}]
 
     # devices
     set height 0.0
@@ -876,7 +1037,7 @@ proc draw_row {items y0 extra_below order_below} {
         if {[dict get $item kind] eq "tap"} {
             draw_tap $item $x $base
         } else {
-            place_cell [dict get $item info] $x $base
+            place_cell [dict get $item info] $x $base $flip
         }
         foreach terminal [dict get $frame below] {
             lassign $terminal net kind tx ty
@@ -924,6 +1085,18 @@ dict for {key low} $column_low {
     lassign $key g net
     lappend array_pins $net m4 [slot_x $g $net] [expr {$low - 0.25}]
 }
+foreach shield $shields {
+    lassign $shield g name left right
+    set low {}
+    foreach net [list $left $right] {
+        if {[dict exists $column_low [list $g $net]]} {
+            lappend low [dict get $column_low [list $g $net]]
+        } else {
+            lappend low [dict get $plate_low $net]
+        }
+    }
+    lappend array_pins vss m4 [slot_x $g $name] [expr {max([lindex $low 0], [lindex $low 1]) - 0.25}]
+}
 dict for {net low} $plate_low {
     if {$net eq "vss"} {
         lappend array_pins $net m3 $bus_x [expr {$low - 0.25}]
@@ -934,10 +1107,10 @@ dict for {net low} $plate_low {
 
 puts "osc_core: placing the gates and buffers"
 set y [expr {$array_top + 1.6}]
-set y [draw_row [dict get $row_items gates] $y $array_pins {n1 -1 c4t -2 c3t -3 n2 -4 c3b -5 c4b -6 vss}]
+set y [draw_row [dict get $row_items gates] $y $array_pins {c4t -1 c4b -2 n1 -3 vss -4 n2 -5 c3b -6 c3t -7}]
 foreach {row names} $rows {
     puts "osc_core: row $row"
-    set y [draw_row [dict get $row_items $row] $y {} {}]
+    set y [draw_row [dict get $row_items $row] $y {} {} [expr {$row in $flipped_rows}]]
 }
 
 # ---------------------------------------------------------------------------
@@ -1018,6 +1191,7 @@ dict for {name channel} $channels {
         set xs [lsort -real $xs]
         draw_wire m2 [expr {[lindex $xs 0] - 0.2}] $ty [expr {[lindex $xs end] + 0.2}] $ty 0.34
         if {[dict exists $link_x $net]} { draw_via via2 [dict get $link_x $net] $ty }
+        if {[info exists ::env(DEBUG_TRACKS)]} { puts [format "track %s %s y=%.2f x=%.1f..%.1f" $name $net $ty [lindex $xs 0] [lindex $xs end]] }
     }
 }
 
@@ -1026,6 +1200,7 @@ dict for {net lx} $link_x {
     foreach name [dict get $net_channels $net] { lappend ys [track_y $name $net] }
     set ys [lsort -real $ys]
     draw_wire m3 $lx [expr {[lindex $ys 0] - 0.25}] $lx [expr {[lindex $ys end] + 0.25}] 0.5
+    if {[info exists ::env(DEBUG_TRACKS)]} { puts [format "link %s x=%.1f y=%.1f..%.1f" $net $lx [lindex $ys 0] [lindex $ys end]] }
 }
 
 # Ports, labelled on their first track in the order of the subcircuit
