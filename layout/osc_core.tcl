@@ -454,8 +454,8 @@ puts "osc_core: array of $rows_inner x $cols units inside a ring of dummies"
 # Top-plate lines run in the gaps between columns, gap g between columns g
 # and g + 1. Columns of one top net pair up on a shared gap from the centre
 # outwards, so that no gap carries two top nets along the array's height.
-# The centre column splits between the gaps beside it and the right half
-# mirrors the left, which keeps the lines point-symmetric.
+# The centre column splits between the gaps beside it and the right half's
+# columns mirror the left's.
 proc plan_gaps {} {
     global cols rows_inner sites plates
     set centre [expr {($cols + 1) / 2}]
@@ -491,37 +491,46 @@ proc plan_gaps {} {
         incr j -1
     }
 
-    # units of the left half and centre; a unit off its column's net
-    # takes a side gap that carries its net, else one that is free
+    # right half mirrored through the centre
+    for {set j [expr {$centre + 1}]} {$j <= $cols} {incr j} {
+        set column_gap($j) [expr {$cols - $column_gap([expr {$cols + 1 - $j}])}]
+    }
+
+    # Units on their column's net first. A unit off it is strapped to a
+    # neighbour of its net in the row, else takes a side gap that carries its
+    # net, else a free one.
     set serve [dict create]
     set nets_of [dict create]
+    set homes [list [expr {$centre - 1}] $centre]
+    for {set j 1} {$j <= $cols} {incr j} { if {$j != $centre} { lappend homes $column_gap($j) } }
     for {set pass 0} {$pass < 2} {incr pass} {
-        for {set j 1} {$j <= $centre} {incr j} {
+        for {set j 1} {$j <= $cols} {incr j} {
             for {set i 1} {$i <= $rows_inner} {incr i} {
-                set name [lindex [dict get $sites [list [expr {$i - 1}] [expr {$j - 1}]]] 0]
+                if {[dict exists $serve [list $i $j]]} { continue }
+                set what [dict get $sites [list [expr {$i - 1}] [expr {$j - 1}]]]
+                set name [lindex $what 0]
                 if {$name eq "dummy"} { continue }
                 set top [lindex [dict get $plates $name] 0]
-                if {$j == $centre} {
-                    set g [expr {$i <= $rows_inner / 2 ? $j - 1 : $j}]
-                } elseif {$top eq $major($j)} {
-                    set g $column_gap($j)
+                set home [expr {$j == $centre ? ($i <= $rows_inner / 2 ? $j - 1 : $j) : $column_gap($j)}]
+                if {$top eq $major($j)} {
+                    set g $home
                 } else {
                     if {$pass == 0} { continue }
                     set g ""
-
-                    # a neighbour of the same net in the row takes a direct strap
-                    set what [dict get $sites [list [expr {$i - 1}] [expr {$j - 1}]]]
                     foreach side [list [expr {$j + 1}] [expr {$j - 1}]] {
                         if {$g ne "" || $side < 1 || $side > $cols || [lindex $what 1] eq "trim"} { continue }
                         set other [dict get $sites [list [expr {$i - 1}] [expr {$side - 1}]]]
                         set other_name [lindex $other 0]
                         if {$other_name eq "dummy" || [lindex $other 1] eq "trim"} { continue }
+                        set crossed [expr {min($j, $side)}]
+                        if {$crossed in $homes || ([dict exists $nets_of $crossed] && [dict get $nets_of $crossed] ne "strap")} { continue }
                         if {[lindex [dict get $plates $other_name] 0] eq $top && $major($side) eq $top} {
                             set g [list strap $side]
                         }
                     }
                     if {$g ne ""} {
                         dict set serve [list $i $j] $g
+                        dict set nets_of [expr {min($j, [lindex $g 1])}] strap
                         continue
                     }
                     foreach side [list [expr {$j - 1}] $j] {
@@ -530,25 +539,12 @@ proc plan_gaps {} {
                     foreach side [list $j [expr {$j - 1}]] {
                         if {$g eq "" && ![dict exists $nets_of $side]} { set g $side }
                     }
-                    if {$g eq ""} { set g $column_gap($j) }
+                    if {$g eq ""} { set g $home }
                 }
-                if {[dict exists $serve [list $i $j]]} { continue }
                 dict set serve [list $i $j] $g
                 if {![dict exists $nets_of $g] || $top ni [dict get $nets_of $g]} { dict lappend nets_of $g $top }
             }
         }
-    }
-
-    # right half mirrored through the centre
-    dict for {site g} $serve {
-        lassign $site i j
-        if {$j == $centre} { continue }
-        if {[lindex $g 0] eq "strap"} {
-            set g [list strap [expr {$cols + 1 - [lindex $g 1]}]]
-        } else {
-            set g [expr {$cols - $g}]
-        }
-        dict set serve [list [expr {$rows_inner + 1 - $i}] [expr {$cols + 1 - $j}]] $g
     }
     return $serve
 }
@@ -1107,7 +1103,7 @@ dict for {net low} $plate_low {
 
 puts "osc_core: placing the gates and buffers"
 set y [expr {$array_top + 1.6}]
-set y [draw_row [dict get $row_items gates] $y $array_pins {c4t -1 c4b -2 n1 -3 vss -4 n2 -5 c3b -6 c3t -7}]
+set y [draw_row [dict get $row_items gates] $y $array_pins {vss vdd vref tapt pre v02 v01 -1 c3t -2 c3b -3 n2 -4 vcm -5 c4t -6 c4b -7 n1}]
 foreach {row names} $rows {
     puts "osc_core: row $row"
     set y [draw_row [dict get $row_items $row] $y {} {} [expr {$row in $flipped_rows}]]
