@@ -606,6 +606,15 @@ dict for {g nets} $gap_nets {
     dict set gap_nets $g $with
 }
 
+# A gap that holds one top net alone needs no metal3: its jumpers stay on
+# metal4 and the line runs in a narrow gap
+proc lone_gap {g} {
+    global gap_nets top_slots
+    if {![dict exists $gap_nets $g]} { return 0 }
+    set nets [dict get $gap_nets $g]
+    return [expr {[llength $nets] == 1 && [lindex $nets 0] in $top_slots}]
+}
+
 # Column and row geometry, ring included. Metal3 that is not a bottom plate
 # keeps 1.34 um from every MIM, so the jumpers and tracks sit mid-channel.
 set jumper_offset 1.4
@@ -625,7 +634,11 @@ for {set j 0} {$j < $cols + 2} {incr j} {
         foreach g [list $j [expr {$cols - $j}]] {
             if {[dict exists $gap_nets $g]} { set slots [expr {max($slots, [llength [dict get $gap_nets $g]])}] }
         }
-        set width [expr {$slots ? 2 * $track_offset + ($slots - 1) * $slot_pitch : $narrow_gap}]
+        set lone 1
+        foreach g [list $j [expr {$cols - $j}]] {
+            if {[dict exists $gap_nets $g] && ![lone_gap $g]} { set lone 0 }
+        }
+        set width [expr {$slots && !$lone ? 2 * $track_offset + ($slots - 1) * $slot_pitch : $narrow_gap}]
         lappend gap_x $x
         lappend gap_w $width
         set x [expr {$x + $width}]
@@ -644,7 +657,8 @@ for {set i 0} {$i < $rows_inner + 2} {incr i} {
 set array_top $y
 
 proc slot_x {g net} {
-    global gap_x gap_nets track_offset slot_pitch
+    global gap_x gap_w gap_nets track_offset slot_pitch
+    if {[lone_gap $g]} { return [expr {[lindex $gap_x $g] + [lindex $gap_w $g] / 2.0}] }
     return [expr {[lindex $gap_x $g] + $track_offset + [lsearch [dict get $gap_nets $g] $net] * $slot_pitch}]
 }
 
@@ -692,6 +706,15 @@ for {set i 0} {$i < $rows_inner + 2} {incr i} {
             draw_wire m4 [expr {$x0 + $w / 2.0}] $yc $other_x $yc 0.5
         } elseif {$name ne "dummy"} {
             set track_x [slot_x $g $top]
+        }
+        if {$name ne "dummy" && [lindex $g 0] ne "strap" && [lone_gap $g]} {
+            set jumper_y [expr {$g == $j ? $yc + 0.5 : $yc - 0.5}]
+            draw_wire m4 [expr {$x0 + $w / 2.0}] $jumper_y $track_x $jumper_y 0.5
+            set key [list $g $top]
+            if {![dict exists $column_low $key] || [dict get $column_low $key] > $jumper_y} {
+                dict set column_low $key $jumper_y
+            }
+        } elseif {$name ne "dummy" && [lindex $g 0] ne "strap"} {
             # A trim's plate can be narrower than the jumper's offset, so
             # its jumper crosses the whole plate to leave no narrow step.
             set inset [expr {[lindex $what 1] eq "trim" ? 0.195 : 0.3}]
