@@ -556,7 +556,7 @@ proc serving_gap {i j} {
 
 # Nets in each channel: the top plates it serves, then the spines that
 # collect the far-side plates next to their units
-set top_slots {n1 c4t c3t n2}
+set top_slots {c3t n1 c4t n2}
 set bottom_slots {c3b vss c4b}
 set gap_nets [dict create]
 set plate_columns [dict create]
