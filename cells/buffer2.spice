@@ -46,5 +46,5 @@ XMNS2 botr mirror vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=2 ad=5.8 as=11.6 p
 * output stage and compensation
 XMNO out first vss vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.25 nf=16 ad=11.6 as=13.05 pd=89.28 ps=100.44 $ gm near 5 mS keeps the second pole clear of the crossover with 2 pF
 XRZ first zero vss sky130_fd_pr__res_high_po_0p35 l=3
-XCC zero out sky130_fd_pr__cap_mim_m3_2 w=12.5 l=12.5
+XCC zero out sky130_fd_pr__cap_mim_m3_2 w=12.75 l=12.75 $ 12.5 left the drawn core's buffer2 at 53.7 deg at ff_hot
 .ends buffer2

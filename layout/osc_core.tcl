@@ -75,7 +75,7 @@ set buffer1 {
     XG2 nfet 2 1 1 nb nb vss vss
 }
 set buffer1_passives {
-    XRz res 0.69 3.3 1 c2 zc
+    XRz res 0.69 4.5 1 c2 zc
     XCc cap 14 14 1 zc out
 }
 set buffer1_ports {inp n1 inn v01 out o1 vhi vhi vlo vlo ib ib1 vdd vdd vss vss}
@@ -116,7 +116,7 @@ set buffer2_passives {
     XRN2 res 0.35 1 1 srcn2 tailn
     XRZ res 0.35 3 1 first zero
     XCB cap 22 22 1 ib vdd
-    XCC cap 12.5 12.5 1 zero out
+    XCC cap 12.75 12.75 1 zero out
 }
 set buffer2_ports {inp n2 inn v02 out o2 ib ib2 vdd vdd vss vss}
 
