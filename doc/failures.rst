@@ -780,10 +780,46 @@ Buffer2 loses most of its margin on the four folding nodes, and buffer1
 loses it in equal parts on the core nets and its own internal nets.
 Moving buffer2's cascode and mirror devices beside its input pairs
 shortened the folding-node wiring only from 38 to 41 fF to 36 to 38 fF
-and lowered buffer2's margin to 50.8 deg, so that order was not kept.
-The rows remain open. Most of the folding-node capacitance is local to
-the 8-finger devices and their channels, so it will need a denser
-buffer2 layout, not a new row order.
+and lowered buffer2's margin to 50.8 deg, so that order was not kept at
+first.
+
+The wiring was then cut in the drawing. The top plates are contacted
+through a 0.5 um via patch instead of a full metal4 cover, each top net
+has its own lines in the array, units off their column's net are
+strapped to a neighbour, the gate channel is ordered by pin count, and
+the NMOS rows of both buffers are drawn upside down, so that the folding
+nodes cross one channel pair (the cascode and mirror devices now sit
+beside the input pairs). n1, n2, c3t and c4t fell from 159, 166, 99 and
+90 fF to 90, 106, 61 and 43 fF, and buffer2's folding nodes to 32 to
+36 fF. The margins at ff_hot rose only to about 51.7 and 53.7 deg
+(``pm`` at ff_hot, extracted). Buffer1 cannot reach 55 deg by its own
+layout, since removing every wiring capacitor on its internal nets gives
+54.6 deg, and most of what is left on buffer2's folding nodes lies inside
+its finger devices, between the drain and source of each finger.
+
+The compensation was changed instead. Buffer1's nulling resistor XRz
+went from l = 3.3 to 4.5 um (about 2 to 2.7 kohm), and buffer2's Miller
+capacitor XCC from 12.5 to 12.75 um square. The sign-off run of the drawn
+core's configuration then read 56.1 and 55.6 deg at ff_hot and at least
+66.6 deg elsewhere (table in the README's layout section). The other
+checks of the change were these runs on the schematic:
+
+* Buffer1's sampled output at 25 MHz did not move: 0.24 and 0.30 mV at
+  ss_cold, 2.27 and 2.24 mV at ff_hot, before and after (``sampled``).
+* The vcm buffer, an instance of buffer2, gained 1.4 to 1.5 deg with
+  2 pF and settles in 12.4 to 13.5 ns at the three corners against 12.5
+  to 13.9 ns before (``buffer2_ac``). A larger buffer2 nulling resistor
+  (l = 4 um) gave buffer2 in the core a similar margin but slowed the vcm
+  buffer's settling at ss_cold from 13.0 to 18.5 ns, and a 13 um
+  capacitor to 15.5 ns, so neither was taken.
+* Buffer1's margin with node 1 held beyond a window edge rose from
+  53.4 deg to at least 58.6 deg at every corner and side (``pm`` and
+  ``pm_schematic``).
+
+* The tone bench at ff_hot and 25 MHz read a ratio of 16.003 and
+  -30.85 dBc, against -30.89 dBc in the last clean-clone sign-off run.
+
+The drift, startup and calib rows have not been run since the change.
 
 Crossings
 ---------

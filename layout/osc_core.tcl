@@ -9,7 +9,7 @@ set ring_depth 1.2
 set array_cols 15
 set deal_order {C3 CL C4 C1 C2}
 set mim_limit_ff 3000.0
-set plate_contact 0.8
+set plate_contact 0.5
 
 # transmission gates: nfet and pfet as model, finger width, length, fingers
 set gate_sizes {
@@ -30,16 +30,16 @@ set gates {
     S4a tg c4b v01 p2 p2b
     S4b tg c4b v01 p2 p2b
     R6 tg vcm c4b rst rstb
-    R7 tg vref tapt rst rstb
+    S5 tgs vcm c3t p1 p1b
+    S7 tgs c3t n2 p2 p2b
+    D7 tgd n2 n2 p2b p2
+    R2 tg pre n2 rst rstb
     R4 tg vcm c3b rst rstb
     S6a tg v01 c3b p1 p1b
     S6b tg v01 c3b p1 p1b
     S8a tg c3b v02 p2 p2b
     S8b tg c3b v02 p2 p2b
-    S5 tgs vcm c3t p1 p1b
-    S7 tgs c3t n2 p2 p2b
-    D7 tgd n2 n2 p2b p2
-    R2 tg pre n2 rst rstb
+    R7 tg vref tapt rst rstb
 }
 
 # precharge tap: ends, width, total length, segments
@@ -575,7 +575,6 @@ dict for {g nets} $gap_nets {
     foreach net $top_slots { if {$net in $nets} { lappend ordered $net } }
     dict set gap_nets $g $ordered
 }
-if {[info exists ::env(DEBUG_TRACKS)]} { dict for {g nets} $gap_nets { puts "gap $g $nets" } }
 set spine_gap [dict create]
 dict for {net columns} $plate_columns {
     set mean [expr {[tcl::mathop::+ {*}$columns] / double([llength $columns])}]
@@ -645,7 +644,6 @@ for {set j 0} {$j < $cols + 2} {incr j} {
     }
 }
 set array_right $x
-if {[info exists ::env(DEBUG_TRACKS)]} { foreach g [lsort -integer [dict keys $gap_nets]] { puts "gapx $g [lindex $gap_x $g] [lindex $gap_w $g] [dict get $gap_nets $g]" } }
 set y 0.0
 for {set i 0} {$i < $rows_inner + 2} {incr i} {
     set side [expr {$i == 0 || $i == $rows_inner + 1 ? $ring_depth : $unit_side}]
@@ -688,33 +686,31 @@ for {set i 0} {$i < $rows_inner + 2} {incr i} {
         set stub_x [expr {$x0 + 0.3}]
         set plate_bottom [expr {$y0 - 0.2}]
 
+        if {$name ne "dummy"} { set g [serving_gap $i $j] }
         if {$name eq "dummy"} {
             # dummy: top plate tied to its own bottom plate on the tab below
             draw_wire m4 $stub_x $yc $stub_x [expr {$plate_bottom - 0.2}] 0.42
             draw_via via3 $stub_x [expr {$plate_bottom - 0.2}]
-        } else {
-            # top plate: metal4 to mid-channel, metal3 under the tracks; the
-            # two columns of a pair use different heights
-            set g [serving_gap $i $j]
-        }
-        if {$name ne "dummy" && [lindex $g 0] eq "strap"} {
+        } elseif {[lindex $g 0] eq "strap"} {
             # top plate strapped to its neighbour's in the row
             set side [lindex $g 1]
             set crossed [expr {min($j, $side)}]
             if {[dict exists $gap_nets $crossed]} { fail "a strap at row $i, column $j crosses lines in gap $crossed" }
             set other_x [expr {[lindex $column_x $side] + [lindex $column_w $side] / 2.0}]
             draw_wire m4 [expr {$x0 + $w / 2.0}] $yc $other_x $yc 0.5
-        } elseif {$name ne "dummy"} {
+        } elseif {[lone_gap $g]} {
+            # top plate: metal4 straight to the gap's line
             set track_x [slot_x $g $top]
-        }
-        if {$name ne "dummy" && [lindex $g 0] ne "strap" && [lone_gap $g]} {
-            set jumper_y [expr {$g == $j ? $yc + 0.5 : $yc - 0.5}]
-            draw_wire m4 [expr {$x0 + $w / 2.0}] $jumper_y $track_x $jumper_y 0.5
+            draw_wire m4 [expr {$x0 + $w / 2.0}] $yc $track_x $yc 0.5
             set key [list $g $top]
-            if {![dict exists $column_low $key] || [dict get $column_low $key] > $jumper_y} {
-                dict set column_low $key $jumper_y
+            if {![dict exists $column_low $key] || [dict get $column_low $key] > $yc} {
+                dict set column_low $key $yc
             }
-        } elseif {$name ne "dummy" && [lindex $g 0] ne "strap"} {
+        } else {
+            # top plate: metal4 to mid-channel, metal3 under the other lines;
+            # the two columns of a pair use different heights
+            set track_x [slot_x $g $top]
+
             # A trim's plate can be narrower than the jumper's offset, so
             # its jumper crosses the whole plate to leave no narrow step.
             set inset [expr {[lindex $what 1] eq "trim" ? 0.195 : 0.3}]
@@ -728,6 +724,9 @@ for {set i 0} {$i < $rows_inner + 2} {incr i} {
                 set jumper_y [expr {$yc - 0.5}]
                 set start [expr {[lindex $what 1] eq "trim" ? $x0 + $w - $inset : $x0 + $w / 2.0}]
                 draw_wire m4 $jumper_x $jumper_y $start $jumper_y 0.5
+            }
+            if {[lindex $what 1] ne "trim"} {
+                draw_wire m4 [expr {$x0 + $w / 2.0}] $yc [expr {$x0 + $w / 2.0}] $jumper_y 0.5
             }
             draw_via via3 $jumper_x $jumper_y
             draw_wire m3 $jumper_x $jumper_y $track_x $jumper_y 0.5
@@ -1210,7 +1209,6 @@ dict for {name channel} $channels {
         set xs [lsort -real $xs]
         draw_wire m2 [expr {[lindex $xs 0] - 0.2}] $ty [expr {[lindex $xs end] + 0.2}] $ty 0.34
         if {[dict exists $link_x $net]} { draw_via via2 [dict get $link_x $net] $ty }
-        if {[info exists ::env(DEBUG_TRACKS)]} { puts [format "track %s %s y=%.2f x=%.1f..%.1f" $name $net $ty [lindex $xs 0] [lindex $xs end]] }
     }
 }
 
@@ -1219,7 +1217,6 @@ dict for {net lx} $link_x {
     foreach name [dict get $net_channels $net] { lappend ys [track_y $name $net] }
     set ys [lsort -real $ys]
     draw_wire m3 $lx [expr {[lindex $ys 0] - 0.25}] $lx [expr {[lindex $ys end] + 0.25}] 0.5
-    if {[info exists ::env(DEBUG_TRACKS)]} { puts [format "link %s x=%.1f y=%.1f..%.1f" $net $lx [lindex $ys 0] [lindex $ys end]] }
 }
 
 # Ports, labelled on their first track in the order of the subcircuit

@@ -183,16 +183,28 @@ channels of a net.
 
 The capacitor array sits at the bottom, with 12 x 15 unit sites in a ring
 of narrower dummies. The units are placed in point-symmetric pairs, so
-that every capacitor's centroid lies at the centre of the array. C3 and C4
-take the centre columns and C1, C2 and the loss capacitor CL the outer
-ones, which keeps the plate wiring short but does not interleave the
-capacitors. The quarter-unit trims of C1 and C2 are square and sit near the
-centre. The MIM top plate is on the node side (n1, n2, c3t, c4t). The
-transmission gates form one row above the array, with their clock tracks
-on the side away from it, and the two buffers follow in four rows, their
-input pairs in ABBA order. The script stops with an error if the drawn
-cap_mim_m3_1 exceeds 3 pF. Sizes, finger counts, unit counts and the order
-of each row are variables at the top of the script.
+that every capacitor's centroid lies at the centre of the array. C3 and
+the loss capacitor CL take the centre columns, C4 the columns beside them
+and C1 and C2 the outer ones. The quarter-unit trims of C1 and C2 are
+square and sit near the centre. The MIM top plate is on the node side (n1,
+n2, c3t, c4t) and is contacted through a 0.5 um via patch at its centre,
+because a plate covered with metal4 adds about 1 fF of fringe to its own
+bottom plate.
+
+Each top net has its own metal4 lines in the gaps between the columns,
+one line for two columns of the same net, and a unit on another net's
+column is strapped in metal4 to a neighbour of its own net in the row.
+Only the two gaps beside the centre column carry more than one net (the
+centre's odd units and trims), and there a vss line runs between unlike
+nets. In the transmission-gate row's lower channel the tracks of nets
+with many gate pins lie nearest the gates, and no two node-side tracks
+are neighbours. The gates form one row above the array, with their clock
+tracks on the side away from it, and the two buffers follow in four rows,
+their input pairs in ABBA order. The NMOS rows of both buffers are drawn
+upside down, so that their drains face the PMOS row's drains across one
+channel pair. The script stops with an error if the drawn cap_mim_m3_1
+exceeds 3 pF. Sizes, finger counts, unit counts and the order of each row
+are variables at the top of the script.
 
 `signoff run signoff/osc_core.toml` checks the drawn core: DRC (KLayout's
 deck and Magic's full rules), LVS against `cells/osc_core.spice` without
@@ -202,36 +214,42 @@ run on the commit that added this text read:
 
 | Item | Result |
 |---|---|
-| size | 134.4 x 252.6 um, 33944 um^2 |
+| size | 134.4 x 254.4 um, 34186 um^2 |
 | DRC, KLayout and Magic | 0 errors |
 | LVS | match |
 | drawn cap_mim_m3_1, dummies included | 2993.4 fF from the generator's area and edge terms |
-| wiring capacitance, all nets | 2062 fF |
+| wiring capacitance, all nets | 1952 fF |
 | planted fault (open via on S4b) | caught by LVS |
+| verdict | SIGNOFF PASS |
 
 | Net | Wiring, fF | Net | Wiring, fF |
 |---|---|---|---|
-| n1 | 159.2 | p1, p1b | 19.8, 29.2 |
-| n2 | 166.3 | p2, p2b | 31.1, 35.0 |
-| c3t | 99.0 | rst, rstb | 23.0, 34.6 |
-| c4t | 90.4 | vcm | 75.0 |
-| c3b | 120.2 | vbias, vref | 0.7, 9.4 |
-| c4b | 151.2 | vhi, vlo | 8.3, 3.5 |
-| v01, o1 | 60.2, 48.0 | ib1, ib2 | 8.7, 148.9 |
-| v02, o2 | 65.3, 119.9 | vdd, vss | 583.0, 1143.9 |
+| n1 | 89.5 | p1, p1b | 19.6, 28.3 |
+| n2 | 105.6 | p2, p2b | 32.2, 34.3 |
+| c3t | 60.6 | rst, rstb | 23.3, 34.6 |
+| c4t | 42.8 | vcm | 61.1 |
+| c3b | 123.4 | vbias, vref | 1.7, 13.2 |
+| c4b | 159.0 | vhi, vlo | 6.3, 2.4 |
+| v01, o1 | 68.3, 46.6 | ib1, ib2 | 8.6, 151.5 |
+| v02, o2 | 68.0, 138.5 | vdd, vss | 580.7, 1153.3 |
 
 The wiring figures sum every extracted capacitor on the net, coupling
-included.
+included. The couplings that bridge a switch or join the two integrators
+are 5.0 fF (c4t to n1), 3.6 fF (c3t to n2) and 2.9 fF (n1 to n2), and
+the S3 and S7 gates' own terminals are part of them. Most of the rest of
+n1 and n2 lies to vss (54 and 61 fF), in the array lines, the gate
+channel and n2's 140 um link to buffer2. The array's trims are to be set
+again against this extraction.
 
 | Phase margin, deg, extracted | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| buffer1, both phases | 61.4, 68.5 | 76.6, 85.5 | 51.5, 59.0 |
-| buffer2, both phases | 62.9, 69.9 | 77.7, 86.8 | 51.6, 56.9 |
+| buffer1, both phases | 67.2, 73.6 | 84.0, 92.2 | 56.1, 63.0 |
+| buffer2, both phases | 66.6, 73.2 | 80.6, 89.9 | 55.6, 60.3 |
 
-Both rows miss 55 deg at ff_hot, so the drawn core is not signed off (see
-the design failure notes). The extracted netlist holds capacitance only.
-The wiring on nodes 1 and 2 and on the node-side plates is six to eleven
-times the schematic's estimate of 15 fF, and no track is shielded yet.
+The extracted netlist holds capacitance only. These margins need the
+larger nulling resistor in buffer1 and Miller capacitor in buffer2 that
+the design failure notes describe, and the whole-circuit rows in the
+table above come from a run before that change.
 
 `make picture` redraws `doc/osc_core.png` from the built GDS with KLayout.
 
