@@ -790,7 +790,7 @@ strapped to a neighbour, the gate channel is ordered by pin count, and
 the NMOS rows of both buffers are drawn upside down, so that the folding
 nodes cross one channel pair (the cascode and mirror devices now sit
 beside the input pairs). n1, n2, c3t and c4t fell from 159, 166, 99 and
-90 fF to 90, 106, 61 and 43 fF, and buffer2's folding nodes to 32 to
+90 fF to 89, 98, 61 and 43 fF, and buffer2's folding nodes to 32 to
 36 fF. The margins at ff_hot rose only to about 51.7 and 53.7 deg
 (``pm`` at ff_hot, extracted). Buffer1 cannot reach 55 deg by its own
 layout, since removing every wiring capacitor on its internal nets gives
@@ -800,7 +800,7 @@ its finger devices, between the drain and source of each finger.
 The compensation was changed instead. Buffer1's nulling resistor XRz
 went from l = 3.3 to 4.5 um (about 2 to 2.7 kohm), and buffer2's Miller
 capacitor XCC from 12.5 to 12.75 um square. The sign-off run of the drawn
-core's configuration then read 56.1 and 55.6 deg at ff_hot and at least
+core's configuration then read 56.0 and 55.6 deg at ff_hot and at least
 66.6 deg elsewhere (table in the README's layout section). The other
 checks of the change were these runs on the schematic:
 
@@ -816,8 +816,9 @@ checks of the change were these runs on the schematic:
   53.4 deg to at least 58.6 deg at every corner and side (``pm`` and
   ``pm_schematic``).
 
-* The tone bench at ff_hot and 25 MHz read a ratio of 16.003 and
-  -30.85 dBc, against -30.89 dBc in the last clean-clone sign-off run.
+* The tone bench read a ratio of 16.003 and -30.85 dBc at ff_hot and
+  25 MHz (-30.89 dBc in the last clean-clone sign-off run), and 16.000
+  and 15.986 at ss_cold and 25 and 2.5 MHz (15.985 at 2.5 MHz before).
 
 The drift, startup and calib rows have not been run since the change.
 

@@ -150,6 +150,10 @@ set flipped_rows {buffer1_n buffer2_n}
 set strap_m1 0.23
 set track_pitch 0.6
 set link_pitch 0.9
+
+# links of the two integrating nodes keep further from other links
+set quiet_links {n1 n2}
+set quiet_pitch 2.0
 set gap_same 0.6
 set gap_other 1.6
 set taps_every 5
@@ -496,13 +500,32 @@ proc plan_gaps {} {
         set column_gap($j) [expr {$cols - $column_gap([expr {$cols + 1 - $j}])}]
     }
 
+    # A column left alone beside a column of its net is strapped to it row
+    # by row and needs no line of its own
+    for {set j 1} {$j <= $cols} {incr j} {
+        if {$j == $centre} { continue }
+        set shared 0
+        foreach k [list [expr {$j - 1}] [expr {$j + 1}]] {
+            if {$k >= 1 && $k <= $cols && $k != $centre && $column_gap($k) == $column_gap($j)} { set shared 1 }
+        }
+        if {$shared} { continue }
+        foreach k [list [expr {$j + 1}] [expr {$j - 1}]] {
+            if {![info exists strap_to($j)] && $k >= 1 && $k <= $cols && $k != $centre
+                    && $major($k) eq $major($j) && $column_gap($k) != min($j, $k)} {
+                set strap_to($j) $k
+            }
+        }
+    }
+
     # Units on their column's net first. A unit off it is strapped to a
     # neighbour of its net in the row, else takes a side gap that carries its
     # net, else a free one.
     set serve [dict create]
     set nets_of [dict create]
     set homes [list [expr {$centre - 1}] $centre]
-    for {set j 1} {$j <= $cols} {incr j} { if {$j != $centre} { lappend homes $column_gap($j) } }
+    for {set j 1} {$j <= $cols} {incr j} {
+        if {$j != $centre && ![info exists strap_to($j)]} { lappend homes $column_gap($j) }
+    }
     for {set pass 0} {$pass < 2} {incr pass} {
         for {set j 1} {$j <= $cols} {incr j} {
             for {set i 1} {$i <= $rows_inner} {incr i} {
@@ -512,7 +535,19 @@ proc plan_gaps {} {
                 if {$name eq "dummy"} { continue }
                 set top [lindex [dict get $plates $name] 0]
                 set home [expr {$j == $centre ? ($i <= $rows_inner / 2 ? $j - 1 : $j) : $column_gap($j)}]
-                if {$top eq $major($j)} {
+                if {$top eq $major($j) && [info exists strap_to($j)]} {
+                    set k $strap_to($j)
+                    set other [dict get $sites [list [expr {$i - 1}] [expr {$k - 1}]]]
+                    set other_name [lindex $other 0]
+                    if {[lindex $what 1] ne "trim" && $other_name ne "dummy" && [lindex $other 1] ne "trim"
+                            && [lindex [dict get $plates $other_name] 0] eq $top} {
+                        dict set serve [list $i $j] [list strap $k]
+                        dict set nets_of [expr {min($j, $k)}] strap
+                        continue
+                    }
+                    if {$pass == 0} { continue }
+                    set g [expr {$k > $j ? $j - 1 : $j}]
+                } elseif {$top eq $major($j)} {
                     set g $home
                 } else {
                     if {$pass == 0} { continue }
@@ -1175,13 +1210,14 @@ foreach link [lsort -decreasing -command {apply {{a b} {
         if {$x < 0.5} { continue }
         set clear 1
         foreach other $obstacles {
-            lassign $other ox olow ohigh
-            if {abs($ox - $x) < $link_pitch && $olow < $high + 0.9 && $ohigh > $low - 0.9} { set clear 0; break }
+            lassign $other ox olow ohigh onet
+            set pitch [expr {$net in $quiet_links || $onet in $quiet_links ? $quiet_pitch : $link_pitch}]
+            if {abs($ox - $x) < $pitch && $olow < $high + 0.9 && $ohigh > $low - 0.9} { set clear 0; break }
         }
         if {$clear} { break }
     }
     dict set link_x $net $x
-    lappend obstacles [list $x $low $high]
+    lappend obstacles [list $x $low $high $net]
 }
 
 dict for {name channel} $channels {

@@ -192,14 +192,15 @@ because a plate covered with metal4 adds about 1 fF of fringe to its own
 bottom plate.
 
 Each top net has its own metal4 lines in the gaps between the columns,
-one line for two columns of the same net, and a unit on another net's
-column is strapped in metal4 to a neighbour of its own net in the row.
+one line for two columns of the same net. A column left alone beside a
+column of its own net, and a unit on another net's column, is strapped
+in metal4 to a neighbour of its net in the row.
 Only the two gaps beside the centre column carry more than one net (the
 centre's odd units and trims), and there a vss line runs between unlike
 nets. In the transmission-gate row's lower channel the tracks of nets
 with many gate pins lie nearest the gates, and no two node-side tracks
 are neighbours. The gates form one row above the array, with their clock
-tracks on the side away from it, and the two buffers follow in four rows,
+tracks on the side away from it, and the two buffers follow in five rows,
 their input pairs in ABBA order. The NMOS rows of both buffers are drawn
 upside down, so that their drains face the PMOS row's drains across one
 channel pair. The script stops with an error if the drawn cap_mim_m3_1
@@ -218,32 +219,33 @@ run on the commit that added this text read:
 | DRC, KLayout and Magic | 0 errors |
 | LVS | match |
 | drawn cap_mim_m3_1, dummies included | 2993.4 fF from the generator's area and edge terms |
-| wiring capacitance, all nets | 1952 fF |
+| wiring capacitance, all nets | 1944 fF |
 | planted fault (open via on S4b) | caught by LVS |
 | verdict | SIGNOFF PASS |
 
 | Net | Wiring, fF | Net | Wiring, fF |
 |---|---|---|---|
-| n1 | 89.5 | p1, p1b | 19.6, 28.3 |
-| n2 | 105.6 | p2, p2b | 32.2, 34.3 |
+| n1 | 89.1 | p1, p1b | 19.6, 28.3 |
+| n2 | 97.7 | p2, p2b | 32.2, 34.4 |
 | c3t | 60.6 | rst, rstb | 23.3, 34.6 |
 | c4t | 42.8 | vcm | 61.1 |
-| c3b | 123.4 | vbias, vref | 1.7, 13.2 |
-| c4b | 159.0 | vhi, vlo | 6.3, 2.4 |
-| v01, o1 | 68.3, 46.6 | ib1, ib2 | 8.6, 151.5 |
-| v02, o2 | 68.0, 138.5 | vdd, vss | 580.7, 1153.3 |
+| c3b | 123.3 | vbias, vref | 1.7, 13.2 |
+| c4b | 159.0 | vhi, vlo | 6.3, 2.5 |
+| v01, o1 | 67.9, 46.4 | ib1, ib2 | 8.6, 151.5 |
+| v02, o2 | 66.1, 138.5 | vdd, vss | 580.7, 1148.7 |
 
 The wiring figures sum every extracted capacitor on the net, coupling
 included. The couplings that bridge a switch or join the two integrators
 are 5.0 fF (c4t to n1), 3.6 fF (c3t to n2) and 2.9 fF (n1 to n2), and
 the S3 and S7 gates' own terminals are part of them. Most of the rest of
-n1 and n2 lies to vss (54 and 61 fF), in the array lines, the gate
-channel and n2's 140 um link to buffer2. The array's trims are to be set
+n1 and n2 lies to vss (54 and 56 fF), in the array lines, the gate
+channel and n2's 140 um link to buffer2. The links of n1 and n2 keep
+2 um from other links. The array's trims are to be set
 again against this extraction.
 
 | Phase margin, deg, extracted | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| buffer1, both phases | 67.2, 73.6 | 84.0, 92.2 | 56.1, 63.0 |
+| buffer1, both phases | 67.1, 73.5 | 83.9, 92.1 | 56.0, 62.9 |
 | buffer2, both phases | 66.6, 73.2 | 80.6, 89.9 | 55.6, 60.3 |
 
 The extracted netlist holds capacitance only. These margins need the
