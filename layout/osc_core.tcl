@@ -7,8 +7,9 @@ set trims {C1 0.75 C2 0.25}
 set plates {C1 {n1 vss} C2 {n2 vss} C3 {c3t c3b} C4 {c4t c4b} CL {c3t vss}}
 set ring_depth 1.2
 set array_cols 15
-set deal_order {C3 C4 C1 C2}
+set deal_order {C3 CL C4 C1 C2}
 set mim_limit_ff 3000.0
+set plate_contact 0.5
 
 # transmission gates: nfet and pfet as model, finger width, length, fingers
 set gate_sizes {
@@ -29,16 +30,16 @@ set gates {
     S4a tg c4b v01 p2 p2b
     S4b tg c4b v01 p2 p2b
     R6 tg vcm c4b rst rstb
-    R7 tg vref tapt rst rstb
+    S5 tgs vcm c3t p1 p1b
+    S7 tgs c3t n2 p2 p2b
+    D7 tgd n2 n2 p2b p2
+    R2 tg pre n2 rst rstb
     R4 tg vcm c3b rst rstb
     S6a tg v01 c3b p1 p1b
     S6b tg v01 c3b p1 p1b
     S8a tg c3b v02 p2 p2b
     S8b tg c3b v02 p2 p2b
-    S5 tgs vcm c3t p1 p1b
-    S7 tgs c3t n2 p2 p2b
-    D7 tgd n2 n2 p2b p2
-    R2 tg pre n2 rst rstb
+    R7 tg vref tapt rst rstb
 }
 
 # precharge tap: ends, width, total length, segments
@@ -74,7 +75,7 @@ set buffer1 {
     XG2 nfet 2 1 1 nb nb vss vss
 }
 set buffer1_passives {
-    XRz res 0.69 3.3 1 c2 zc
+    XRz res 0.69 4.5 1 c2 zc
     XCc cap 14 14 1 zc out
 }
 set buffer1_ports {inp n1 inn v01 out o1 vhi vhi vlo vlo ib ib1 vdd vdd vss vss}
@@ -109,13 +110,13 @@ set buffer2 {
 }
 set buffer2_passives {
     XRSW res 0.35 40 4 vsteer vgsn
-    XRP1 res 0.35 1 1 tailp srcp1
-    XRP2 res 0.35 1 1 tailp srcp2
+    XRP1 res 0.35 1 1 srcp1 tailp
+    XRP2 res 0.35 1 1 srcp2 tailp
     XRN1 res 0.35 1 1 srcn1 tailn
     XRN2 res 0.35 1 1 srcn2 tailn
     XRZ res 0.35 3 1 first zero
     XCB cap 22 22 1 ib vdd
-    XCC cap 12.5 12.5 1 zero out
+    XCC cap 12.75 12.75 1 zero out
 }
 set buffer2_ports {inp n2 inn v02 out o2 ib ib2 vdd vdd vss vss}
 
@@ -129,23 +130,30 @@ set rows {
         XL1 XL2 XO1 XO1 XO1 XO1 XCc XS1 XS2 XS2 XS1 XS3 XG0 XG1
     }
     buffer2_n {
-        XMN1 XMN2 XMN2 XMN1 XRN1 XRN2 XMNT XMNW XMNT XMNW XMNT XMNW XMNT XMNW
-        XMNC1 XMNC2 XMNC2 XMNC1 XMNS1 XMNS2 XMNS2 XMNS1 XMNS1 XMNS2 XMNS2 XMNS1
-        XRZ XCC XMNO*16 XMNB XMNCN XMNCP XRP1 XRP2 XRSW*4
+        XRP1 XRP2 XMN1 XMN2 XMN2 XMN1 XMNC1 XMNC2 XMNC2 XMNC1
+        XMNS1 XMNS2 XMNS2 XMNS1 XMNS1 XMNS2 XMNS2 XMNS1 XRN1 XRN2
+        XMNT XMNW XMNT XMNW XMNT XMNW XMNT XMNW XRZ XCC XMNO*16 XMNB XMNCN XMNCP XRSW*4
     }
     buffer2_p {
-        XMP1 XMP2 XMP2 XMP1 XMPW*8 XMPC1 XMPC2 XMPC2 XMPC1 XMPS1 XMPS2 XMPS2 XMPS1
-        XMPS1 XMPS2 XMPS2 XMPS1 XMPT*5 XMPB XMPR1 XMPR2 XMPCP
+        XMP1 XMP2 XMP2 XMP1 XMPC1 XMPC2 XMPC2 XMPC1 XMPS1 XMPS2 XMPS2 XMPS1
+        XMPS1 XMPS2 XMPS2 XMPS1 XMPW*8 XMPT*5 XMPB XMPR1 XMPR2 XMPCP
     }
     buffer2_out {
         XMPO*26 XCB
     }
 }
 
+# rows drawn upside down, so that their drains face the next row up
+set flipped_rows {buffer1_n buffer2_n}
+
 # drawing rules in um
 set strap_m1 0.23
 set track_pitch 0.6
 set link_pitch 0.9
+
+# links of the two integrating nodes keep further from other links
+set quiet_links {n1 n2}
+set quiet_pitch 2.0
 set gap_same 0.6
 set gap_other 1.6
 set taps_every 5
@@ -258,14 +266,14 @@ proc generate_device {gencell parameters} {
     }
     set outline [bounds $every]
     set origin [expr {[dict exists $shapes fixed] ? [dict get $shapes fixed] : $outline}]
-    set info [dict create def $def outline $outline origin [lrange $origin 0 1] shapes $shapes]
+    set info [dict create def $def outline $outline origin [lrange $origin 0 1] fixed $origin shapes $shapes]
     dict set device_cache $key $info
     return $info
 }
 
 # Place a generated cell with its outline's lower-left corner at x, y
 set instance_count 0
-proc place_cell {info x y} {
+proc place_cell {info x y {flip 0}} {
     global instance_count
     lassign [dict get $info outline] ox1 oy1 ox2 oy2
     lassign [dict get $info origin] gx gy
@@ -274,17 +282,35 @@ proc place_cell {info x y} {
     box [um [expr {$gx + $dx}]] [um [expr {$gy + $dy}]] [um [expr {$gx + $dx}]] [um [expr {$gy + $dy}]]
     getcell [dict get $info def]
     identify [format "dev%03d" [incr instance_count]]
+
+    # Magic flips about the cell's fixed box; shift so that the outline
+    # lands where it was
+    if {$flip} {
+        upsidedown
+        lassign [dict get $info fixed] fx1 fy1 fx2 fy2
+        set shift [on_grid [expr {($oy1 + $oy2) - ($fy1 + $fy2)}]]
+        if {$shift > 0} { move n [um $shift] }
+        if {$shift < 0} { move s [um [expr {-$shift}]] }
+    }
     return [list $dx $dy]
 }
 
 # MIM unit: plate, cap, contact and top metal
 set mim_drawn_ff 0.0
-proc mim_unit {x y w l} {
+proc mim_unit {x y w l {contact 0}} {
     global mim_drawn_ff
     draw_rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + $w + 0.2}] [expr {$y + $l + 0.2}]
     draw_rect mimcap $x $y [expr {$x + $w}] [expr {$y + $l}]
-    draw_rect mimcc [expr {$x + 0.2}] [expr {$y + 0.2}] [expr {$x + $w - 0.2}] [expr {$y + $l - 0.2}]
-    draw_rect m4 [expr {$x + 0.195}] [expr {$y + 0.195}] [expr {$x + $w - 0.195}] [expr {$y + $l - 0.195}]
+    if {$contact > 0} {
+        set cx [expr {$x + $w / 2.0}]
+        set cy [on_grid [expr {$y + $l / 2.0}]]
+        set half [expr {$contact / 2.0}]
+        draw_rect mimcc [expr {$cx - $half}] [expr {$cy - $half}] [expr {$cx + $half}] [expr {$cy + $half}]
+        draw_rect m4 [expr {$cx - $half - 0.005}] [expr {$cy - $half - 0.005}] [expr {$cx + $half + 0.005}] [expr {$cy + $half + 0.005}]
+    } else {
+        draw_rect mimcc [expr {$x + 0.2}] [expr {$y + 0.2}] [expr {$x + $w - 0.2}] [expr {$y + $l - 0.2}]
+        draw_rect m4 [expr {$x + 0.195}] [expr {$y + 0.195}] [expr {$x + $w - 0.195}] [expr {$y + $l - 0.195}]
+    }
     set defaults [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
     set mim_drawn_ff [expr {$mim_drawn_ff + [dict get $defaults carea] * $w * $l \
         + [dict get $defaults cperi] * 2 * ($w + $l)}]
@@ -429,26 +455,143 @@ foreach {name count} $counts { if {$name ni $order} { lappend order $name } }
 set sites [assign_sites $rows_inner $cols $counts $trims $order]
 puts "osc_core: array of $rows_inner x $cols units inside a ring of dummies"
 
-# Columns share channels in mirrored pairs, and the centre column splits
-# between the two channels beside it, so that the channels stay
-# point-symmetric. Gap g lies between columns g and g + 1.
+# Top-plate lines run in the gaps between columns, gap g between columns g
+# and g + 1. Columns of one top net pair up on a shared gap from the centre
+# outwards, so that no gap carries two top nets along the array's height.
+# The centre column splits between the gaps beside it and the right half's
+# columns mirror the left's.
+proc plan_gaps {} {
+    global cols rows_inner sites plates
+    set centre [expr {($cols + 1) / 2}]
+    for {set j 1} {$j <= $cols} {incr j} {
+        set tally [dict create]
+        for {set i 1} {$i <= $rows_inner} {incr i} {
+            set name [lindex [dict get $sites [list [expr {$i - 1}] [expr {$j - 1}]]] 0]
+            if {$name ne "dummy"} { dict incr tally [lindex [dict get $plates $name] 0] }
+        }
+        set best ""
+        dict for {net n} $tally { if {$best eq "" || $n > [dict get $tally $best]} { set best $net } }
+        set major($j) $best
+    }
+
+    # column gaps, left half from the centre outwards
+    set column_gap($centre) {}
+    set taken [dict create [expr {$centre - 1}] 1 $centre 1]
+    set j [expr {$centre - 1}]
+    if {$major($j) eq $major($centre)} {
+        set column_gap($j) $j
+        incr j -1
+    }
+    while {$j >= 1} {
+        if {$j > 1 && $major([expr {$j - 1}]) eq $major($j) && ![dict exists $taken [expr {$j - 1}]]} {
+            set column_gap($j) [expr {$j - 1}]
+            set column_gap([expr {$j - 1}]) [expr {$j - 1}]
+            dict set taken [expr {$j - 1}] 1
+            incr j -2
+            continue
+        }
+        set column_gap($j) [expr {[dict exists $taken $j] ? $j - 1 : $j}]
+        dict set taken $column_gap($j) 1
+        incr j -1
+    }
+
+    # right half mirrored through the centre
+    for {set j [expr {$centre + 1}]} {$j <= $cols} {incr j} {
+        set column_gap($j) [expr {$cols - $column_gap([expr {$cols + 1 - $j}])}]
+    }
+
+    # A column left alone beside a column of its net is strapped to it row
+    # by row and needs no line of its own
+    for {set j 1} {$j <= $cols} {incr j} {
+        if {$j == $centre} { continue }
+        set shared 0
+        foreach k [list [expr {$j - 1}] [expr {$j + 1}]] {
+            if {$k >= 1 && $k <= $cols && $k != $centre && $column_gap($k) == $column_gap($j)} { set shared 1 }
+        }
+        if {$shared} { continue }
+        foreach k [list [expr {$j + 1}] [expr {$j - 1}]] {
+            if {![info exists strap_to($j)] && $k >= 1 && $k <= $cols && $k != $centre
+                    && $major($k) eq $major($j) && $column_gap($k) != min($j, $k)} {
+                set strap_to($j) $k
+            }
+        }
+    }
+
+    # Units on their column's net first. A unit off it is strapped to a
+    # neighbour of its net in the row, else takes a side gap that carries its
+    # net, else a free one.
+    set serve [dict create]
+    set nets_of [dict create]
+    set homes [list [expr {$centre - 1}] $centre]
+    for {set j 1} {$j <= $cols} {incr j} {
+        if {$j != $centre && ![info exists strap_to($j)]} { lappend homes $column_gap($j) }
+    }
+    for {set pass 0} {$pass < 2} {incr pass} {
+        for {set j 1} {$j <= $cols} {incr j} {
+            for {set i 1} {$i <= $rows_inner} {incr i} {
+                if {[dict exists $serve [list $i $j]]} { continue }
+                set what [dict get $sites [list [expr {$i - 1}] [expr {$j - 1}]]]
+                set name [lindex $what 0]
+                if {$name eq "dummy"} { continue }
+                set top [lindex [dict get $plates $name] 0]
+                set home [expr {$j == $centre ? ($i <= $rows_inner / 2 ? $j - 1 : $j) : $column_gap($j)}]
+                if {$top eq $major($j) && [info exists strap_to($j)]} {
+                    set k $strap_to($j)
+                    set other [dict get $sites [list [expr {$i - 1}] [expr {$k - 1}]]]
+                    set other_name [lindex $other 0]
+                    if {[lindex $what 1] ne "trim" && $other_name ne "dummy" && [lindex $other 1] ne "trim"
+                            && [lindex [dict get $plates $other_name] 0] eq $top} {
+                        dict set serve [list $i $j] [list strap $k]
+                        dict set nets_of [expr {min($j, $k)}] strap
+                        continue
+                    }
+                    if {$pass == 0} { continue }
+                    set g [expr {$k > $j ? $j - 1 : $j}]
+                } elseif {$top eq $major($j)} {
+                    set g $home
+                } else {
+                    if {$pass == 0} { continue }
+                    set g ""
+                    foreach side [list [expr {$j + 1}] [expr {$j - 1}]] {
+                        if {$g ne "" || $side < 1 || $side > $cols || [lindex $what 1] eq "trim"} { continue }
+                        set other [dict get $sites [list [expr {$i - 1}] [expr {$side - 1}]]]
+                        set other_name [lindex $other 0]
+                        if {$other_name eq "dummy" || [lindex $other 1] eq "trim"} { continue }
+                        set crossed [expr {min($j, $side)}]
+                        if {$crossed in $homes || ([dict exists $nets_of $crossed] && [dict get $nets_of $crossed] ne "strap")} { continue }
+                        if {[lindex [dict get $plates $other_name] 0] eq $top && $major($side) eq $top} {
+                            set g [list strap $side]
+                        }
+                    }
+                    if {$g ne ""} {
+                        dict set serve [list $i $j] $g
+                        dict set nets_of [expr {min($j, [lindex $g 1])}] strap
+                        continue
+                    }
+                    foreach side [list [expr {$j - 1}] $j] {
+                        if {$g eq "" && [dict exists $nets_of $side] && $top in [dict get $nets_of $side]} { set g $side }
+                    }
+                    foreach side [list $j [expr {$j - 1}]] {
+                        if {$g eq "" && ![dict exists $nets_of $side]} { set g $side }
+                    }
+                    if {$g eq ""} { set g $home }
+                }
+                dict set serve [list $i $j] $g
+                if {![dict exists $nets_of $g] || $top ni [dict get $nets_of $g]} { dict lappend nets_of $g $top }
+            }
+        }
+    }
+    return $serve
+}
+set unit_gaps [plan_gaps]
 proc serving_gap {i j} {
-    global cols rows_inner
-    set centre [expr {($cols + 1) / 2.0}]
-    if {$j == $centre} {
-        return [expr {$i < ($rows_inner + 1) / 2.0 ? $j - 1 : $j}]
-    }
-    if {$j > $centre} {
-        return [expr {$cols - [serving_gap [expr {$rows_inner + 1 - $i}] [expr {$cols + 1 - $j}]]}]
-    }
-    set left [expr {$cols / 2}]
-    if {$j % 2} { return $j }
-    return [expr {$j == $left && $left % 2 ? $j : $j - 1}]
+    global unit_gaps
+    return [dict get $unit_gaps [list $i $j]]
 }
 
 # Nets in each channel: the top plates it serves, then the spines that
 # collect the far-side plates next to their units
-set top_slots {n1 c4t c3t n2}
+set top_slots {c3t n1 c4t n2}
 set bottom_slots {c3b vss c4b}
 set gap_nets [dict create]
 set plate_columns [dict create]
@@ -458,7 +601,8 @@ dict for {site what} $sites {
     lassign [dict get $plates $name] top bottom
     set i [expr {[lindex $site 0] + 1}]
     set j [expr {[lindex $site 1] + 1}]
-    dict lappend gap_nets [serving_gap $i $j] $top
+    set g [serving_gap $i $j]
+    if {[lindex $g 0] ne "strap"} { dict lappend gap_nets $g $top }
     if {$bottom ne "vss"} { dict lappend plate_columns $bottom $j }
 }
 dict for {g nets} $gap_nets {
@@ -476,6 +620,33 @@ dict for {net columns} $plate_columns {
     }
     dict set spine_gap $net $best
     dict lappend gap_nets $best $net
+}
+
+# Put a vss line between unlike nets that share a gap, where one of them is
+# a top plate
+set shields {}
+dict for {g nets} $gap_nets {
+    set with {}
+    set k 0
+    foreach net $nets {
+        set last [lindex $with end]
+        if {$last ne "" && ($last in $top_slots || $net in $top_slots)} {
+            set name "shield[incr k]"
+            lappend with $name
+            lappend shields [list $g $name $last $net]
+        }
+        lappend with $net
+    }
+    dict set gap_nets $g $with
+}
+
+# A gap that holds one top net alone needs no metal3: its jumpers stay on
+# metal4 and the line runs in a narrow gap
+proc lone_gap {g} {
+    global gap_nets top_slots
+    if {![dict exists $gap_nets $g]} { return 0 }
+    set nets [dict get $gap_nets $g]
+    return [expr {[llength $nets] == 1 && [lindex $nets 0] in $top_slots}]
 }
 
 # Column and row geometry, ring included. Metal3 that is not a bottom plate
@@ -497,7 +668,11 @@ for {set j 0} {$j < $cols + 2} {incr j} {
         foreach g [list $j [expr {$cols - $j}]] {
             if {[dict exists $gap_nets $g]} { set slots [expr {max($slots, [llength [dict get $gap_nets $g]])}] }
         }
-        set width [expr {$slots ? 2 * $track_offset + ($slots - 1) * $slot_pitch : $narrow_gap}]
+        set lone 1
+        foreach g [list $j [expr {$cols - $j}]] {
+            if {[dict exists $gap_nets $g] && ![lone_gap $g]} { set lone 0 }
+        }
+        set width [expr {$slots && !$lone ? 2 * $track_offset + ($slots - 1) * $slot_pitch : $narrow_gap}]
         lappend gap_x $x
         lappend gap_w $width
         set x [expr {$x + $width}]
@@ -515,7 +690,8 @@ for {set i 0} {$i < $rows_inner + 2} {incr i} {
 set array_top $y
 
 proc slot_x {g net} {
-    global gap_x gap_nets track_offset slot_pitch
+    global gap_x gap_w gap_nets track_offset slot_pitch
+    if {[lone_gap $g]} { return [expr {[lindex $gap_x $g] + [lindex $gap_w $g] / 2.0}] }
     return [expr {[lindex $gap_x $g] + $track_offset + [lsearch [dict get $gap_nets $g] $net] * $slot_pitch}]
 }
 
@@ -539,33 +715,53 @@ for {set i 0} {$i < $rows_inner + 2} {incr i} {
             set w $side
             set l $side
         }
-        mim_unit $x0 $y0 $w $l
+        set small [expr {$name ne "dummy" && [lindex $what 1] ne "trim"}]
+        mim_unit $x0 $y0 $w $l [expr {$small ? $plate_contact : 0}]
         set yc [on_grid [expr {$y0 + $l / 2.0}]]
         set stub_x [expr {$x0 + 0.3}]
         set plate_bottom [expr {$y0 - 0.2}]
 
+        if {$name ne "dummy"} { set g [serving_gap $i $j] }
         if {$name eq "dummy"} {
             # dummy: top plate tied to its own bottom plate on the tab below
             draw_wire m4 $stub_x $yc $stub_x [expr {$plate_bottom - 0.2}] 0.42
             draw_via via3 $stub_x [expr {$plate_bottom - 0.2}]
-        } else {
-            # top plate: metal4 to mid-channel, metal3 under the tracks; the
-            # two columns of a pair use different heights
-            set g [serving_gap $i $j]
+        } elseif {[lindex $g 0] eq "strap"} {
+            # top plate strapped to its neighbour's in the row
+            set side [lindex $g 1]
+            set crossed [expr {min($j, $side)}]
+            if {[dict exists $gap_nets $crossed]} { fail "a strap at row $i, column $j crosses lines in gap $crossed" }
+            set other_x [expr {[lindex $column_x $side] + [lindex $column_w $side] / 2.0}]
+            draw_wire m4 [expr {$x0 + $w / 2.0}] $yc $other_x $yc 0.5
+        } elseif {[lone_gap $g]} {
+            # top plate: metal4 straight to the gap's line
             set track_x [slot_x $g $top]
+            draw_wire m4 [expr {$x0 + $w / 2.0}] $yc $track_x $yc 0.5
+            set key [list $g $top]
+            if {![dict exists $column_low $key] || [dict get $column_low $key] > $yc} {
+                dict set column_low $key $yc
+            }
+        } else {
+            # top plate: metal4 to mid-channel, metal3 under the other lines;
+            # the two columns of a pair use different heights
+            set track_x [slot_x $g $top]
+
             # A trim's plate can be narrower than the jumper's offset, so
             # its jumper crosses the whole plate to leave no narrow step.
             set inset [expr {[lindex $what 1] eq "trim" ? 0.195 : 0.3}]
             if {$g == $j} {
                 set jumper_x [expr {[lindex $gap_x $g] + $jumper_offset}]
                 set jumper_y [expr {$yc + 0.5}]
-                set start [expr {[lindex $what 1] eq "trim" ? $x0 + $inset : $x0 + $w - $inset}]
+                set start [expr {[lindex $what 1] eq "trim" ? $x0 + $inset : $x0 + $w / 2.0}]
                 draw_wire m4 $start $jumper_y $jumper_x $jumper_y 0.5
             } else {
                 set jumper_x [expr {[lindex $gap_x $g] + [lindex $gap_w $g] - $jumper_offset}]
                 set jumper_y [expr {$yc - 0.5}]
-                set start [expr {[lindex $what 1] eq "trim" ? $x0 + $w - $inset : $stub_x}]
+                set start [expr {[lindex $what 1] eq "trim" ? $x0 + $w - $inset : $x0 + $w / 2.0}]
                 draw_wire m4 $jumper_x $jumper_y $start $jumper_y 0.5
+            }
+            if {[lindex $what 1] ne "trim"} {
+                draw_wire m4 [expr {$x0 + $w / 2.0}] $yc [expr {$x0 + $w / 2.0}] $jumper_y 0.5
             }
             draw_via via3 $jumper_x $jumper_y
             draw_wire m3 $jumper_x $jumper_y $track_x $jumper_y 0.5
@@ -811,6 +1007,23 @@ proc item_frame {item} {
     return $frame
 }
 
+# Frame of an item drawn upside down: terminals change sides
+proc flipped_frame {frame} {
+    set height [dict get $frame height]
+    set sides [dict create below {} above {}]
+    foreach {from to} {below above above below} {
+        set moved {}
+        foreach terminal [dict get $frame $from] {
+            lassign $terminal net kind tx ty
+            lappend moved [list $net $kind $tx [expr {$height - $ty}]]
+        }
+        dict set sides $to $moved
+    }
+    dict set frame below [dict get $sides below]
+    dict set frame above [dict get $sides above]
+    return $frame
+}
+
 proc draw_tap {item x y} {
     global tap_height
     set cx [expr {$x + 0.405}]
@@ -830,7 +1043,7 @@ proc draw_tap {item x y} {
 # Lay out a row above the given channel bottom; returns the next free y
 set channel_count 0
 set row_right 0.0
-proc draw_row {items y0 extra_below order_below} {
+proc draw_row {items y0 extra_below order_below {flip 0}} {
     global gap_same gap_other row_right channel_count
     set items [with_taps $items]
 
@@ -842,6 +1055,7 @@ proc draw_row {items y0 extra_below order_below} {
     set margin 0.4
     foreach item $items {
         set frame [item_frame $item]
+        if {$flip} { set frame [flipped_frame $frame] }
         set key "[dict get $item well] [dict get $item body]"
         if {$previous ne ""} {
             set x [expr {$x + ($key eq $previous && [dict get $item kind] in {mos tap} ? $gap_same : $gap_other)}]
@@ -865,7 +1079,7 @@ proc draw_row {items y0 extra_below order_below} {
     set below "c[incr channel_count]"
     set y [channel_add $below $y0 $nets]
     foreach {net kind px py} $extra_below { add_pin $below $net $kind $px $py }
-    set base [expr {$y + 0.4}]
+    set base [expr {$y + ($flip ? $margin : 0.4)}]
 
     # devices
     set height 0.0
@@ -876,7 +1090,7 @@ proc draw_row {items y0 extra_below order_below} {
         if {[dict get $item kind] eq "tap"} {
             draw_tap $item $x $base
         } else {
-            place_cell [dict get $item info] $x $base
+            place_cell [dict get $item info] $x $base $flip
         }
         foreach terminal [dict get $frame below] {
             lassign $terminal net kind tx ty
@@ -924,6 +1138,18 @@ dict for {key low} $column_low {
     lassign $key g net
     lappend array_pins $net m4 [slot_x $g $net] [expr {$low - 0.25}]
 }
+foreach shield $shields {
+    lassign $shield g name left right
+    set low {}
+    foreach net [list $left $right] {
+        if {[dict exists $column_low [list $g $net]]} {
+            lappend low [dict get $column_low [list $g $net]]
+        } else {
+            lappend low [dict get $plate_low $net]
+        }
+    }
+    lappend array_pins vss m4 [slot_x $g $name] [expr {max([lindex $low 0], [lindex $low 1]) - 0.25}]
+}
 dict for {net low} $plate_low {
     if {$net eq "vss"} {
         lappend array_pins $net m3 $bus_x [expr {$low - 0.25}]
@@ -934,10 +1160,10 @@ dict for {net low} $plate_low {
 
 puts "osc_core: placing the gates and buffers"
 set y [expr {$array_top + 1.6}]
-set y [draw_row [dict get $row_items gates] $y $array_pins {n1 -1 c4t -2 c3t -3 n2 -4 c3b -5 c4b -6 vss}]
+set y [draw_row [dict get $row_items gates] $y $array_pins {vss vdd vref tapt pre v02 v01 -1 c3t -2 c3b -3 n2 -4 vcm -5 c4t -6 c4b -7 n1}]
 foreach {row names} $rows {
     puts "osc_core: row $row"
-    set y [draw_row [dict get $row_items $row] $y {} {}]
+    set y [draw_row [dict get $row_items $row] $y {} {} [expr {$row in $flipped_rows}]]
 }
 
 # ---------------------------------------------------------------------------
@@ -984,13 +1210,14 @@ foreach link [lsort -decreasing -command {apply {{a b} {
         if {$x < 0.5} { continue }
         set clear 1
         foreach other $obstacles {
-            lassign $other ox olow ohigh
-            if {abs($ox - $x) < $link_pitch && $olow < $high + 0.9 && $ohigh > $low - 0.9} { set clear 0; break }
+            lassign $other ox olow ohigh onet
+            set pitch [expr {$net in $quiet_links || $onet in $quiet_links ? $quiet_pitch : $link_pitch}]
+            if {abs($ox - $x) < $pitch && $olow < $high + 0.9 && $ohigh > $low - 0.9} { set clear 0; break }
         }
         if {$clear} { break }
     }
     dict set link_x $net $x
-    lappend obstacles [list $x $low $high]
+    lappend obstacles [list $x $low $high $net]
 }
 
 dict for {name channel} $channels {
