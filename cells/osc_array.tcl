@@ -4,11 +4,11 @@
 # unit counts: C1 C2 C3 C4 and the loss CL, then dummies up to the 210-site array
 set unit_w 2.5
 set unit_l 2.5
-set counts {C1 53 C2 57 C3 23 C4 27 CL 8}
+set counts {C1 55 C2 56 C3 23 C4 27 CL 2}
 set sites 210
 
 # fractional trim units, as a share of one unit's area, on the same sites
-set trims {C1 0.75 C2 0.25}
+set trims {C1 0.25 C2 0.5}
 
 # plates: top (node side) first, then far side
 # CL hangs on C3's node-side plate, so it is switched between vcm and node 2

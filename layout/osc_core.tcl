@@ -2,8 +2,8 @@
 
 # capacitor array, unit cap_mim_m3_1 in um
 set unit_side 2.5
-set counts {C1 53 C2 57 C3 23 C4 27 CL 8}
-set trims {C1 0.75 C2 0.25}
+set counts {C1 55 C2 56 C3 23 C4 27 CL 2}
+set trims {C1 0.25 C2 0.5}
 set plates {C1 {n1 vss} C2 {n2 vss} C3 {c3t c3b} C4 {c4t c4b} CL {c3t vss}}
 set ring_depth 1.2
 set array_cols 15
