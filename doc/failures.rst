@@ -822,6 +822,64 @@ checks of the change were these runs on the schematic:
 
 The drift, startup and calib rows have not been run since the change.
 
+The extracted core spreads the ratio over the corners
+----------------------------------------------------
+
+Once ``signoff/hometone.toml`` took the drawn core, the tone bench at tt and
+25 MHz stopped oscillating on the array trimmed on the schematic (C1 53.75,
+C2 57.25 units, loss 8 units; amp02 18 mV at 2.5 MHz, fewer than three
+crossings at 25 MHz). The coefficient bench (tt, 25 MHz, extracted) read
+a_eff 0.438, b_eff 0.340, p4 6.2% and p3 18.0% against 0.465, 0.371, 3.5%
+and 16.1% on the schematic. The wiring on n1 and n2 (78 to 98 fF) lowers a
+and b, and the wiring on the node-side plates (43 to 61 fF) raises p4 and
+p3, so the loop lost its excess gain. The steps at the node-side gates'
+opening, which had added 1.6% and 0.5% a cycle on the schematic, read
+-0.2% and -0.4%.
+
+The array was retrimmed on the extracted core with the tone and
+coefficient benches (``signoff sim``, tt, 25 MHz, reltol 3e-3):
+
+==========================  ======  ======  =====  =====  ======  ======
+C1, C2, loss (units)        a_eff   b_eff   p4 %   p3 %   ratio   THD
+==========================  ======  ======  =====  =====  ======  ======
+52.75, 54.25, 3             0.450   0.358   6.8    11.0   15.48   -31.8
+56.25, 57.75, 3             0.423   0.339   6.0    10.4   16.28   -31.6
+56.25, 57.75, 2             0.422   0.337   6.0    8.8    16.54   -31.5
+54.25, 55.75, 2             0.440   0.348   7.2    9.4    15.83   -31.6
+55.25, 56.25, 2             0.431   0.346   7.1    9.2    15.98   -31.6
+55.25, 56.5, 2              0.431   0.345   7.1    9.2    16.00   -31.55
+==========================  ======  ======  =====  =====  ======  ======
+
+The last row is drawn. At the other corners the ratio no longer holds
+(tone bench, extracted, C1 55.25, C2 56.25, loss 2): 16.23 and 16.21 at
+ss_cold (25 and 2.5 MHz), 15.73 and 15.70 at ff_hot, THD -30.4 and
+-29.8 dBc at ss_cold and ff_hot, and amp02 365 mV at ss_cold against
+200 mV at ff_hot. The coefficient bench at the same corners read p4 5.8%
+and 8.5% and p3 8.1% and 10.3%. The strays on the node-side plates are
+wiring and junctions, which do not follow the MIM's corner (about
++-11.5%), so p3 and p4 move by about a quarter of their size between
+ss_cold and ff_hot. By the sensitivities in the oscillator description
+that moves the ratio by about 3%. On the
+schematic, with p4 near 3.5%, the same MIM swing moved it by 0.1%.
+
+A smaller loss capacitor was tried for the amplitude at ff_hot (tone
+bench, extracted, 25 MHz, C1 55.25, C2 56.5): with 1 unit the ratio read
+16.58, 16.83 and 16.32 at tt, ss_cold and ff_hot, the same 3% spread, and
+THD fell to -29.4 and -27.6 dBc at tt and ss_cold, with amp02 303 mV at
+ff_hot. With no loss capacitor the figures were 16.49, 16.82 and 16.12, and
+THD -28.9 and -26.9 dBc. The 2-unit loss is kept, as it holds THD at tt and
+ss_cold.
+
+Not fixed. The spread needs the fixed strays on c3t and c4t cut to about
+a third (p4 near 2.5%), which the drawing did not reach (the wiring cut
+is in "The phase margin at ff_hot is below 55 deg" above).
+
+The layout script also failed LVS for some array counts (for example C1
+55.25 with C2 55.5 or 55.75 units): v01, c3b and c4b were drawn as one
+net. A scan of counts near the trim found the drawn counts clean (LVS
+match in ``signoff extract``). A trim of 0 writes a zero-size unit and is
+not allowed.
+
 Crossings
 ---------
 
