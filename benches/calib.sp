@@ -40,10 +40,21 @@ Cw2 vcm 0 30f
 Vperiod period 0 {tc}
 Rperiod period 0 1k
 
-* Limit the step to 0.2 ns. With 2 ns the trapezoidal rule carried charge
-* errors through every switch edge and v02 settled 3% high, 10 mV at the
-* load; 0.2 ns is within 1 mV of a run at 0.1 ns and reltol 1e-4.
-.tran {0.01*tc} {335*tc} 0 0.2n
+* breakpoints before each strobe
+* The comparator strobes about 1 ns after the falling clock edge and its latch
+* regenerates in about 0.1 ns. Each corner of this pulse is a breakpoint that
+* cuts the step to tens of ps, so the four corners from 0.5 to 1.4 ns after
+* the edge resolve each decision.
+Vmark mark 0 pulse(0 0.1 {0.5*tc+0.5n} 0.3n 0.3n 0.3n {tc})
+Rmark mark 0 1k
+
+* Limit the step to 0.5 ns. With 2 ns the trapezoidal rule carried charge
+* errors through every switch edge and v02 settled 3% high. At 0.5 ns the
+* amplitude reads within 0.1 mV of the former 0.2 ns limit at tt, and within
+* 0.3 mV of a run at 0.1 ns and reltol 1e-4 at ss_cold. At 0.8 ns the search
+* ended on another code.
+.param step_limit=0.5n
+.tran {0.01*tc} {335*tc} 0 {step_limit}
 .control
 set num_threads=1
 set wr_singlescale

@@ -19,7 +19,11 @@ Xfol vbias out ib_fol vdd 0 follower
 
 .control
 set num_threads=1
-dc Vin 0.35 1.55 0.005
+
+* Sweep in 50 mV steps. The clip levels are read at grid points (0.4, 0.95
+* and 1.5 V), and in the compatibility mode that signoff sets every point
+* goes through gmin stepping, about 0.5 s each.
+dc Vin 0.35 1.55 0.05
 let vb = v(vbias)
 meas dc clip_hi_v find v(o1) at=1.5
 meas dc clip_lo_v find v(o1) at=0.4
