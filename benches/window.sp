@@ -20,9 +20,9 @@ Xfol vbias out ib_fol vdd 0 follower
 .control
 set num_threads=1
 
-* Sweep in 50 mV steps. The clip levels are read at grid points (0.4, 0.95
-* and 1.5 V), and in the compatibility mode that signoff sets every point
-* goes through gmin stepping, about 0.5 s each.
+* Sweep in 50 mV steps. Under the sign-off's ngspice start-up file every
+* point goes through gmin stepping (0.5 to 1.5 s each), and the clip levels
+* are read at grid points (0.4, 0.95 and 1.5 V) in any case.
 dc Vin 0.35 1.55 0.05
 let vb = v(vbias)
 meas dc clip_hi_v find v(o1) at=1.5

@@ -309,6 +309,218 @@ logic's clock is gated once the search is done. At reltol 3e-3 the
 ``sampled`` bench (core, clock generator and attenuator, no logic) took
 175 s for its first 24 cycles at tt and 25 MHz, operating point included.
 
+The window, calib and startup benches ran long
+----------------------------------------------
+
+In the clean-clone sign-off run of commit c283d7a these three benches took
+172 of the 279 run-minutes: window 62.6 minutes over 27 runs, calib 68.0
+over 6 (12.1 at ss_cold with voff = -12 mV) and startup 41.7 over 3 (14.6
+at ss_cold). Each was changed in its settings or record only, and each new
+setting was compared with a tight run (reltol 1e-4, small step limit) at tt
+and ss_cold. The runs below are ``signoff sim`` runs, or copies of their
+decks run by hand with the sign-off's ngspice start-up file, on the
+schematic, at most three at a time on the shared 8-core machine. Times are
+the user time of the one ngspice thread. A run here takes about half as
+long as the same run inside a full sign-off, where 8 runs share the cores.
+
+Window bench
+~~~~~~~~~~~~
+
+Each of the 241 points of the DC sweep went through gmin stepping. Under
+the sign-off's start-up file (``ngbehavior=hsa``) Newton's method failed
+from the previous point every time, and the point converged only through
+dynamic and then true gmin stepping. A copy of the deck run without that
+file converged directly in 1.4 s (and read the upper edge 0.06 mV lower). Removing the idle follower, whose
+substrate junction carries the kit's pico-ohm series resistance, and loading
+every unused bias leg did not help under that mode, so the circuit is left
+as it was. The sweep now steps 50 mV. The clip levels are read at grid
+points (0.4, 0.95 and 1.5 V), so they do not change, and the reversal check
+reads the largest overshoot at 50 mV spacing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run (ss, 1.62 V, 100 C)
+     - vs_hi_mv
+     - vs_lo_mv
+     - edge_mismatch_pct
+     - reversal_mv
+     - CPU, s
+   * - 5 mV sweep, reltol 3e-3
+     - 377.257
+     - 374.253
+     - 0.7995
+     - 9.817
+     - 135
+   * - 50 mV sweep, reltol 3e-3
+     - 377.257
+     - 374.253
+     - 0.7995
+     - 9.688
+     - 13
+
+The same decks at reltol 1e-4 (a DC sweep has no step limit) read every
+figure of the 18 points at tt and ss_cold exactly as at 3e-3 to the digits
+printed, for example edges -1.853% apart at ss_cold, 1.62 V and -40 C in
+both. The whole bench, 27 runs, took 5.2 minutes against 62.6 in the
+sign-off run, and its three rows read the same ranges as that run (370.44 to
+379.21 mV, 372.14 to 377.37 mV and -1.853 to 1.884%).
+
+Calib bench
+~~~~~~~~~~~
+
+The bench ran at a 0.2 ns step limit throughout, which bound nearly every
+step (82585 time points at ss_cold). The limit is now 0.5 ns. Its latch
+regenerates in about 0.1 ns, so a pulse source with four corners 0.3 ns
+apart, from 0.5 to 1.4 ns after the falling clock edge, forces breakpoints
+just before each strobe (21.15 ns into the cycle at ss_cold). Each
+breakpoint cuts the step to tens of ps and the decision is resolved. The
+decision check still compares each of the 112 decisions with the sign of
+the input at its strobe.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run (voff = -12 mV)
+     - amp_mv
+     - amp_precal_mv
+     - power_mw
+     - Code
+     - Decision errors
+     - Time points
+     - CPU, s
+   * - ss_cold, 0.2 ns (before)
+     - 232.19
+     - 231.28
+     - 3.8078
+     - 11
+     - 0
+     - 82585
+     - 360
+   * - ss_cold, 0.5 ns and strobe breakpoints
+     - 231.21
+     - 231.81
+     - 3.8080
+     - 11
+     - 0
+     - 53504
+     - 273
+   * - ss_cold, tight (reltol 1e-4, 0.1 ns)
+     - 230.95
+     - 231.42
+     - 3.8080
+     - 11
+     - 0
+     - 222654
+     - 952
+   * - tt, 0.2 ns (before)
+     - 240.75
+     - 219.47
+     - 4.6751
+     - 6
+     - 0
+     - 83890
+     - 343
+   * - tt, 0.5 ns and strobe breakpoints
+     - 240.72
+     - 220.23
+     - 4.6750
+     - 6
+     - 0
+     - 54800
+     - 281
+   * - tt, tight (reltol 1e-4, 0.1 ns)
+     - 238.07
+     - 216.89
+     - 4.6749
+     - 6
+     - 0
+     - 228680
+     - 951
+
+At tt the old and the new setting both read the amplitude 2.7 mV above the
+tight run, and the precal figure 2.6 and 3.3 mV above it. That offset comes
+from the sign-off's reltol of 3e-3 and not from the step limit. Over tt,
+ss_cold and ff_hot with voff = -12 and +12 mV the new setting reads 231.21
+to 264.27 mV, with no decision error in any of the six runs. At ff_hot the
+search ends on code 0 (237.64 and 236.82 mV), as ``atten_range`` records.
+Three other settings were tried at ss_cold and dropped:
+
+- a 0.5 ns limit with breakpoints every 0.2 ns over 2 ns read 231.32 mV but
+  kept 61873 time points (302 s),
+- a 0.8 ns limit ended the search on code 10 and read 236.92 mV (213 s),
+- Gear's method at 1 ns ended on code 10 and read 236.33 mV (322 s).
+
+The time points fell by a third but the run time by a fifth to a quarter
+(4.6 and 4.7 minutes a run here), because most of the remaining points
+lie in the 4 ns after each clock edge, where the switches, the clock
+generator and the logic's bridge hold the step short at any limit. The six
+runs took 28.5 minutes, and calib remains above the 8 minutes a run and 30
+in all that the sign-off aims at. The record stays at 335 cycles. After the search the follower's output
+level still falls by 14 mV over the eight periods that the amplitude is
+read on (see "The amplitude after calibration includes a falling level"),
+so a shorter record would move the figure by 4 mV at ss_cold.
+
+Startup bench
+~~~~~~~~~~~~~
+
+The figure compares two amplitudes of v02 in the same run, and its margin
+is 10%. The bench now ends two tone periods after cycle 600 after enable
+(25.4 us in place of 29.3 us), reads the final amplitude over those two
+periods, and runs at reltol 1e-2. Read over two final periods, the old run
+at ss_cold gives 0.016% in place of 0.018%.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Amplitude at cycle 600, V
+     - Final amplitude, V
+     - settle_err_pct
+     - CPU, s
+   * - ss_cold, reltol 3e-3, 29.3 us (before)
+     - 0.32685
+     - 0.32679
+     - 0.018
+     - 456
+   * - ss_cold, reltol 1e-2, 25.4 us
+     - 0.33425
+     - 0.33370
+     - 0.164
+     - 203
+   * - ss_cold, tight (reltol 1e-4, 0.2 ns), eight final periods
+     - 0.32725
+     - 0.32744
+     - 0.059
+     - 1717
+   * - same tight run, two final periods to 25.4 us
+     - 0.32725
+     - 0.32732
+     - 0.021
+     - 
+   * - tt, reltol 3e-3, 29.3 us (before)
+     - 0.30934
+     - 0.30926
+     - 0.026
+     - 479
+   * - tt, reltol 1e-2, 25.4 us
+     - 0.31042
+     - 0.30734
+     - 1.002
+     - 199
+   * - tt, tight (reltol 1e-4, 0.2 ns), 25.4 us
+     - 0.30525
+     - 0.30529
+     - 0.013
+     - 1416
+
+At reltol 1e-2 the amplitude itself reads 2% high at ss_cold and 0.7% high
+at tt, and it wanders by about 1% from one tone period to the next (305 to
+312 mV at tt over the last nine periods). That wander is the 1.0% that the
+figure reads at tt, against 0.013% in the tight run. It is a tenth of the
+row's margin, so the looser setting stands for this row alone, and no other
+figure may be read from this bench at that setting.
+
 Stray charge on the node-side plates spread the ratio over the corners
 ----------------------------------------------------------------------
 
@@ -847,3 +1059,20 @@ among others), so those two figures are discarded. The bench keeps its 20 ns
 step. Not fixed: the row stands in ``signoff/pending``. The stray charge's
 spread over the corners (``stray_spread``) and the locking band are the
 causes to look at first.
+
+The amplitude after calibration includes a falling level
+---------------------------------------------------------
+
+The calib bench reads the amplitude as half the difference between the
+highest and the lowest level at the load over the eight tone periods that
+start four cycles after the search. After the search the follower's output
+level is still falling, so the highest level comes from the first period
+and the lowest from the last. In the tight calib run at ss_cold with
+voff = -12 mV (reltol 1e-4, 0.1 ns step limit, schematic) the level falls
+from 380.4 to 366.7 mV over those periods, and the amplitude of each single
+period rises from 223.4 to 224.8 mV, while the bench reads 230.95 mV. The
+bench at its own setting reads 231.21 mV, with 223.3 to 225.3 mV in the
+single periods. The row is met as the bench reads it, but the tone's own
+peak at ss_cold with voff = -12 mV stays below 225 mV for at least eight
+periods after the search. Not fixed: the level's settling after a code
+change and the attenuator range (``atten_range``) are the places to look.

@@ -129,6 +129,26 @@ the aim of 150 CPU-minutes. The runs of startup (14.6 minutes) and calib
 (12.1 minutes) exceed 10 minutes; both stand in `signoff/pending` under
 `signoff_cpu`.
 
+The window, calib and startup benches were then changed in their settings
+and records only (design failures, "The window, calib and startup benches
+ran long"). The table below gives their runs on the wt-cpu branch, from
+`signoff sim` or from copies of its decks run with its start-up file, with
+up to three runs of this branch beside them on the shared 8 cores. A run
+there takes about half as long as inside a full sign-off run: the old calib
+deck took 6.0 minutes at ss_cold with voff = -12 mV against 12.1 in the run
+above.
+
+| Bench | Runs | Old deck, min | New deck, min | Longest run, min | New setting |
+|---|---|---|---|---|---|
+| window | 27 | 2.3 at ss, 1.62 V, 100 C | 5.2 in all | 0.6 (ff_hot, -40 C, 1.8 V) | DC sweep in 50 mV steps |
+| calib | 6 | 6.0 at ss_cold, 5.7 at tt (voff = -12 mV) | 28.5 in all | 5.5 (ff_hot, voff = -12 mV) | 0.5 ns step limit, breakpoints before each strobe |
+| startup | 2 (tt and ss_cold) | 7.6 at ss_cold, 8.0 at tt | 6.7 in all | 3.4 (ss_cold) | reltol 1e-2, record of 25.4 us |
+
+These runs are no sign-off run. Scaled by the factor of two above, calib
+would take 9 to 11 minutes a run and about 57 minutes in all in a full
+sign-off, against the 8 and 30 minutes aimed at, and startup about 7
+minutes a run.
+
 ## Oscillator coefficients
 
 The node-side plates of C3 and C4 carry no reset gate, the node-side gates
