@@ -72,10 +72,31 @@ let t2 = t1 + 128*tc
 let t0 = 2.5*tc
 let tend = 335*tc
 
-* tone at the load over eight periods after the search, and at code 8 before it
-meas tran load_max max v(out) from=$&t1 to=$&t2
-meas tran load_min min v(out) from=$&t1 to=$&t2
-let amp_mv = 1000*(load_max - load_min)/2
+* tone at the load, period by period over eight periods after the search
+* The level at the load still falls after the last code change, so the peak
+* is taken within each 16-cycle period and averaged, not across the record.
+let amp_sum = 0
+let amp_low_mv = 1e9
+let amp_high_mv = 0
+let k = 0
+repeat 8
+  let ta = t1 + 16*k*tc
+  let tb = ta + 16*tc
+  meas tran load_max max v(out) from=$&ta to=$&tb
+  meas tran load_min min v(out) from=$&ta to=$&tb
+  let amp_period = 1000*(load_max - load_min)/2
+  let amp_sum = amp_sum + amp_period
+  if amp_period < amp_low_mv
+    let amp_low_mv = amp_period
+  end
+  if amp_period > amp_high_mv
+    let amp_high_mv = amp_period
+  end
+  let k = k + 1
+end
+let amp_mv = amp_sum/8
+
+* tone at code 8, before the search
 let tpre1 = 36*tc
 let tpre2 = 68*tc
 meas tran pre_max max v(out) from=$&tpre1 to=$&tpre2
@@ -92,6 +113,6 @@ let half = v(vdd)[0]/2
 let code = (v(code0) gt half) + 2*(v(code1) gt half) + 4*(v(code2) gt half) + 8*(v(code3) gt half)
 let final_code = code[length(code)-1]
 let done_cycles = (tdone - t0)/tc
-print amp_mv amp_precal_mv power_mw final_code done_cycles
+print amp_mv amp_low_mv amp_high_mv amp_precal_mv power_mw final_code done_cycles
 .endc
 .end
