@@ -1068,10 +1068,13 @@ ss_cold (25 and 2.5 MHz), 15.73 and 15.70 at ff_hot, THD -30.4 and
 -29.8 dBc at ss_cold and ff_hot, and amp02 365 mV at ss_cold against
 200 mV at ff_hot. The coefficient bench at the same corners read p4 5.8%
 and 8.5% and p3 8.1% and 10.3%. The strays on the node-side plates are
-wiring and junctions, which do not follow the MIM's corner (about
-+-11.5%), so p3 and p4 move by about a quarter of their size between
-ss_cold and ff_hot. By the sensitivities in the oscillator description
-that moves the ratio by about 3%. On the
+wiring and junctions, which do not follow the MIM's corner. A 2.5 um unit
+is 14.05 fF at the nominal corner, 16.80 fF with the capacitors high
+(ss_cold) and 11.62 fF with them low (ff_hot), +19.6% and -17.3%, since
+the corner moves both the capacitance per area and the edge term. So p3
+and p4 move by about a third of their size between ss_cold and ff_hot. By
+the sensitivities in the oscillator description that moves the ratio by
+about 3%. On the
 schematic, with p4 near 3.5%, the same MIM swing moved it by 0.1%.
 
 A smaller loss capacitor was tried for the amplitude at ff_hot (tone
@@ -1082,9 +1085,16 @@ ff_hot. With no loss capacitor the figures were 16.49, 16.82 and 16.12, and
 THD -28.9 and -26.9 dBc. The 2-unit loss is kept, as it holds THD at tt and
 ss_cold.
 
+The amplitude follows the loop's excess gain. The calib bench on the drawn
+array (extracted, commit 15f7462, voff = -12 and +12 mV) read 233.7 and
+257.6 mV at tt and 235.0 and 255.7 mV at ss_cold, but 139.7 and 148.4 mV at
+ff_hot, where the search ends on code 0 with the precal tone at 147 mV.
+
 Not fixed. The spread needs the fixed strays on c3t and c4t cut to about
 a third (p4 near 2.5%), which the drawing did not reach (the wiring cut
-is in "The phase margin at ff_hot is below 55 deg" above).
+is in "The phase margin at ff_hot is below 55 deg" above). A MIM shape
+that follows its corner more steeply cannot make up the difference: a
+1 um finger moves by +20.7% against the unit's +19.6%.
 
 The layout script also failed LVS for some array counts (for example C1
 55.25 with C2 55.5 or 55.75 units): v01, c3b and c4b were drawn as one
@@ -1178,5 +1188,9 @@ period rises from 223.4 to 224.8 mV, while the bench reads 230.95 mV. The
 bench at its own setting reads 231.21 mV, with 223.3 to 225.3 mV in the
 single periods. The row is met as the bench reads it, but the tone's own
 peak at ss_cold with voff = -12 mV stays below 225 mV for at least eight
-periods after the search. Not fixed: the level's settling after a code
-change and the attenuator range (``atten_range``) are the places to look.
+periods after the search.
+
+Fix: the bench now takes the peak within each of the eight 16-cycle
+periods and averages them, and prints the lowest and highest period
+(amp_low_mv, amp_high_mv). The level's settling after a code change is not
+changed.

@@ -148,3 +148,50 @@ only through the attenuator):
 The two windows agree within 0.03% at every corner. The tone bench's
 figures of the same netlist, at its sign-off settings, are in the README's
 results, from the clean-clone sign-off run that the README names.
+
+Extracted core
+--------------
+
+Once the whole-circuit benches took the extracted core, the same
+reference ran at 25 MHz at each corner (``signoff sim signoff/hometone.toml
+reference --at fclk=25e6 --at cycles=336``, commit 15f7462, array C1 55.25,
+C2 56.5 units, loss 2 units). The tone bench's figures beside it come from
+``signoff sim`` of the tone bench at commit 08dc63c, whose netlists are the
+same.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Ratio, 64 to 200
+     - Ratio, 192 to 328
+     - Ratio, 64 to 328
+     - THD, dBc
+     - Tone bench ratio
+     - Tone bench THD, dBc
+   * - tt
+     - 16.005
+     - 16.006
+     - 16.005
+     - -31.59
+     - 16.000
+     - -31.55
+   * - ss_cold
+     - 16.250
+     - 16.250
+     - 16.250
+     - -30.67
+     - 16.248
+     - -30.40
+   * - ff_hot
+     - 15.771
+     - 15.762
+     - 15.766
+     - -29.84
+     - 15.769
+     - -29.77
+
+The tone bench holds the reference within 0.03% on the ratio and 0.3 dB
+on THD at every corner, so the misses at ss_cold and ff_hot are the
+circuit's, not the simulator's. The 2.5 MHz reference was not run on the
+extracted core.

@@ -30,66 +30,74 @@ code once after enable.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/hometone.toml` inside
-`.ci/run` on a clean clone of commit c283d7a, on the schematic: the
-hand-written netlists with estimated junction areas and wire loads
-(reltol 3e-3 unless a bench sets tighter options, 30 fixed-seed mismatch
-samples for the offset rows and 3 for the drift row). The oscillator core
-is drawn and passes DRC and LVS, but the whole-circuit rows do not take its
-extraction yet (see the layout section), so no figure here is extracted. The
-real-number model is not written yet. Rows that are missed stand in
-`signoff/pending` with their reasons. Rows that name the extracted core
-are judged on the schematic until then, as their status says. The run
-ended SIGNOFF OPEN, as did the drawn core's own configuration
-(`signoff/osc_core.toml`).
+The figures below come from `signoff sim signoff/hometone.toml` runs of
+every bench at commits 08dc63c and 15f7462, which differ only in the
+window, calib and startup benches, run at the second (reltol 3e-3 unless a bench sets tighter
+options, 30 fixed-seed mismatch samples for the offset rows and 3 for the
+drift row). Every whole-circuit bench (tone, drift, startup, calib, coeff,
+pm, core_start, strobe) simulates the oscillator core as extracted from
+its layout, capacitance only. The other blocks are the hand-written
+netlists with estimated junction areas and wire loads, and the benches
+`pm_schematic` and `sampled` keep the core's schematic behind a thin
+wrapper (`cells/osc_core_sch.spice`). The status column says which. The
+sign-off run in `.ci/run` judges the same rows, and the real-number model
+is not written yet. Rows that are missed stand in `signoff/pending` with
+their reasons. The drawn core's own configuration
+(`signoff/osc_core.toml`) ends SIGNOFF PASS.
+
+On the extracted core the clock-to-tone ratio, THD and the calibrated
+amplitude miss at ss_cold or ff_hot. The wiring and junctions on the
+node-side plates of C3 and C4 do not follow the MIM's corner, so the
+loop's coefficients and its excess gain move over the corners (design
+failures, "The extracted core spreads the ratio over the corners").
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| clock-to-tone ratio f_clk/f_tone at both ends of the clock range, whole circuit on transistors | at least 15.84, at most 16.16 | 15.987 |  | tt fclk=2500000.0 | 15.987 | 16.006 | met on the schematic |
-| clock-to-tone ratio f_clk/f_tone at both ends of the clock range, whole circuit on transistors | at least 15.84, at most 16.16 | 15.985 |  | ss_cold fclk=2500000.0 | 15.985 | 16.008 | met on the schematic |
-| clock-to-tone ratio at 25 MHz against its value at 2.5 MHz in the same run, with mismatch, extracted core | at least -1, at most 1 | 1.2484 | % | ss_cold sample 3 | 0.1081 | 1.2484 | missed on the schematic |
-| harmonics 2 to 5 at the second integrator's output, Hann-windowed, eight steady-state tone periods, extracted core | at most -30 | -30.892 | dBc | ff_hot fclk=25000000.0 | -31.788 | -30.892 | met on the schematic |
-| tone peak at the 1 pF load after calibration at 25 MHz, logic in the loop, with the comparison offset applied at 3 sigma of the offset limit | at least 225, at most 275 | 232.19 | mV | ss_cold voff=-0.012 | 232.19 | 264.99 | met on the schematic |
-| oscillator output amplitude 600 clock cycles after enable against its final amplitude, 25 MHz clock | at most 10 | 0.488 | % | ff_hot | 0.018 | 0.488 | met on the schematic |
-| phase margin of the first buffer in each clock phase with its switched load, extracted core | at least 55 | 57.257 | deg | ff_hot | 57.257 | 93.017 | met on the schematic |
-| phase margin of the second buffer in each clock phase with its switched load, extracted core | at least 55 | 65.253 | deg | ff_hot | 65.253 | 96.881 | met on the schematic |
-| phase margin of the first buffer in each clock phase with its switched load, schematic | at least 55 | 57.257 | deg | ff_hot | 57.257 | 93.017 | met on the schematic |
-| phase margin of the second buffer in each clock phase with its switched load, schematic | at least 55 | 65.253 | deg | ff_hot | 65.253 | 96.881 | met on the schematic |
-| average supply power from enable to the end of the record, 25 MHz clock | at most 9 | 4.6751 | mW | tt voff=-0.012 | 4.675 | 4.6751 | met on the schematic |
-| StrongARM comparator input offset, one value per mismatch sample | at most 4 | 3.1703 | mV | ss_cold, sigma of 30 samples | 2.3137 | 3.1703 | met on the schematic |
+| clock-to-tone ratio f_clk/f_tone at both ends of the clock range, whole circuit on transistors | at least 15.84, at most 16.16 | 15.976 |  | tt fclk=2500000.0 | 15.976 | 16 | met on the extracted core |
+| clock-to-tone ratio f_clk/f_tone at both ends of the clock range, whole circuit on transistors | at least 15.84, at most 16.16 | 15.726 |  | ff_hot fclk=2500000.0 | 15.726 | 16.248 | missed on the extracted core |
+| clock-to-tone ratio at 25 MHz against its value at 2.5 MHz in the same run, with mismatch, extracted core | at least -1, at most 1 | 0.3788 | % | ff_hot sample 1 | 0.0506 | 0.3788 | met on the extracted core |
+| harmonics 2 to 5 at the second integrator's output, Hann-windowed, eight steady-state tone periods, extracted core | at most -30 | -29.772 | dBc | ff_hot fclk=25000000.0 | -31.55 | -29.772 | missed on the extracted core |
+| tone peak at the 1 pF load after calibration at 25 MHz, logic in the loop, with the comparison offset applied at 3 sigma of the offset limit | at least 225, at most 275 | 139.71 | mV | ff_hot voff=-0.012 | 139.71 | 257.57 | missed on the extracted core |
+| oscillator output amplitude 600 clock cycles after enable against its final amplitude, 25 MHz clock | at most 10 | 0.37 | % | ss_cold | 0.184 | 0.37 | met on the extracted core |
+| phase margin of the first buffer in each clock phase with its switched load, extracted core | at least 55 | 55.918 | deg | ff_hot | 55.918 | 92.15 | met on the extracted core |
+| phase margin of the second buffer in each clock phase with its switched load, extracted core | at least 55 | 55.52 | deg | ff_hot | 55.52 | 90.587 | met on the extracted core |
+| phase margin of the first buffer in each clock phase with its switched load, schematic | at least 55 | 62.206 | deg | ff_hot | 62.206 | 100.25 | met on the schematic |
+| phase margin of the second buffer in each clock phase with its switched load, schematic | at least 55 | 66.971 | deg | ff_hot | 66.971 | 98.351 | met on the schematic |
+| average supply power from enable to the end of the record, 25 MHz clock | at most 9 | 4.6807 | mW | tt voff=-0.012 | 4.6806 | 4.6807 | met on the extracted core |
+| thd_stretch | at most -36 | -29.772 | dBc | ff_hot fclk=25000000.0 | -31.55 | -29.772 | missed on the extracted core (stretch) |
+| the main figure held at f_clk/16 within 1% at a 40 MHz clock | at least 15.84, at most 16.16 | 16.333 |  | ss_cold fclk=40000000.0 | 15.91 | 16.333 | missed on the extracted core (stretch) |
+| node 1 moves up in the first transfer after the precharge | at least 10 | 80.544 | mV | tt | 80.544 | 80.544 | met on the extracted core |
+| node 2 moves down in the second transfer | at most -10 | -42.261 | mV | tt | -42.261 | -42.261 | met on the extracted core |
+| every cap_mim_m3_1 of the oscillator array, dummies included | at most 3 | 2.9326 | pF | tt | 2.9326 | 2.9326 | met on the schematic |
+| the attenuator top plate's level against vbias after the search at 2.5 MHz, where the keeper and the junction leakage balance | at least -5, at most 5 | -0.253 | mV | ss_cold | -0.253 | 0.1127 | met on the schematic |
+| largest difference between v01 as C3 samples it in the running core and an unloaded copy of buffer1 on the same node 1 level; above the 3.6 mV tolerance of reltol 3e-3 on a 1.2 V node, far below the tens of mV of a crest left to slew | at most 5 | 3.925 | mV | tt fclk=25000000.0 | 0.009 | 3.925 | met on the schematic |
+| phase margin of the first buffer in each clock phase with node 1 held 50 mV beyond the lower (side -1) or upper (side 1) window edge, extracted core | at least 55 | 52.529 | deg | ff_hot side=1 | 52.529 | 80.95 | missed on the extracted core |
+| phase margin of the first buffer in each clock phase with node 1 held 50 mV beyond the lower (side -1) or upper (side 1) window edge, schematic | at least 55 | 58.654 | deg | ff_hot side=1 | 58.654 | 87.54 | met on the schematic |
+| effective (C4/C1)/(C3/C2) of the running core, as the coefficient bench fits it, 1.25 within 1% | at least 1.2375, at most 1.2625 | 1.2598 |  | ff_hot | 1.2418 | 1.2598 | met on the extracted core |
+| printed only: effective a = C4/C1 of the running core, coefficient bench | no limit | 0.43104 |  | tt | 0.42263 | 0.43916 | measured on the extracted core (stretch) |
+| printed only: effective b = C3/C2 of the running core, coefficient bench | no limit | 0.34512 |  | tt | 0.33548 | 0.35363 | measured on the extracted core (stretch) |
+| printed only: node-2 loss p3, the loss capacitor and the strays on C3's node-side plate against C2, coefficient bench | no limit | 9.2152 | % | tt | 8.1184 | 10.221 | measured on the extracted core (stretch) |
+| printed only: stray p4 on C4's node-side plate against C1, coefficient bench | no limit | 7.1184 | % | tt | 5.7561 | 8.4889 | measured on the extracted core (stretch) |
+| printed only: buffer1's upper clip level above vcm as C3 samples it, coefficient bench | no limit | 365.99 | mV | tt | 341.61 | 378.89 | measured on the extracted core (stretch) |
+| printed only: buffer1's lower clip level below vcm as C3 samples it, coefficient bench | no limit | 335.28 | mV | tt | 284.92 | 373.11 | measured on the extracted core (stretch) |
 | real-number model against transistors on the clock-to-tone ratio at 25 MHz, parameters from block runs at the same corner | at most 1 |  | % |  |  |  | not measured |
 | failed checks of the self-checking bench around the model, and unknown outputs in the reset test | at most 0 |  |  |  |  |  | not measured |
 | logic_reset | at most 0 |  |  |  |  |  | not measured |
 | violations left after detailed routing in the kit's stock OpenROAD flow | at most 0 |  |  |  |  |  | not measured |
 | setup and hold slack at the slow and fast corners with a 5% derate, one value printed for each | at least 0 |  | ns |  |  |  | not measured |
-| printed only: tone peak at the load before calibration, at the search's first code | no limit | 219.47 | mV | tt voff=-0.012 | 194.17 | 231.28 | measured on the schematic (stretch) |
-| thd_stretch | at most -36 | -30.892 | dBc | ff_hot fclk=25000000.0 | -31.788 | -30.892 | missed on the schematic (stretch) |
-| the main figure held at f_clk/16 within 1% at a 40 MHz clock | at least 15.84, at most 16.16 | 16.058 |  | ff_hot fclk=40000000.0 | 16.02 | 16.058 | met on the schematic (stretch) |
+| printed only: tone peak at the load before calibration, at the search's first code | no limit | 146.9 | mV | ff_hot voff=-0.012 | 146.9 | 258.18 | measured on the extracted core (stretch) |
+| comparator decisions of the search whose sign disagrees with the comparator's input at the strobe by more than 1 mV | at most 0 | 0 |  | tt voff=-0.012 | 0 | 0 | met on the extracted core |
+| StrongARM comparator input offset, one value per mismatch sample | at most 4 | 3.1703 | mV | ss_cold, sigma of 30 samples | 2.3137 | 3.1703 | met on the schematic |
 | buffer1's upper clip level above vbias, 1.5 (vref - vbias) = 375 mV within 10% | at least 337.5, at most 412.5 | 370.44 | mV | ss_cold temp=-40 vdd=1.62 | 370.44 | 379.21 | met on the schematic |
 | buffer1's lower clip level below vbias, 1.5 (vref - vbias) = 375 mV within 10% | at least 337.5, at most 412.5 | 372.14 | mV | ff_hot temp=100 vdd=1.98 | 372.14 | 377.37 | met on the schematic |
 | difference of the two clip levels about vbias, against their mean | at least -2, at most 2 | 1.8839 | % | ff_hot temp=100 vdd=1.98 | -1.853 | 1.8839 | met on the schematic |
 | worst on-resistance of the lvt transmission gate from 0 to vdd, for 6.2 time constants in 17 ns | at most 1700 | 1290.2 | ohm | ss_cold temp=-40 vdd=1.62 | 229.17 | 1290.2 | met on the schematic |
-| node 1 moves up in the first transfer after the precharge | at least 10 | 82.783 | mV | tt | 82.783 | 82.783 | met on the schematic |
-| node 2 moves down in the second transfer | at most -10 | -49.121 | mV | tt | -49.121 | -49.121 | met on the schematic |
 | buffer2 in unity gain over vcm +/- 0.46 V, largest deviation from the unity line | at most 0.2 | 0.090508 | % | ss_cold temp=100 vdd=1.62 | 0.059029 | 0.090508 | met on the schematic |
-| the vcm buffer's phase margin (buffer2 with its series resistor) with 2 pF, above its largest load of C3, C4 and every attenuator unit | at least 55 | 62.707 | deg | ff_hot temp=100 vdd=1.62 | 62.707 | 86.692 | met on the schematic |
-| every cap_mim_m3_1 of the oscillator array, dummies included | at most 3 | 2.936 | pF | tt | 2.936 | 2.936 | met on the schematic |
-| comparator decisions of the search whose sign disagrees with the comparator's input at the strobe by more than 1 mV | at most 0 | 0 |  | tt voff=-0.012 | 0 | 0 | met on the schematic |
+| the vcm buffer's phase margin (buffer2 with its series resistor) with 2 pF, above its largest load of C3, C4 and every attenuator unit | at least 55 | 64.215 | deg | ff_hot temp=100 vdd=1.62 | 64.215 | 88.079 | met on the schematic |
 | offset of the whole comparison path, comparator and both loaded followers, one value per mismatch sample | at most 4 | 2.6847 | mV | ss_cold, sigma of 30 samples | 2.5195 | 2.6847 | met on the schematic |
 | mean offset of the whole comparison path over the mismatch samples | at least -2, at most 2 | 0.3009 | mV | ss_cold, mean of 30 samples | 0.022767 | 0.3009 | met on the schematic |
-| the attenuator top plate's level against vbias after the search at 2.5 MHz, where the keeper and the junction leakage balance | at least -5, at most 5 | -0.253 | mV | ss_cold | -0.253 | 0.1127 | met on the schematic |
-| largest difference between v01 as C3 samples it in the running core and an unloaded copy of buffer1 on the same node 1 level; above the 3.6 mV tolerance of reltol 3e-3 on a 1.2 V node, far below the tens of mV of a crest left to slew | at most 5 | 2.288 | mV | ff_hot fclk=25000000.0 | 0.008 | 2.288 | met on the schematic |
-| phase margin of the first buffer in each clock phase with node 1 held 50 mV beyond the lower (side -1) or upper (side 1) window edge, extracted core | at least 55 | 53.381 | deg | ff_hot side=1 | 53.381 | 83.533 | missed on the schematic |
-| phase margin of the first buffer in each clock phase with node 1 held 50 mV beyond the lower (side -1) or upper (side 1) window edge, schematic | at least 55 | 53.381 | deg | ff_hot side=1 | 53.381 | 83.533 | missed on the schematic |
 | closed-loop peaking of the window bias's upper edge from vref, about 55 degrees of phase margin for a two-pole loop | at most 0.9 | 0 | dB | tt temp=-40 vdd=1.62 | 0 | 0 | met on the schematic |
 | closed-loop peaking of the window bias's lower edge from vref, about 55 degrees of phase margin for a two-pole loop | at most 0.9 | 0 | dB | tt temp=-40 vdd=1.62 | 0 | 0 | met on the schematic |
-| effective (C4/C1)/(C3/C2) of the running core, as the coefficient bench fits it, 1.25 within 1% | at least 1.2375, at most 1.2625 | 1.2555 |  | ss_cold | 1.2521 | 1.2555 | met on the schematic |
-| printed only: effective a = C4/C1 of the running core, coefficient bench | no limit | 0.45678 |  | tt | 0.44771 | 0.46472 | measured on the schematic (stretch) |
-| printed only: effective b = C3/C2 of the running core, coefficient bench | no limit | 0.36429 |  | tt | 0.35756 | 0.37015 | measured on the schematic (stretch) |
-| printed only: node-2 loss p3, the loss capacitor and the strays on C3's node-side plate against C2, coefficient bench | no limit | 15.838 | % | tt | 15.271 | 16.238 | measured on the schematic (stretch) |
-| printed only: stray p4 on C4's node-side plate against C1, coefficient bench | no limit | 3.4541 | % | tt | 2.5838 | 4.2502 | measured on the schematic (stretch) |
-| printed only: buffer1's upper clip level above vcm as C3 samples it, coefficient bench | no limit | 370.13 | mV | tt | 359.6 | 374.32 | measured on the schematic (stretch) |
-| printed only: buffer1's lower clip level below vcm as C3 samples it, coefficient bench | no limit | 336.01 | mV | tt | 306.03 | 361.14 | measured on the schematic (stretch) |
 
 The crossings beyond the three corners (ff at 1.62 V and 100 C, ss at
 -40 C with resistors and capacitors low, ff at 100 C with them high) are
@@ -131,9 +139,9 @@ the aim of 150 CPU-minutes. The runs of startup (14.6 minutes) and calib
 
 The window, calib and startup benches were then changed in their settings
 and records only (design failures, "The window, calib and startup benches
-ran long"). The table below gives their runs on the wt-cpu branch, from
+ran long"). The table below gives their runs at commit 5e6ddfb, from
 `signoff sim` or from copies of its decks run with its start-up file, with
-up to three runs of this branch beside them on the shared 8 cores. A run
+up to eight runs sharing the 8 cores. A run
 there takes about half as long as inside a full sign-off run: the old calib
 deck took 6.0 minutes at ss_cold with voff = -12 mV against 12.1 in the run
 above.
@@ -153,8 +161,9 @@ minutes a run.
 
 The node-side plates of C3 and C4 carry no reset gate, the node-side gates
 are half-size (`tgs`) with half-size dummies (`tgd`) on node 1 and node 2,
-the loss is 8 MIM units on C3's node-side plate and the window is
-1.5 (vref - vbias). The `coeff`
+the loss is 2 MIM units on C3's node-side plate and the window is
+1.5 (vref - vbias). The array holds C1 = 55.25, C2 = 56.5, C3 = 23 and
+C4 = 27 units, trimmed on the extracted core. The `coeff`
 bench runs the core alone from set levels for 40 cycles at reltol 1e-4 and
 fits the charge that each transfer really moves against the state
 equations
@@ -167,29 +176,29 @@ phase. It also prints the step of each node while its transfer gate opens
 (hold1, hold2, as a share of the node's level and as an offset) and buffer1's
 clip levels as C3 samples them. The real-number model is to take its parameters
 from these figures once it is written. Figures from `signoff sim signoff/hometone.toml coeff`
-at each corner at commit fa6c8ec, before the vcm buffer's series resistor
-and with the upper window resistor at 23.35 um (schematic, 25 MHz, about
-55 s of CPU a run); the sign-off run above prints the present figures as
-the `coeff_*` rows:
+at each corner at commit 08dc63c (extracted core, 25 MHz):
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| a_eff | 0.4570 | 0.4648 | 0.4479 |
-| b_eff | 0.3643 | 0.3701 | 0.3575 |
-| p4_pct | 3.45 | 2.58 | 4.25 |
-| p3_pct | 15.84 | 15.26 | 16.25 |
-| hold1_pct | 1.50 | 1.10 | 1.65 |
-| hold2_pct | 0.48 | 0.32 | 0.52 |
-| clip_high_mv | 371.4 | 375.7 | 362.5 |
-| clip_low_mv | 335.9 | 359.9 | 308.3 |
-| amp02_mv | 303.6 | 328.4 | 276.6 |
+| a_eff | 0.4310 | 0.4392 | 0.4226 |
+| b_eff | 0.3451 | 0.3536 | 0.3355 |
+| p4_pct | 7.12 | 5.76 | 8.49 |
+| p3_pct | 9.22 | 8.12 | 10.22 |
+| hold1_pct | 0.04 | 0.01 | -0.17 |
+| hold2_pct | -0.01 | -0.06 | -0.10 |
+| clip_high_mv | 366.0 | 378.9 | 341.6 |
+| clip_low_mv | 335.3 | 373.1 | 284.9 |
+| amp02_mv | 302.1 | 353.6 | 247.1 |
 
-p3 holds the 8-unit loss (about 13% of C2) and the strays on C3's
-node-side plate. The sign-off run prints the same figures at every corner as
-printed-only rows and holds the effective a/b at 1.25 within 1%
-(`coeff_ab_ratio`). The reference runs behind the array's trim are in the
-design failures, and the tone bench's agreement with the reference in the
-page on simulation accuracy (doc/simulation_accuracy.rst).
+p3 holds the 2-unit loss (about 3% of C2) and the strays on C3's
+node-side plate, and p4 the strays on C4's. Both are mostly wiring and
+junctions, so they move by about a third of their size between ss_cold
+and ff_hot, where the MIM moves by +19.6% and -17.3%. The sign-off run
+prints the same figures at every corner as printed-only rows and holds
+the effective a/b at 1.25 within 1% (`coeff_ab_ratio`). The retrim on the
+extracted core is in the design failures, and the tone bench's agreement
+with the reference in the page on simulation accuracy
+(doc/simulation_accuracy.rst).
 
 ## Oscillator core layout
 
@@ -230,48 +239,45 @@ are variables at the top of the script.
 `signoff run signoff/osc_core.toml` checks the drawn core: DRC (KLayout's
 deck and Magic's full rules), LVS against `cells/osc_core.spice` without
 its wiring estimates, the phase margin of both buffers on the extracted
-core (bench `pm`) and one planted layout fault, which LVS must catch. The
-run on the commit that added this text read:
+core (bench `pm`) and one planted layout fault, which LVS must catch. Its
+run at commit 15f7462, with the array trimmed on the extracted core, read:
 
 | Item | Result |
 |---|---|
-| size | 134.4 x 254.4 um, 34186 um^2 |
+| size | 134.4 x 248.9 um, 33447 um^2 |
 | DRC, KLayout and Magic | 0 errors |
 | LVS | match |
-| drawn cap_mim_m3_1, dummies included | 2993.4 fF from the generator's area and edge terms |
-| wiring capacitance, all nets | 1944 fF |
+| wiring capacitance, all nets | 1922 fF |
 | planted fault (open via on S4b) | caught by LVS |
 | verdict | SIGNOFF PASS |
 
 | Net | Wiring, fF | Net | Wiring, fF |
 |---|---|---|---|
-| n1 | 89.1 | p1, p1b | 19.6, 28.3 |
-| n2 | 97.7 | p2, p2b | 32.2, 34.4 |
-| c3t | 60.6 | rst, rstb | 23.3, 34.6 |
-| c4t | 42.8 | vcm | 61.1 |
-| c3b | 123.3 | vbias, vref | 1.7, 13.2 |
-| c4b | 159.0 | vhi, vlo | 6.3, 2.5 |
+| n1 | 79.7 | p1, p1b | 19.6, 28.3 |
+| n2 | 95.7 | p2, p2b | 32.2, 34.4 |
+| c3t | 53.8 | rst, rstb | 23.3, 34.6 |
+| c4t | 50.6 | vcm | 60.9 |
+| c3b | 125.6 | vbias, vref | 1.7, 13.2 |
+| c4b | 147.7 | vhi, vlo | 6.3, 2.5 |
 | v01, o1 | 67.9, 46.4 | ib1, ib2 | 8.6, 151.5 |
-| v02, o2 | 66.1, 138.5 | vdd, vss | 580.7, 1148.7 |
+| v02, o2 | 66.1, 138.5 | vdd, vss | 580.6, 1122.6 |
 
 The wiring figures sum every extracted capacitor on the net, coupling
 included. The couplings that bridge a switch or join the two integrators
-are 5.0 fF (c4t to n1), 3.6 fF (c3t to n2) and 2.9 fF (n1 to n2), and
+are 4.8 fF (c4t to n1), 3.7 fF (c3t to n2) and 2.4 fF (n1 to n2), and
 the S3 and S7 gates' own terminals are part of them. Most of the rest of
-n1 and n2 lies to vss (54 and 56 fF), in the array lines, the gate
+n1 and n2 lies to vss (47 and 53 fF), in the array lines, the gate
 channel and n2's 140 um link to buffer2. The links of n1 and n2 keep
-2 um from other links. The array's trims are to be set
-again against this extraction.
+2 um from other links.
 
-| Phase margin, deg, extracted | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| buffer1, both phases | 67.1, 73.5 | 83.9, 92.1 | 56.0, 62.9 |
-| buffer2, both phases | 66.6, 73.2 | 80.6, 89.9 | 55.6, 60.3 |
+| Phase margin, deg, extracted, ff_hot | buffer1 | buffer2 |
+|---|---|---|
+| lowest of both phases | 55.9 | 55.5 |
 
 The extracted netlist holds capacitance only. These margins need the
 larger nulling resistor in buffer1 and Miller capacitor in buffer2 that
-the design failure notes describe, and the whole-circuit rows in the
-table above come from a run before that change.
+the design failure notes describe. At tt and ss_cold every margin is at
+least 66.6 deg (`pm` bench in the hometone configuration, same extraction).
 
 `make picture` redraws `doc/osc_core.png` from the built GDS with KLayout.
 
