@@ -100,8 +100,8 @@ not yet met, and the row stands in ``signoff/pending``.
    * - 9
      - The run counts behind the rows exceeded the CPU budget.
      - major
-     - Runs are bounded by cycle count (tone 200, calib 335, startup 728,
-       drift 112 at 2.5 MHz and 96 at 25 MHz), and the search logic's clock
+     - Runs are bounded by cycle count (tone 200, calib 335, startup 635,
+       drift 184 at 2.5 MHz and 96 at 25 MHz), and the search logic's clock
        is gated once it is done. The measured cost is in the README.
      - The CPU and wall time per bench, from ``report.json`` of the whole
        run.
@@ -294,7 +294,8 @@ fix and the run that now covers it.
      - Each follower has an input low-pass of about 10 ns (250 kohm with
        28 fF), the followers' mirrors are larger and their sink bias sits
        at 0.52 V at ss_cold, voff is applied at the replica's gate alone,
-       and the calib bench limits its step to 0.2 ns.
+       and the calib bench limits its step to 0.5 ns with breakpoints
+       around each strobe.
      - Row ``amplitude`` (bench ``calib``); bench ``strobe`` (load against
        the strobe's view, 0.18 to 1.33 mV). Pending ``atten_range``.
    * - 29
