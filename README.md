@@ -210,7 +210,7 @@ channels of a net.
 
 ![Drawn oscillator core](doc/osc_core.png)
 
-The capacitor array sits at the bottom, with 12 x 15 unit sites in a ring
+The capacitor array sits at the bottom, with 11 x 15 unit sites in a ring
 of narrower dummies. The units are placed in point-symmetric pairs, so
 that every capacitor's centroid lies at the centre of the array. C3 and
 the loss capacitor CL take the centre columns, C4 the columns beside them
@@ -248,6 +248,7 @@ run at commit 15f7462, with the array trimmed on the extracted core, read:
 | DRC, KLayout and Magic | 0 errors |
 | LVS | match |
 | wiring capacitance, all nets | 1922 fF |
+| drawn cap_mim_m3_1, dummies included | 2759.2 fF |
 | planted fault (open via on S4b) | caught by LVS |
 | verdict | SIGNOFF PASS |
 
