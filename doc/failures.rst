@@ -1025,14 +1025,27 @@ checks of the change were these runs on the schematic:
   buffer's settling at ss_cold from 13.0 to 18.5 ns, and a 13 um
   capacitor to 15.5 ns, so neither was taken.
 * Buffer1's margin with node 1 held beyond a window edge rose from
-  53.4 deg to at least 58.6 deg at every corner and side (``pm`` and
-  ``pm_schematic``).
+  53.4 deg to at least 58.6 deg at every corner and side on the schematic
+  (``pm_schematic``), but read 52.5 deg at ff_hot above the upper edge on
+  the extracted core once the array was retrimmed (``pm``, commit
+  08dc63c).
 
 * The tone bench read a ratio of 16.003 and -30.85 dBc at ff_hot and
   25 MHz (-30.89 dBc in the last clean-clone sign-off run), and 16.000
   and 15.986 at ss_cold and 25 and 2.5 MHz (15.985 at 2.5 MHz before).
 
-The drift, startup and calib rows have not been run since the change.
+The drift, startup and calib rows ran on the change in the sign-off run
+of commit 5630963.
+
+Buffer1's nulling resistor then went to l = 5.5 um (about 3.3 kohm). On
+the extracted core at ff_hot (``pm``, hometone configuration) the margin
+above the upper window edge read 52.5 deg at l = 4.5, 54.3 deg at l = 5
+and 56.0 deg at l = 5.5, and buffer1's in-window margin 55.9, 57.6 and
+59.3 deg. At l = 5.5 the margins at tt and ss_cold are at least 66.6 deg,
+buffer1's sampled output at 25 MHz reads 3.9, 3.4 and 2.6 mV at tt,
+ss_cold and ff_hot as before (``sampled``), and the tone bench at 25 MHz
+reads 16.001 and -31.54 dBc at tt and 15.753 and -30.12 dBc at ff_hot
+against 16.000, -31.55, 15.769 and -29.77 at l = 4.5.
 
 The extracted core spreads the ratio over the corners
 ----------------------------------------------------

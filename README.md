@@ -108,54 +108,36 @@ the design failures ("Crossings").
 
 `make times` takes each run's time from its folder. Each run is one ngspice
 thread, so this is its CPU time where no more runs than cores share the
-machine. The run above, on 8 cores:
+machine. The clean-clone `.ci/run` of commit 5630963, on 8 cores:
 
 | Bench | Runs | Run time, min | Longest run, min | Longest run |
 |---|---|---|---|---|
-| buffer2_ac | 27 | 5.2 | 0.2 | ss_cold_temp_100_vdd_1.62 |
-| buffer2_dc | 27 | 6.3 | 0.4 | ss_cold_temp_27_vdd_1.98 |
-| calib | 6 | 68.0 | 12.1 | ss_cold_voff_-0.012 |
-| coeff | 3 | 2.4 | 0.8 | tt |
+| buffer2_ac | 27 | 4.2 | 0.2 | tt_temp_100_vdd_1.8 |
+| buffer2_dc | 27 | 4.9 | 0.2 | ss_cold_temp_27_vdd_1.8 |
+| calib | 6 | 36.7 | 6.4 | tt_voff_0.012 |
+| coeff | 3 | 2.8 | 0.9 | ff_hot |
 | core_start | 1 | 0.2 | 0.2 | tt |
-| drift | 9 | 32.3 | 3.9 | ss_cold_sample_2 |
-| hold | 3 | 1.0 | 0.3 | tt |
+| drift | 9 | 39.7 | 5.0 | ff_hot_sample_3 |
+| hold | 3 | 0.8 | 0.3 | tt |
 | mim | 1 | 0.0 | 0.0 | tt |
-| offset | 90 | 24.8 | 0.4 | tt_sample_8 |
-| pm | 9 | 1.7 | 0.3 | ss_cold |
-| pm_schematic | 9 | 1.6 | 0.3 | ss_cold |
-| sampled | 6 | 2.6 | 0.8 | tt_fclk_2500000.0 |
-| startup | 3 | 41.7 | 14.6 | ss_cold |
-| tg | 27 | 0.1 | 0.0 | tt_temp_27_vdd_1.8 |
-| tone | 9 | 28.4 | 3.6 | tt_fclk_2500000.0 |
-| window | 27 | 62.6 | 2.8 | ss_cold_temp_100_vdd_1.62 |
-| window_ac | 12 | 0.3 | 0.0 | tt_temp_-40_vdd_1.62 |
-| all | 269 | 279.2 | 14.6 | |
+| offset | 90 | 17.3 | 0.2 | tt_sample_5 |
+| pm | 9 | 1.8 | 0.2 | ss_cold_side_1 |
+| pm_schematic | 9 | 1.2 | 0.2 | ss_cold_side_1 |
+| sampled | 6 | 2.0 | 0.5 | tt_fclk_2500000.0 |
+| startup | 3 | 14.4 | 5.2 | tt |
+| tg | 27 | 0.1 | 0.0 | tt_temp_100_vdd_1.98 |
+| tone | 9 | 27.1 | 3.4 | ss_cold_fclk_2500000.0 |
+| window | 27 | 5.1 | 0.2 | ss_cold_temp_-40_vdd_1.62 |
+| window_ac | 12 | 0.2 | 0.0 | tt_temp_100_vdd_1.98 |
+| all | 269 | 158.4 | 6.4 | |
 
-The spec check took 35.4 minutes of wall time for 269 runs, and the whole
-`.ci/run` 36 minutes and 255 CPU-minutes (15330 s of user time), against
-the aim of 150 CPU-minutes. The runs of startup (14.6 minutes) and calib
-(12.1 minutes) exceed 10 minutes; both stand in `signoff/pending` under
-`signoff_cpu`.
-
-The window, calib and startup benches were then changed in their settings
-and records only (design failures, "The window, calib and startup benches
-ran long"). The table below gives their runs at commit 5e6ddfb, from
-`signoff sim` or from copies of its decks run with its start-up file, with
-up to eight runs sharing the 8 cores. A run
-there takes about half as long as inside a full sign-off run: the old calib
-deck took 6.0 minutes at ss_cold with voff = -12 mV against 12.1 in the run
-above.
-
-| Bench | Runs | Old deck, min | New deck, min | Longest run, min | New setting |
-|---|---|---|---|---|---|
-| window | 27 | 2.3 at ss, 1.62 V, 100 C | 5.2 in all | 0.6 (ff_hot, -40 C, 1.8 V) | DC sweep in 50 mV steps |
-| calib | 6 | 6.0 at ss_cold, 5.7 at tt (voff = -12 mV) | 28.5 in all | 5.5 (ff_hot, voff = -12 mV) | 0.5 ns step limit, breakpoints before each strobe |
-| startup | 2 (tt and ss_cold) | 7.6 at ss_cold, 8.0 at tt | 6.7 in all | 3.4 (ss_cold) | reltol 1e-2, record of 25.4 us |
-
-These runs are no sign-off run. Scaled by the factor of two above, calib
-would take 9 to 11 minutes a run and about 57 minutes in all in a full
-sign-off, against the 8 and 30 minutes aimed at, and startup about 7
-minutes a run.
+The spec check took 20.4 minutes of wall time for 269 runs, and the whole
+`.ci/run` 21 minutes and 158 CPU-minutes (9470 s of user time), against
+the aim of 30 minutes and 150 CPU-minutes. No run exceeds 10 minutes. The
+window sweep steps 50 mV, calib steps 0.5 ns with breakpoints at the
+strobes and startup runs at reltol 1e-2, each compared with a tight run in
+the design failures ("The window, calib and startup benches ran long").
+The CPU time stands in `signoff/pending` under `signoff_cpu`.
 
 ## Oscillator coefficients
 
@@ -240,7 +222,8 @@ are variables at the top of the script.
 deck and Magic's full rules), LVS against `cells/osc_core.spice` without
 its wiring estimates, the phase margin of both buffers on the extracted
 core (bench `pm`) and one planted layout fault, which LVS must catch. Its
-run at commit 15f7462, with the array trimmed on the extracted core, read:
+run with the array trimmed on the extracted core and buffer1's nulling
+resistor at 5.5 um read:
 
 | Item | Result |
 |---|---|
@@ -273,7 +256,7 @@ channel and n2's 140 um link to buffer2. The links of n1 and n2 keep
 
 | Phase margin, deg, extracted, ff_hot | buffer1 | buffer2 |
 |---|---|---|
-| lowest of both phases | 55.9 | 55.5 |
+| lowest of both phases | 59.3 | 55.5 |
 
 The extracted netlist holds capacitance only. These margins need the
 larger nulling resistor in buffer1 and Miller capacitor in buffer2 that
