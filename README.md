@@ -30,74 +30,72 @@ code once after enable.
 
 ## Results
 
-The figures below come from `signoff sim signoff/hometone.toml` runs of
-every bench at commits 08dc63c and 15f7462, which differ only in the
-window, calib and startup benches, run at the second (reltol 3e-3 unless a bench sets tighter
-options, 30 fixed-seed mismatch samples for the offset rows and 3 for the
-drift row). Every whole-circuit bench (tone, drift, startup, calib, coeff,
-pm, core_start, strobe) simulates the oscillator core as extracted from
-its layout, capacitance only. The other blocks are the hand-written
+Every figure below comes from `signoff run signoff/hometone.toml` inside
+`.ci/run` on a clean clone of commit e184f55 (reltol 3e-3 unless a bench
+sets tighter options, 30 fixed-seed mismatch samples for the offset rows
+and 3 for the drift row). Every whole-circuit bench (tone, drift, startup,
+calib, coeff, pm, core_start) simulates the oscillator core as extracted
+from its layout, capacitance only. The other blocks are the hand-written
 netlists with estimated junction areas and wire loads, and the benches
 `pm_schematic` and `sampled` keep the core's schematic behind a thin
 wrapper (`cells/osc_core_sch.spice`). The status column says which. The
-sign-off run in `.ci/run` judges the same rows, and the real-number model
-is not written yet. Rows that are missed stand in `signoff/pending` with
-their reasons. The drawn core's own configuration
-(`signoff/osc_core.toml`) ends SIGNOFF PASS.
+real-number model is not written yet. Rows that are missed stand in
+`signoff/pending` with their reasons. The run ended SIGNOFF OPEN, and the
+drawn core's own configuration (`signoff/osc_core.toml`) SIGNOFF PASS.
 
-On the extracted core the clock-to-tone ratio, THD and the calibrated
-amplitude miss at ss_cold or ff_hot. The wiring and junctions on the
+On the extracted core the clock-to-tone ratio misses at ss_cold and
+ff_hot, and the calibrated amplitude at ff_hot. The wiring and junctions on the
 node-side plates of C3 and C4 do not follow the MIM's corner, so the
 loop's coefficients and its excess gain move over the corners (design
 failures, "The extracted core spreads the ratio over the corners").
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| clock-to-tone ratio f_clk/f_tone at both ends of the clock range, whole circuit on transistors | at least 15.84, at most 16.16 | 15.976 |  | tt fclk=2500000.0 | 15.976 | 16 | met on the extracted core |
-| clock-to-tone ratio f_clk/f_tone at both ends of the clock range, whole circuit on transistors | at least 15.84, at most 16.16 | 15.726 |  | ff_hot fclk=2500000.0 | 15.726 | 16.248 | missed on the extracted core |
-| clock-to-tone ratio at 25 MHz against its value at 2.5 MHz in the same run, with mismatch, extracted core | at least -1, at most 1 | 0.3788 | % | ff_hot sample 1 | 0.0506 | 0.3788 | met on the extracted core |
-| harmonics 2 to 5 at the second integrator's output, Hann-windowed, eight steady-state tone periods, extracted core | at most -30 | -29.772 | dBc | ff_hot fclk=25000000.0 | -31.55 | -29.772 | missed on the extracted core |
-| tone peak at the 1 pF load after calibration at 25 MHz, logic in the loop, with the comparison offset applied at 3 sigma of the offset limit | at least 225, at most 275 | 139.71 | mV | ff_hot voff=-0.012 | 139.71 | 257.57 | missed on the extracted core |
-| oscillator output amplitude 600 clock cycles after enable against its final amplitude, 25 MHz clock | at most 10 | 0.37 | % | ss_cold | 0.184 | 0.37 | met on the extracted core |
-| phase margin of the first buffer in each clock phase with its switched load, extracted core | at least 55 | 55.918 | deg | ff_hot | 55.918 | 92.15 | met on the extracted core |
-| phase margin of the second buffer in each clock phase with its switched load, extracted core | at least 55 | 55.52 | deg | ff_hot | 55.52 | 90.587 | met on the extracted core |
-| phase margin of the first buffer in each clock phase with its switched load, schematic | at least 55 | 62.206 | deg | ff_hot | 62.206 | 100.25 | met on the schematic |
-| phase margin of the second buffer in each clock phase with its switched load, schematic | at least 55 | 66.971 | deg | ff_hot | 66.971 | 98.351 | met on the schematic |
+| clock-to-tone ratio f_clk/f_tone at both ends of the clock range, whole circuit on transistors | at least 15.84, at most 16.16 | 15.979 |  | tt fclk=2500000.0 | 15.979 | 16.001 | met on the extracted core |
+| clock-to-tone ratio f_clk/f_tone at both ends of the clock range, whole circuit on transistors | at least 15.84, at most 16.16 | 15.726 |  | ff_hot fclk=2500000.0 | 15.726 | 16.251 | missed on the extracted core |
+| clock-to-tone ratio at 25 MHz against its value at 2.5 MHz in the same run, with mismatch, extracted core | at least -1, at most 1 | 0.433 | % | ff_hot sample 2 | 0.0438 | 0.433 | met on the extracted core |
+| harmonics 2 to 5 at the second integrator's output, Hann-windowed, eight steady-state tone periods, extracted core | at most -30 | -30.117 | dBc | ff_hot fclk=25000000.0 | -31.539 | -30.117 | met on the extracted core |
+| tone peak at the 1 pF load after calibration at 25 MHz, logic in the loop, with the comparison offset applied at 3 sigma of the offset limit | at least 225, at most 275 | 140.9 | mV | ff_hot voff=0.012 | 140.9 | 257.43 | missed on the extracted core |
+| oscillator output amplitude 600 clock cycles after enable against its final amplitude, 25 MHz clock | at most 10 | 0.562 | % | tt | 0.008 | 0.562 | met on the extracted core |
+| phase margin of the first buffer in each clock phase with its switched load, extracted core | at least 55 | 59.306 | deg | ff_hot | 59.306 | 97.142 | met on the extracted core |
+| phase margin of the second buffer in each clock phase with its switched load, extracted core | at least 55 | 55.525 | deg | ff_hot | 55.525 | 90.587 | met on the extracted core |
+| phase margin of the first buffer in each clock phase with its switched load, schematic | at least 55 | 66.106 | deg | ff_hot | 66.106 | 106.24 | met on the schematic |
+| phase margin of the second buffer in each clock phase with its switched load, schematic | at least 55 | 66.972 | deg | ff_hot | 66.972 | 98.351 | met on the schematic |
 | average supply power from enable to the end of the record, 25 MHz clock | at most 9 | 4.6807 | mW | tt voff=-0.012 | 4.6806 | 4.6807 | met on the extracted core |
-| thd_stretch | at most -36 | -29.772 | dBc | ff_hot fclk=25000000.0 | -31.55 | -29.772 | missed on the extracted core (stretch) |
-| the main figure held at f_clk/16 within 1% at a 40 MHz clock | at least 15.84, at most 16.16 | 16.333 |  | ss_cold fclk=40000000.0 | 15.91 | 16.333 | missed on the extracted core (stretch) |
-| node 1 moves up in the first transfer after the precharge | at least 10 | 80.544 | mV | tt | 80.544 | 80.544 | met on the extracted core |
-| node 2 moves down in the second transfer | at most -10 | -42.261 | mV | tt | -42.261 | -42.261 | met on the extracted core |
-| every cap_mim_m3_1 of the oscillator array, dummies included | at most 3 | 2.9326 | pF | tt | 2.9326 | 2.9326 | met on the schematic |
-| the attenuator top plate's level against vbias after the search at 2.5 MHz, where the keeper and the junction leakage balance | at least -5, at most 5 | -0.253 | mV | ss_cold | -0.253 | 0.1127 | met on the schematic |
-| largest difference between v01 as C3 samples it in the running core and an unloaded copy of buffer1 on the same node 1 level; above the 3.6 mV tolerance of reltol 3e-3 on a 1.2 V node, far below the tens of mV of a crest left to slew | at most 5 | 3.925 | mV | tt fclk=25000000.0 | 0.009 | 3.925 | met on the schematic |
-| phase margin of the first buffer in each clock phase with node 1 held 50 mV beyond the lower (side -1) or upper (side 1) window edge, extracted core | at least 55 | 52.529 | deg | ff_hot side=1 | 52.529 | 80.95 | missed on the extracted core |
-| phase margin of the first buffer in each clock phase with node 1 held 50 mV beyond the lower (side -1) or upper (side 1) window edge, schematic | at least 55 | 58.654 | deg | ff_hot side=1 | 58.654 | 87.54 | met on the schematic |
-| effective (C4/C1)/(C3/C2) of the running core, as the coefficient bench fits it, 1.25 within 1% | at least 1.2375, at most 1.2625 | 1.2598 |  | ff_hot | 1.2418 | 1.2598 | met on the extracted core |
-| printed only: effective a = C4/C1 of the running core, coefficient bench | no limit | 0.43104 |  | tt | 0.42263 | 0.43916 | measured on the extracted core (stretch) |
-| printed only: effective b = C3/C2 of the running core, coefficient bench | no limit | 0.34512 |  | tt | 0.33548 | 0.35363 | measured on the extracted core (stretch) |
-| printed only: node-2 loss p3, the loss capacitor and the strays on C3's node-side plate against C2, coefficient bench | no limit | 9.2152 | % | tt | 8.1184 | 10.221 | measured on the extracted core (stretch) |
-| printed only: stray p4 on C4's node-side plate against C1, coefficient bench | no limit | 7.1184 | % | tt | 5.7561 | 8.4889 | measured on the extracted core (stretch) |
-| printed only: buffer1's upper clip level above vcm as C3 samples it, coefficient bench | no limit | 365.99 | mV | tt | 341.61 | 378.89 | measured on the extracted core (stretch) |
-| printed only: buffer1's lower clip level below vcm as C3 samples it, coefficient bench | no limit | 335.28 | mV | tt | 284.92 | 373.11 | measured on the extracted core (stretch) |
+| StrongARM comparator input offset, one value per mismatch sample | at most 4 | 3.1703 | mV | ss_cold, sigma of 30 samples | 2.3137 | 3.1703 | met on the schematic |
 | real-number model against transistors on the clock-to-tone ratio at 25 MHz, parameters from block runs at the same corner | at most 1 |  | % |  |  |  | not measured |
 | failed checks of the self-checking bench around the model, and unknown outputs in the reset test | at most 0 |  |  |  |  |  | not measured |
 | logic_reset | at most 0 |  |  |  |  |  | not measured |
 | violations left after detailed routing in the kit's stock OpenROAD flow | at most 0 |  |  |  |  |  | not measured |
 | setup and hold slack at the slow and fast corners with a 5% derate, one value printed for each | at least 0 |  | ns |  |  |  | not measured |
-| printed only: tone peak at the load before calibration, at the search's first code | no limit | 146.9 | mV | ff_hot voff=-0.012 | 146.9 | 258.18 | measured on the extracted core (stretch) |
-| comparator decisions of the search whose sign disagrees with the comparator's input at the strobe by more than 1 mV | at most 0 | 0 |  | tt voff=-0.012 | 0 | 0 | met on the extracted core |
-| StrongARM comparator input offset, one value per mismatch sample | at most 4 | 3.1703 | mV | ss_cold, sigma of 30 samples | 2.3137 | 3.1703 | met on the schematic |
+| printed only: tone peak at the load before calibration, at the search's first code | no limit | 220.1 | mV | tt voff=-0.012 | 145.77 | 258.24 | measured on the extracted core (stretch) |
+| thd_stretch | at most -36 | -30.117 | dBc | ff_hot fclk=25000000.0 | -31.539 | -30.117 | missed on the extracted core (stretch) |
+| the main figure held at f_clk/16 within 1% at a 40 MHz clock | at least 15.84, at most 16.16 | 16.352 |  | ss_cold fclk=40000000.0 | 15.857 | 16.352 | missed on the extracted core (stretch) |
 | buffer1's upper clip level above vbias, 1.5 (vref - vbias) = 375 mV within 10% | at least 337.5, at most 412.5 | 370.44 | mV | ss_cold temp=-40 vdd=1.62 | 370.44 | 379.21 | met on the schematic |
 | buffer1's lower clip level below vbias, 1.5 (vref - vbias) = 375 mV within 10% | at least 337.5, at most 412.5 | 372.14 | mV | ff_hot temp=100 vdd=1.98 | 372.14 | 377.37 | met on the schematic |
 | difference of the two clip levels about vbias, against their mean | at least -2, at most 2 | 1.8839 | % | ff_hot temp=100 vdd=1.98 | -1.853 | 1.8839 | met on the schematic |
 | worst on-resistance of the lvt transmission gate from 0 to vdd, for 6.2 time constants in 17 ns | at most 1700 | 1290.2 | ohm | ss_cold temp=-40 vdd=1.62 | 229.17 | 1290.2 | met on the schematic |
+| node 1 moves up in the first transfer after the precharge | at least 10 | 80.662 | mV | tt | 80.662 | 80.662 | met on the extracted core |
+| node 2 moves down in the second transfer | at most -10 | -42.352 | mV | tt | -42.352 | -42.352 | met on the extracted core |
 | buffer2 in unity gain over vcm +/- 0.46 V, largest deviation from the unity line | at most 0.2 | 0.090508 | % | ss_cold temp=100 vdd=1.62 | 0.059029 | 0.090508 | met on the schematic |
 | the vcm buffer's phase margin (buffer2 with its series resistor) with 2 pF, above its largest load of C3, C4 and every attenuator unit | at least 55 | 64.215 | deg | ff_hot temp=100 vdd=1.62 | 64.215 | 88.079 | met on the schematic |
+| every cap_mim_m3_1 of the oscillator array, dummies included | at most 3 | 2.9326 | pF | tt | 2.9326 | 2.9326 | met on the schematic |
+| comparator decisions of the search whose sign disagrees with the comparator's input at the strobe by more than 1 mV | at most 0 | 0 |  | tt voff=-0.012 | 0 | 0 | met on the extracted core |
 | offset of the whole comparison path, comparator and both loaded followers, one value per mismatch sample | at most 4 | 2.6847 | mV | ss_cold, sigma of 30 samples | 2.5195 | 2.6847 | met on the schematic |
 | mean offset of the whole comparison path over the mismatch samples | at least -2, at most 2 | 0.3009 | mV | ss_cold, mean of 30 samples | 0.022767 | 0.3009 | met on the schematic |
+| the attenuator top plate's level against vbias after the search at 2.5 MHz, where the keeper and the junction leakage balance | at least -5, at most 5 | -0.253 | mV | ss_cold | -0.253 | 0.1127 | met on the schematic |
+| largest difference between v01 as C3 samples it in the running core and an unloaded copy of buffer1 on the same node 1 level; above the 3.6 mV tolerance of reltol 3e-3 on a 1.2 V node, far below the tens of mV of a crest left to slew | at most 5 | 3.9 | mV | tt fclk=25000000.0 | 0.009 | 3.9 | met on the schematic |
+| phase margin of the first buffer in each clock phase with node 1 held 50 mV beyond the lower (side -1) or upper (side 1) window edge, extracted core | at least 55 | 56.004 | deg | ff_hot side=1 | 56.004 | 83.982 | met on the extracted core |
+| phase margin of the first buffer in each clock phase with node 1 held 50 mV beyond the lower (side -1) or upper (side 1) window edge, schematic | at least 55 | 62.627 | deg | ff_hot side=1 | 62.627 | 92.368 | met on the schematic |
 | closed-loop peaking of the window bias's upper edge from vref, about 55 degrees of phase margin for a two-pole loop | at most 0.9 | 0 | dB | tt temp=-40 vdd=1.62 | 0 | 0 | met on the schematic |
 | closed-loop peaking of the window bias's lower edge from vref, about 55 degrees of phase margin for a two-pole loop | at most 0.9 | 0 | dB | tt temp=-40 vdd=1.62 | 0 | 0 | met on the schematic |
+| effective (C4/C1)/(C3/C2) of the running core, as the coefficient bench fits it, 1.25 within 1% | at least 1.2375, at most 1.2625 | 1.2597 |  | ff_hot | 1.2417 | 1.2597 | met on the extracted core |
+| printed only: effective a = C4/C1 of the running core, coefficient bench | no limit | 0.43106 |  | tt | 0.42265 | 0.4391 | measured on the extracted core (stretch) |
+| printed only: effective b = C3/C2 of the running core, coefficient bench | no limit | 0.34512 |  | tt | 0.3355 | 0.35363 | measured on the extracted core (stretch) |
+| printed only: node-2 loss p3, the loss capacitor and the strays on C3's node-side plate against C2, coefficient bench | no limit | 9.2151 | % | tt | 8.1184 | 10.22 | measured on the extracted core (stretch) |
+| printed only: stray p4 on C4's node-side plate against C1, coefficient bench | no limit | 7.117 | % | tt | 5.7562 | 8.4895 | measured on the extracted core (stretch) |
+| printed only: buffer1's upper clip level above vcm as C3 samples it, coefficient bench | no limit | 366.03 | mV | tt | 341.66 | 378.91 | measured on the extracted core (stretch) |
+| printed only: buffer1's lower clip level below vcm as C3 samples it, coefficient bench | no limit | 335.39 | mV | tt | 284.79 | 373.26 | measured on the extracted core (stretch) |
 
 The crossings beyond the three corners (ff at 1.62 V and 100 C, ss at
 -40 C with resistors and capacitors low, ff at 100 C with them high) are
@@ -108,36 +106,41 @@ the design failures ("Crossings").
 
 `make times` takes each run's time from its folder. Each run is one ngspice
 thread, so this is its CPU time where no more runs than cores share the
-machine. The clean-clone `.ci/run` of commit 5630963, on 8 cores:
+machine. The clean-clone `.ci/run` of commit e184f55, on 8 cores:
 
 | Bench | Runs | Run time, min | Longest run, min | Longest run |
 |---|---|---|---|---|
-| buffer2_ac | 27 | 4.2 | 0.2 | tt_temp_100_vdd_1.8 |
-| buffer2_dc | 27 | 4.9 | 0.2 | ss_cold_temp_27_vdd_1.8 |
-| calib | 6 | 36.7 | 6.4 | tt_voff_0.012 |
-| coeff | 3 | 2.8 | 0.9 | ff_hot |
-| core_start | 1 | 0.2 | 0.2 | tt |
-| drift | 9 | 39.7 | 5.0 | ff_hot_sample_3 |
-| hold | 3 | 0.8 | 0.3 | tt |
+| buffer2_ac | 27 | 4.8 | 0.3 | tt_temp_-40_vdd_1.62 |
+| buffer2_dc | 27 | 6.1 | 0.3 | tt_temp_100_vdd_1.98 |
+| calib | 6 | 46.5 | 8.4 | ff_hot_voff_0.012 |
+| coeff | 3 | 4.5 | 1.6 | ff_hot |
+| core_start | 1 | 0.3 | 0.3 | tt |
+| drift | 9 | 46.4 | 6.0 | ff_hot_sample_3 |
+| hold | 3 | 1.1 | 0.4 | ss_cold |
 | mim | 1 | 0.0 | 0.0 | tt |
-| offset | 90 | 17.3 | 0.2 | tt_sample_5 |
-| pm | 9 | 1.8 | 0.2 | ss_cold_side_1 |
-| pm_schematic | 9 | 1.2 | 0.2 | ss_cold_side_1 |
-| sampled | 6 | 2.0 | 0.5 | tt_fclk_2500000.0 |
-| startup | 3 | 14.4 | 5.2 | tt |
-| tg | 27 | 0.1 | 0.0 | tt_temp_100_vdd_1.98 |
-| tone | 9 | 27.1 | 3.4 | ss_cold_fclk_2500000.0 |
-| window | 27 | 5.1 | 0.2 | ss_cold_temp_-40_vdd_1.62 |
-| window_ac | 12 | 0.2 | 0.0 | tt_temp_100_vdd_1.98 |
-| all | 269 | 158.4 | 6.4 | |
+| offset | 90 | 22.2 | 0.4 | ss_cold_sample_13 |
+| pm | 9 | 2.4 | 0.3 | tt_side_1 |
+| pm_schematic | 9 | 1.6 | 0.2 | ss_cold_side_-1 |
+| sampled | 6 | 2.9 | 0.9 | tt_fclk_2500000.0 |
+| startup | 3 | 19.9 | 7.2 | tt |
+| tg | 27 | 0.1 | 0.0 | tt_temp_27_vdd_1.8 |
+| tone | 9 | 33.2 | 4.0 | ss_cold_fclk_2500000.0 |
+| window | 27 | 5.6 | 0.3 | tt_temp_-40_vdd_1.62 |
+| window_ac | 12 | 0.3 | 0.1 | ss_cold_temp_-40_vdd_1.62 |
+| all | 269 | 197.7 | 8.4 | |
 
-The spec check took 20.4 minutes of wall time for 269 runs, and the whole
-`.ci/run` 21 minutes and 158 CPU-minutes (9470 s of user time), against
+The spec check took 25.8 minutes of wall time for 269 runs, and the whole
+`.ci/run` 26 minutes and 197 CPU-minutes (11803 s of user time), against
 the aim of 30 minutes and 150 CPU-minutes. No run exceeds 10 minutes. The
-window sweep steps 50 mV, calib steps 0.5 ns with breakpoints at the
-strobes and startup runs at reltol 1e-2, each compared with a tight run in
-the design failures ("The window, calib and startup benches ran long").
-The CPU time stands in `signoff/pending` under `signoff_cpu`.
+run of commit 5630963 on the same machine, with the same benches and
+buffer1's nulling resistor at 4.5 um, took 21 minutes and 158 CPU-minutes
+(9470 s), with every bench 15 to 30% faster, including those whose
+netlists did not change, so the machine's speed moves these figures by
+about a quarter. The window sweep steps 50 mV, calib steps 0.5 ns with
+breakpoints at the strobes and startup runs at reltol 1e-2, each compared
+with a tight run in the design failures ("The window, calib and startup
+benches ran long"). The CPU time stands in `signoff/pending` under
+`signoff_cpu`.
 
 ## Oscillator coefficients
 
