@@ -47,10 +47,11 @@ XR7 vref tapt rst rstb vdd vss tg
 XRt tapt pre vss sky130_fd_pr__res_high_po w=0.35 l=18
 XRb pre vbias vss sky130_fd_pr__res_high_po w=0.35 l=32
 
-* estimated wiring of the schematic; make layout leaves these lines out of
-* the drawn core's LVS source, whose extraction carries its own wiring
-Cw1 n1 vss 15f
-Cw2 n2 vss 15f
-Cw3 v01 vss 20f
-Cw4 v02 vss 20f
+* wiring of the schematic, each the sum of the drawn core's extracted
+* capacitance on that net; make layout leaves these lines out of the drawn
+* core's LVS source, whose extraction carries its own wiring
+Cw1 n1 vss 80f
+Cw2 n2 vss 96f
+Cw3 v01 vss 68f
+Cw4 v02 vss 66f
 .ends osc_core

@@ -461,6 +461,11 @@ level still falls by 14 mV over the eight periods that the amplitude is
 read on (see "The amplitude after calibration includes a falling level"),
 so a shorter record would move the figure by 4 mV at ss_cold.
 
+These comparisons ran on the schematic core and with the amplitude taken
+across the whole record. The calib bench now runs on the extracted core
+and takes the amplitude period by period, and neither was compared again
+with a tight run. The startup comparison below is also on the schematic.
+
 Startup bench
 ~~~~~~~~~~~~~
 
@@ -1108,6 +1113,14 @@ a third (p4 near 2.5%), which the drawing did not reach (the wiring cut
 is in "The phase margin at ff_hot is below 55 deg" above). A MIM shape
 that follows its corner more steeply cannot make up the difference: a
 1 um finger moves by +20.7% against the unit's +19.6%.
+
+The schematic's wire estimates (15 fF on n1 and n2, 20 fF on v01 and v02)
+were then raised to the drawn core's extracted totals (80, 96, 68 and
+66 fF), since the schematic view still serves the ``pm_schematic`` and
+``sampled`` benches. ``signoff sim`` of both at the three corners read
+buffer1's margin at least 64.5 deg, buffer2's at least 66.4 deg, 61.0 deg
+above the upper window edge at ff_hot, and buffer1's sampled error at
+most 2.96 mV (at ss_cold and 25 MHz), all within their rows.
 
 The layout script also failed LVS for some array counts (for example C1
 55.25 with C2 55.5 or 55.75 units): v01, c3b and c4b were drawn as one

@@ -38,8 +38,11 @@ calib, coeff, pm, core_start) simulates the oscillator core as extracted
 from its layout, capacitance only. The other blocks are the hand-written
 netlists with estimated junction areas and wire loads, and the benches
 `pm_schematic` and `sampled` keep the core's schematic behind a thin
-wrapper (`cells/osc_core_sch.spice`). The status column says which. The
-real-number model is not written yet. Rows that are missed stand in
+wrapper (`cells/osc_core_sch.spice`), whose wire loads on n1, n2, v01
+and v02 are the drawn core's extracted totals (80, 96, 68 and 66 fF). The
+rows of those two benches come from `signoff sim` runs with these loads,
+made when they replaced the former 15 to 20 fF estimates. The status column says
+which. The real-number model is not written yet. Rows that are missed stand in
 `signoff/pending` with their reasons. The run ended SIGNOFF OPEN, and the
 drawn core's own configuration (`signoff/osc_core.toml`) SIGNOFF PASS.
 
@@ -59,8 +62,8 @@ failures, "The extracted core spreads the ratio over the corners").
 | oscillator output amplitude 600 clock cycles after enable against its final amplitude, 25 MHz clock | at most 10 | 0.562 | % | tt | 0.008 | 0.562 | met on the extracted core |
 | phase margin of the first buffer in each clock phase with its switched load, extracted core | at least 55 | 59.306 | deg | ff_hot | 59.306 | 97.142 | met on the extracted core |
 | phase margin of the second buffer in each clock phase with its switched load, extracted core | at least 55 | 55.525 | deg | ff_hot | 55.525 | 90.587 | met on the extracted core |
-| phase margin of the first buffer in each clock phase with its switched load, schematic | at least 55 | 66.106 | deg | ff_hot | 66.106 | 106.24 | met on the schematic |
-| phase margin of the second buffer in each clock phase with its switched load, schematic | at least 55 | 66.972 | deg | ff_hot | 66.972 | 98.351 | met on the schematic |
+| phase margin of the first buffer in each clock phase with its switched load, schematic | at least 55 | 64.451 | deg | ff_hot | 64.451 | 104.26 | met on the schematic |
+| phase margin of the second buffer in each clock phase with its switched load, schematic | at least 55 | 66.355 | deg | ff_hot | 66.355 | 97.629 | met on the schematic |
 | average supply power from enable to the end of the record, 25 MHz clock | at most 9 | 4.6807 | mW | tt voff=-0.012 | 4.6806 | 4.6807 | met on the extracted core |
 | StrongARM comparator input offset, one value per mismatch sample | at most 4 | 3.1703 | mV | ss_cold, sigma of 30 samples | 2.3137 | 3.1703 | met on the schematic |
 | real-number model against transistors on the clock-to-tone ratio at 25 MHz, parameters from block runs at the same corner | at most 1 |  | % |  |  |  | not measured |
@@ -84,9 +87,9 @@ failures, "The extracted core spreads the ratio over the corners").
 | offset of the whole comparison path, comparator and both loaded followers, one value per mismatch sample | at most 4 | 2.6847 | mV | ss_cold, sigma of 30 samples | 2.5195 | 2.6847 | met on the schematic |
 | mean offset of the whole comparison path over the mismatch samples | at least -2, at most 2 | 0.3009 | mV | ss_cold, mean of 30 samples | 0.022767 | 0.3009 | met on the schematic |
 | the attenuator top plate's level against vbias after the search at 2.5 MHz, where the keeper and the junction leakage balance | at least -5, at most 5 | -0.253 | mV | ss_cold | -0.253 | 0.1127 | met on the schematic |
-| largest difference between v01 as C3 samples it in the running core and an unloaded copy of buffer1 on the same node 1 level; above the 3.6 mV tolerance of reltol 3e-3 on a 1.2 V node, far below the tens of mV of a crest left to slew | at most 5 | 3.9 | mV | tt fclk=25000000.0 | 0.009 | 3.9 | met on the schematic |
+| largest difference between v01 as C3 samples it in the running core and an unloaded copy of buffer1 on the same node 1 level; above the 3.6 mV tolerance of reltol 3e-3 on a 1.2 V node, far below the tens of mV of a crest left to slew | at most 5 | 2.96 | mV | ss_cold fclk=25000000.0 | 0.008 | 2.96 | met on the schematic |
 | phase margin of the first buffer in each clock phase with node 1 held 50 mV beyond the lower (side -1) or upper (side 1) window edge, extracted core | at least 55 | 56.004 | deg | ff_hot side=1 | 56.004 | 83.982 | met on the extracted core |
-| phase margin of the first buffer in each clock phase with node 1 held 50 mV beyond the lower (side -1) or upper (side 1) window edge, schematic | at least 55 | 62.627 | deg | ff_hot side=1 | 62.627 | 92.368 | met on the schematic |
+| phase margin of the first buffer in each clock phase with node 1 held 50 mV beyond the lower (side -1) or upper (side 1) window edge, schematic | at least 55 | 61.028 | deg | ff_hot side=1 | 61.028 | 90.671 | met on the schematic |
 | closed-loop peaking of the window bias's upper edge from vref, about 55 degrees of phase margin for a two-pole loop | at most 0.9 | 0 | dB | tt temp=-40 vdd=1.62 | 0 | 0 | met on the schematic |
 | closed-loop peaking of the window bias's lower edge from vref, about 55 degrees of phase margin for a two-pole loop | at most 0.9 | 0 | dB | tt temp=-40 vdd=1.62 | 0 | 0 | met on the schematic |
 | effective (C4/C1)/(C3/C2) of the running core, as the coefficient bench fits it, 1.25 within 1% | at least 1.2375, at most 1.2625 | 1.2597 |  | ff_hot | 1.2417 | 1.2597 | met on the extracted core |
