@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl cells layout picture test tools-test signoff times demo reference crossings clean
+.PHONY: all rtl cells layout picture test tools-test logic signoff times demo reference crossings clean
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
@@ -38,6 +38,16 @@ picture: layout
 
 tools-test:
 	tclsh tests/run_tests.tcl
+
+# search logic: reset test in Icarus and the testbench on the model
+LOGIC_BUILD ?= build/logic
+LOGIC_PARAMS ?= model/params/tt.txt
+logic:
+	mkdir -p $(LOGIC_BUILD)
+	iverilog -g2012 -Wall -s ctrl_reset -o $(LOGIC_BUILD)/ctrl_reset.vvp tests/ctrl_reset.sv rtl/hometone_ctrl.sv
+	vvp -n $(LOGIC_BUILD)/ctrl_reset.vvp
+	iverilog -g2012 -Wall -s ctrl_bench -o $(LOGIC_BUILD)/ctrl_bench.vvp tests/ctrl_bench.sv model/hometone_model.sv rtl/hometone_ctrl.sv
+	vvp -n $(LOGIC_BUILD)/ctrl_bench.vvp +params=$(LOGIC_PARAMS)
 
 # every configuration, whole
 signoff: all
