@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl cells layout picture test tools-test signoff times demo reference crossings clean
+.PHONY: all rtl cells layout picture plots test tools-test signoff times demo reference crossings clean
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
@@ -35,6 +35,12 @@ build/layout/osc_core.gds: layout/osc_core.tcl cells/osc_core.spice
 # picture of the drawn core for the documents
 picture: layout
 	$(PYTHON_EXE) layout/osc_core_png.py build/layout/osc_core.gds doc/osc_core.png
+
+# datasheet plots from one sign-off run's folder, written into doc/plots
+RUN_DIR ?= build/signoff/hometone
+plots:
+	@test -n "$(RUN_NAME)" || { echo 'make plots: give RUN_NAME, the run that every plot names' >&2; exit 1; }
+	tclsh tools/plots.tcl --run $(RUN_DIR) --name "$(RUN_NAME)" --out doc/plots
 
 tools-test:
 	tclsh tests/run_tests.tcl
