@@ -211,15 +211,15 @@ set xrange \[0:48\]
 set ylabel "mV"
 set key top center horizontal
 set offsets 0, 0, graph 0.25, 0
-set title "load (out) and replica (rep), calib [string map {_voff_ { voff=}} $calibName] V, from cycle [format %.0f [expr {$from / $tc}]]" offset 0,-0.6
+set title "load (out) and replica (rep), calib [string map {_voff_ { voff=}} $calibName] V, from cycle [format %.1f [expr {$from / $tc - [enable_cycles $folder]}]] after enable" offset 0,-0.6
 plot '$load' using 1:2 with lines lw 1.2 lc rgb '#1f5fa8' title 'out', \
      '' using 1:3 with lines lw 1.2 dt 2 lc rgb '#c0392b' title 'rep'
 set xlabel "clock cycles"
-set title "v02, tone bench at code 8, [netlist_of $tone], last 48 cycles of the record" offset 0,-0.6
+set title "v02, tone bench (search running), [netlist_of $tone], cycles [format %.1f [expr {$start * $toneClock - [enable_cycles $tone]}]] to [format %.1f [expr {$end * $toneClock - [enable_cycles $tone]}]] after enable" offset 0,-0.6
 plot '$v02Data' using 1:2 with lines lw 1 lc rgb '#2a8a3a' title 'v02'
 unset multiplot
 }]
-    source_of tone.png "calib bench, [where $folder] (out, rep), and tone bench, [where $tone] (v02)" $folder
+    source_of tone.png "calib bench, \`\`[where $folder]\`\` (out, rep), and tone bench, \`\`[where $tone]\`\` (v02)" $folder
 }
 
 # Sampled spectrum of v02 as the THD row takes it
@@ -276,7 +276,7 @@ set key off
 plot '$data' using 1:2 with impulses lw 2 lc rgb '#1f5fa8', \
      '' using 1:(\$1 >= 1.9 && \$1 <= 5.1 && abs(\$1 - floor(\$1 + 0.5)) < 0.01 ? \$2 : 1/0) with points pt 7 ps 0.8 lc rgb '#c0392b'
 }]
-    source_of spectrum.png "tone bench, [where $folder] (v02)" $folder
+    source_of spectrum.png "tone bench, \`\`[where $folder]\`\` (v02)" $folder
 }
 
 # Ratio over the clock at three corners
@@ -310,7 +310,7 @@ set yrange \[15.6:16.45\]
 set key left top
 plot [join $plots {, }]
 }]
-    source_of ratio.png "tone bench, spec/tone/CORNER_fclk_CLOCK for tt, ss_cold and ff_hot at 2.5, 25 and 40 MHz (post.log)" [lindex $folders 0]
+    source_of ratio.png "tone bench, \`\`spec/tone/CORNER_fclk_CLOCK\`\` for tt, ss_cold and ff_hot at 2.5, 25 and 40 MHz (post.log)" [lindex $folders 0]
 }
 
 # Search trace from the calib bench's decisions
@@ -402,7 +402,7 @@ plot '$high' using 1:2 with points pt 7 ps 0.6 lc rgb '#c0392b' title 'high', \
      0 with lines lc rgb 'black' notitle
 unset multiplot
 }]
-    source_of search.png "calib bench, [where $folder] (decisions.txt, run.log)" $folder
+    source_of search.png "calib bench, \`\`[where $folder]\`\` (decisions.txt, run.log)" $folder
 }
 
 # Start-up envelope of v02
@@ -454,7 +454,7 @@ set arrow 1 from 600, graph 0 to 600, graph 1 nohead dt 2 lc rgb 'black'
 set label 1 "600 cycles" at 600, graph 0.95 right offset -0.5,0
 plot [join $plots {, }]
 }]
-    source_of startup.png "startup bench, spec/startup/tt, ss_cold and ff_hot (v02.txt)" $folder
+    source_of startup.png "startup bench, \`\`spec/startup/CORNER\`\` for tt, ss_cold and ff_hot (v02.txt)" $folder
 }
 
 # Histogram of the path offset over the mismatch samples
@@ -504,7 +504,7 @@ set yrange \[0:13\]
 set key left top
 plot [join $plots {, }]
 }]
-    source_of offset.png "offset bench, spec/offset/CORNER_sample_N for tt, ss_cold and ff_hot, 30 samples each (post.log, path_offset_mv)" $example
+    source_of offset.png "offset bench, \`\`spec/offset/CORNER_sample_N\`\` for tt, ss_cold and ff_hot, 30 samples each (post.log, path_offset_mv)" $example
 }
 
 # Ratio at both clocks in each mismatch sample of the drift bench
@@ -549,7 +549,7 @@ set xtics ([join $tics {, }]) rotate by 30 right
 set key left top
 plot [join $plots {, }]
 }]
-    source_of drift.png "drift bench, spec/drift/CORNER_sample_N for tt, ss_cold and ff_hot, 3 samples each (v02.txt, measured again with the run's own drift.tcl command)" $example
+    source_of drift.png "drift bench, \`\`spec/drift/CORNER_sample_N\`\` for tt, ss_cold and ff_hot, 3 samples each (v02.txt, measured again with the run's own drift.tcl command)" $example
 }
 
 # Sources of the plots
