@@ -23,7 +23,7 @@ coeff, core_start, pm) the oscillator core is the Magic extraction of its
 layout, capacitance only, and the other blocks are hand-written netlists with
 estimated junction areas and wire loads. The real-number model is not
 written yet, so no figure comes from the model. Note that the sign-off
-run's own results table labels every row as schematic; the netlist named
+run's own results table labels every row as schematic. The netlist named
 here is read from each run's netlist.
 
 Pins
@@ -187,8 +187,8 @@ to 31 of a trial strobe the comparator once each, late in the phase in which
 v02 is held, and the bit is kept if any decision finds ``out`` above the
 replica's output. ``done`` rose at 194.54 to 194.55 cycles after ``en`` in
 all six calib runs. Once ``done`` is high the comparator clock stops, so no
-kickback reaches the tone, and the calibrated tone lies between the
-threshold and one attenuator step above it.
+kickback reaches the tone. Within the attenuator's range the calibrated
+tone lies between the threshold and one attenuator step above it.
 
 Electrical characteristics
 --------------------------

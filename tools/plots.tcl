@@ -1,9 +1,8 @@
 #!/usr/bin/env tclsh
 # Datasheet plots
 #
-# Generates doc/plots/*.png and doc/plots/README.rst from the folder of one
-# sign-off run. The PNGs are committed, so run it again, with the run's name,
-# whenever the figures of the datasheet move to a new run.
+# Generates the committed doc/plots/*.png and doc/plots/README.rst from one
+# sign-off run's folder (make plots).
 
 source [file join [file dirname [file normalize [info script]]] waveform.tcl]
 
