@@ -24,6 +24,13 @@ Vfine fine 0 pwl(0 0 {0.5*tc} 0 {0.5*tc+0.05n} 0 {0.5*tc+0.1n} 0 {0.5*tc+0.15n} 
 + {0.5*tc+1.3n} 0 {0.5*tc+1.4n} 0 {0.5*tc+1.5n} 0 {tc} 0) r=0
 Rfine fine 0 1k
 
+* Force time points over each staircase step's 1 ns edge too. Stepped
+* across, the edge left a charge error on the follower's floating gate,
+* and one sample read its path offset 1.4 mV off a tight run.
+Vedge edge 0 pwl(0 0 0.1n 0 0.2n 0 0.3n 0 0.4n 0 0.5n 0 0.6n 0 0.7n 0 0.8n 0 0.9n 0 1n 0
++ 1.2n 0 1.5n 0 2n 0 {tc} 0) r=0
+Redge edge 0 1k
+
 * path staircase with 1 ns edges, from buffer2's output impedance
 Bpath pstair_src 0 v = stair(floor(time*fclk) - 1, pspan, pstep)
 + + (stair(floor(time*fclk), pspan, pstep) - stair(floor(time*fclk) - 1, pspan, pstep))*ramp(time*fclk)
