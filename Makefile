@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl cells layout picture test tools-test signoff times demo reference crossings clean
+.PHONY: all rtl cells layout picture flow test tools-test signoff times demo reference crossings clean
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
@@ -35,6 +35,10 @@ build/layout/osc_core.gds: layout/osc_core.tcl cells/osc_core.spice
 # picture of the drawn core for the documents
 picture: layout
 	$(PYTHON_EXE) layout/osc_core_png.py build/layout/osc_core.gds doc/osc_core.png
+
+# search logic through the stock OpenROAD flow, in build/flow
+flow:
+	tclsh flow/ctrl.tcl
 
 tools-test:
 	tclsh tests/run_tests.tcl
