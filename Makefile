@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl cells layout picture plots test tools-test logic signoff times demo reference crossings clean
+.PHONY: all rtl cells layout picture plots flow test tools-test logic signoff times demo reference crossings clean
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
@@ -41,6 +41,10 @@ RUN_DIR ?= build/signoff/hometone
 plots:
 	@test -n "$(RUN_NAME)" || { echo 'make plots: give RUN_NAME, the run that every plot names' >&2; exit 1; }
 	tclsh tools/plots.tcl --run $(RUN_DIR) --name "$(RUN_NAME)" --out doc/plots
+
+# search logic through the stock OpenROAD flow, in build/flow
+flow:
+	tclsh flow/ctrl.tcl
 
 tools-test:
 	tclsh tests/run_tests.tcl
