@@ -57,7 +57,7 @@ logic:
 	iverilog -g2012 -Wall -s ctrl_reset -o $(LOGIC_BUILD)/ctrl_reset.vvp tests/ctrl_reset.sv rtl/hometone_ctrl.sv
 	vvp -n $(LOGIC_BUILD)/ctrl_reset.vvp
 	iverilog -g2012 -Wall -s ctrl_bench -o $(LOGIC_BUILD)/ctrl_bench.vvp tests/ctrl_bench.sv model/hometone_model.sv rtl/hometone_ctrl.sv
-	vvp -n $(LOGIC_BUILD)/ctrl_bench.vvp +params=$(LOGIC_PARAMS)
+	vvp -n $(LOGIC_BUILD)/ctrl_bench.vvp +model_params=$(LOGIC_PARAMS)
 
 # every configuration, whole
 signoff: all

@@ -13,8 +13,8 @@ module ctrl_bench;
 
     localparam int SCALES = 7;
     localparam int OFFSETS = 5;
-    localparam real SCALE_GRID [SCALES] = '{0.6, 0.8, 0.9, 1.0, 1.1, 1.2, 1.4};
-    localparam real OFFSET_GRID [OFFSETS] = '{-12e-3, -6e-3, 0.0, 6e-3, 12e-3};
+    real scale_grid [SCALES];
+    real offset_grid [OFFSETS];
 
     // Search against the model
     logic       clk = 1'b0;
@@ -155,11 +155,14 @@ module ctrl_bench;
     initial begin
         int clocks;
 
+        scale_grid = '{0.6, 0.8, 0.9, 1.0, 1.1, 1.2, 1.4};
+        offset_grid = '{-12e-3, -6e-3, 0.0, 6e-3, 12e-3};
+
         // Search over the grid of amplitudes and offsets
         for (int s = 0; s < SCALES; s++) begin
             for (int o = 0; o < OFFSETS; o++) begin
-                scale = SCALE_GRID[s];
-                voff = OFFSET_GRID[o];
+                scale = scale_grid[s];
+                voff = offset_grid[o];
                 build_table();
                 reset_model();
                 run_to_done(clocks);
