@@ -254,8 +254,10 @@ fix and the run that now covers it.
        of the search against the sign of the comparator's input at the
        strobe (``tools/decisions.tcl``).
      - Row ``calib_decisions`` (at most 0 disagreements beyond 1 mV);
-       bench ``offset``. Pending ``offset_convergence``: one sample moved
-       by 1.4 mV at reltol 1e-5.
+       bench ``offset``, which also forces time points over each
+       staircase edge since one sample moved by 1.4 mV at reltol 1e-5
+       without them (design failures, "The offset bench was not
+       converged to 1 mV").
    * - 25
      - A fixed-code deck at the sign-off options read the ratio 6% wrong at
        ff_hot, and the array had been trimmed in such decks.

@@ -934,15 +934,31 @@ input filter also cost the attenuator about 3% of gain, which moved the
 tt codes down. The range is to be set again with the oscillator core of
 higher amplitude. Not fixed.
 
-The offset bench is not yet converged to 1 mV
----------------------------------------------
+The offset bench was not converged to 1 mV
+-----------------------------------------
 
 ngspice on a copy of one offset run (tt sample 7, drawn with ngspice's
 default seed) read the path offset as -4.27 mV at the bench's setting
 (reltol 1e-4, 0.5 ns step, 50 ps points after each strobe) and -2.90 mV at
 reltol 1e-5 or with a 0.1 ns step, while the comparator alone read
--2.25 mV in all three. The 30-sample figures in the README carry that
-error. Not fixed yet.
+-2.25 mV in all three.
+
+Cause: the path's staircase steps with 1 ns edges at the start of each
+cycle, and at a 0.5 ns step limit ngspice stepped across them. The error
+stays as charge on the follower's gate, which only a 10 Mohm bleed ties
+to vref.
+
+Fix: the bench forces time points 0.1 ns apart over the first 1 ns of each
+cycle and at 1.2, 1.5 and 2 ns. Run again on copies of four offset runs of
+the clean-clone sign-off run of commit 62856f3 (tt samples 7 and 13,
+ss_cold sample 13, ff_hot sample 3, outside signoff, so each read its own
+draw), the path offset read -2.898, -2.899, -3.292 and 4.248 mV with the
+forced points, the same to 1 uV as at reltol 1e-5 and as with a 0.1 ns
+step limit. Without them the first read -4.268 mV, the other three agreed.
+Each run takes 15% to 45% more CPU (11 to 16 s). The 30 tt samples of
+``signoff sim signoff/hometone.toml offset --corner tt`` at commit 2291178
+read the same path offsets as the sign-off run of 62856f3 to 1 uV (sigma
+2.567 mV, mean 0.263 mV), so the sign-off figures did not carry the error.
 
 The drawn core fell behind the netlist
 --------------------------------------
