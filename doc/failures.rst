@@ -955,7 +955,7 @@ ss_cold sample 13, ff_hot sample 3, outside signoff, so each read its own
 draw), the path offset read -2.898, -2.899, -3.292 and 4.248 mV with the
 forced points, the same to 1 uV as at reltol 1e-5 and as with a 0.1 ns
 step limit. Without them the first read -4.268 mV, the other three agreed.
-Each run takes 15% to 45% more CPU (11 to 16 s). The 30 tt samples of
+Each run takes 5% to 48% more CPU (12 to 16 s). The 30 tt samples of
 ``signoff sim signoff/hometone.toml offset --corner tt`` at commit 2291178
 read the same path offsets as the sign-off run of 62856f3 to 1 uV (sigma
 2.567 mV, mean 0.263 mV), so the sign-off figures did not carry the error.
