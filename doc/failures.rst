@@ -1175,6 +1175,34 @@ them buffer1 and buffer2's phase margins (57.1 degrees at least, with node
 1 beyond the window edges), the vcm buffer's (62.7 degrees at least) and the
 path offset without mismatch (0.26 to 0.81 mV).
 
+The same benches ran again on the extracted core (``signoff sim
+crossings/hometone.toml`` with the benches of ``make crossings``, ``-j 2``,
+commit 62856f3), and the tone bench with them at 2.5 and 25 MHz. Every row
+of the block benches was met at the three crossings except one, and the
+tone bench found a loop that dies:
+
+- At ff_hot_low the effective a/b read 1.228 against 1.25 within 1%
+  (a_eff 0.412, b_eff 0.335, p4 8.59%, p3 10.31%). The tone there read
+  16.106 and 16.134 at 2.5 and 25 MHz, THD -30.58 and -30.66 dBc, v02 about
+  278 mV peak.
+- At ss_cold_rc_low the oscillation decays. v02 falls from 105 to 32 mV
+  peak over the eight periods of the 2.5 MHz record, 15% a period, and
+  the 25 MHz record reads 88 mV peak. The ratio (16.135 and 16.184) and
+  THD (-52.7 dBc) there describe a decaying tone, not a limit cycle. The
+  coefficient bench reads a_eff 0.421, b_eff 0.335, p4 7.95% and p3 9.77%,
+  against 0.439, 0.354, 5.76% and 8.12% at ss_cold, where the capacitors
+  are high. With the MIM low the node-side strays grow against C1 and C2,
+  and the loop's small excess gain is gone. This is the same cause as in
+  "The extracted core spreads the ratio over the corners", and it is not
+  mended.
+- At ff_hot_rc_high THD read -29.45 dBc at both clocks against -30, with
+  v02 at 343 mV peak and the ratio at 16.093 and 16.115.
+
+The tone at 40 MHz and ff_hot in the clean-clone sign-off run of commit
+62856f3 decays as well (v02 from 202 to 134 mV peak over its record), so
+the loop's margin is thin wherever the strays are largest against the
+MIM.
+
 The window edges missed 2% at ss_cold
 -------------------------------------
 

@@ -103,7 +103,9 @@ failures, "The extracted core spreads the ratio over the corners").
 The crossings beyond the three corners (ff at 1.62 V and 100 C, ss at
 -40 C with resistors and capacitors low, ff at 100 C with them high) are
 run by `make crossings` outside the sign-off run. Their results are in
-the design failures ("Crossings").
+the design failures ("Crossings"): on the extracted core the oscillation
+decays at ss with resistors and capacitors low, and stands in
+`signoff/pending`.
 
 ### Run time
 
