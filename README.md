@@ -300,7 +300,7 @@ every failing item is on the list in `signoff/pending`.
 | `make test` | runs the measurement tools' tests, then `signoff run` on every configuration in `signoff/` |
 | `make demo` | runs the whole circuit at tt and 25 MHz (enable, the search, the steady tone) in about 10 to 15 minutes, prints the amplitude, power, ratio and THD, and leaves its decks and logs in `build/demo`; it ends with exit 0 while rows stand in `signoff/pending`, since a demo is not a sign-off |
 | `make reference` | runs the tight-option reference of the ratio, THD and v02 at every corner and both clock ends into `build/reference` (six runs of about 10 minutes) |
-| `make crossings` | runs each block's shortest bench at the crossings beyond the three corners into `build/crossings` |
+| `make crossings` | runs each block's shortest bench, and the tone bench at 2.5 and 25 MHz, at the crossings beyond the three corners into `build/crossings` |
 | `make layout` | draws the oscillator core in Magic into `build/layout/` |
 | `make picture` | writes `doc/osc_core.png` from the drawn core |
 | `make times` | prints each bench's run time in the last sign-off run (also the end of `make test`) |
