@@ -22,6 +22,44 @@ arst      output    attenuator reset, in the first cycle of each trial
 cmpen     output    comparator strobe enable, cycles 3 to 30 of each trial
 ========= ========= ==========================================================
 
+Reset test and testbench
+------------------------
+
+``make logic`` compiles and runs two Icarus simulations, and the logic
+bench of the sign-off configuration runs the same target in its own run
+folder.
+
+``tests/ctrl_reset.sv`` holds en low from power-up with the comparator
+input unknown, and checks every output bit (code[3:0], done, arst and
+cmpen) for x or z before the first clock, after it and four clocks later.
+It repeats the check after a release and 80 clocks of search, after en
+falls in the middle of a trial, and after en falls while the clock is
+high. It prints ``unknown_outputs``, the count of unknown bits over the
+ten checks.
+
+``tests/ctrl_bench.sv`` runs the search against the real-number model
+(``model/hometone_model.sv``) at 25 MHz with the model's typical
+parameters. For every amplitude scale (0.6, 0.8, 0.9, 1.0, 1.1, 1.2 and
+1.4 times the characterised oscillator) it first builds the model's own
+amplitude table: the same model held at each of the 16 codes, with the
+largest out - rep over the strobes of the last trial's window. For every
+comparison offset (-12, -6, 0, +6 and +12 mV) the codes that a search may
+end on then run from the highest code whose margin, out - rep + voff,
+exceeds +1 mV to the highest code whose margin exceeds -1 mV. The bench
+raises en and checks the following.
+
+- The code is 8 through the 64 waiting cycles.
+- done rises exactly 195 clocks after en (two synchroniser clocks, 64
+  waiting cycles, four trials of 32 and the final cycle).
+- The final code lies in the table's range.
+- The code, done and cmpen hold for 64 clocks after done.
+
+Two more cases drop en for three clocks in the middle of the second trial
+and check that the code returns to 8 at once and that the search starts
+again, and stop the clock for 20 us low and 20 us high in the middle of the
+search. A failed check prints its case, and the bench ends with
+``failures``.
+
 Stock flow
 ----------
 

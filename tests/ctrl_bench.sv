@@ -62,7 +62,7 @@ module ctrl_bench;
 
     int  failures = 0;
     int  cases = 0;
-    real margin [16];
+    real peak [16];
     int  lowest_right;
     int  highest_right;
 
@@ -76,10 +76,10 @@ module ctrl_bench;
         #(PERIOD / 2) clk = 1'b0;
     endtask
 
-    // Fill the table with each code's largest out - rep + voff over the last
-    // trial's strobes, then the codes that a search may end on
+    // Fill the table with each code's largest out - rep over the last
+    // trial's strobes; the offset only adds to it
     task automatic build_table();
-        real peak;
+        real highest;
         for (int c = 0; c < 16; c++) begin
             table_code = 4'(c);
             table_en = 1'b0;
@@ -88,26 +88,29 @@ module ctrl_bench;
                 #(PERIOD / 2) table_clk = 1'b0;
             end
             table_en = 1'b1;
-            peak = -1.0;
+            highest = -1.0;
             for (int n = 1; n <= DONE_CLOCKS - 1; n++) begin
                 #(PERIOD / 2) table_clk = 1'b1;
                 #(PERIOD / 2) table_clk = 1'b0;
-                if (n >= DONE_CLOCKS - 29 && table_out - table_rep + voff > peak)
-                    peak = table_out - table_rep + voff;
+                if (n >= DONE_CLOCKS - 29 && table_out - table_rep > highest)
+                    highest = table_out - table_rep;
             end
-            margin[c] = peak;
+            peak[c] = highest;
         end
 
         for (int c = 1; c < 16; c++)
-            if (margin[c] > margin[c - 1] + TOLERANCE)
+            if (peak[c] > peak[c - 1] + TOLERANCE)
                 fail($sformatf("table rises from code %0d to %0d (%.2f to %.2f mV)",
-                               c - 1, c, margin[c - 1] * 1e3, margin[c] * 1e3));
+                               c - 1, c, peak[c - 1] * 1e3, peak[c] * 1e3));
+    endtask
 
+    // Find the codes that a search may end on at this offset
+    task automatic right_codes();
         lowest_right = 0;
         highest_right = 0;
         for (int c = 0; c < 16; c++) begin
-            if (margin[c] > TOLERANCE) lowest_right = c;
-            if (margin[c] > -TOLERANCE) highest_right = c;
+            if (peak[c] + voff > TOLERANCE) lowest_right = c;
+            if (peak[c] + voff > -TOLERANCE) highest_right = c;
         end
     endtask
 
@@ -160,10 +163,11 @@ module ctrl_bench;
 
         // Search over the grid of amplitudes and offsets
         for (int s = 0; s < SCALES; s++) begin
+            scale = scale_grid[s];
+            build_table();
             for (int o = 0; o < OFFSETS; o++) begin
-                scale = scale_grid[s];
                 voff = offset_grid[o];
-                build_table();
+                right_codes();
                 reset_model();
                 run_to_done(clocks);
                 check_end(clocks, "plain");
@@ -174,6 +178,7 @@ module ctrl_bench;
         scale = 1.0;
         voff = 0.0;
         build_table();
+        right_codes();
         reset_model();
         #5 en = 1'b1;
         repeat (100) tick();
@@ -185,9 +190,10 @@ module ctrl_bench;
         check_end(clocks, "en toggled");
 
         // Stop the clock low, then high, in the middle of the search
-        scale = 0.9;
+        scale = 1.1;
         voff = 6e-3;
         build_table();
+        right_codes();
         reset_model();
         #5 en = 1'b1;
         clocks = 0;
