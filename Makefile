@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl cells layout picture test tools-test signoff times demo reference crossings clean
+.PHONY: all rtl cells layout picture test tools-test signoff times demo reference crossings model-params model-records clean
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
@@ -69,6 +69,19 @@ crossings: all
 	$(SIGNOFF) sim crossings/hometone.toml $(CROSSING_BENCHES) --corner ff_hot_low --at vdd=1.62 --at temp=100 --samples 0 -j 4 --out build/crossings/ff_hot_low; \
 	$(SIGNOFF) sim crossings/hometone.toml $(CROSSING_BENCHES) --corner ss_cold_rc_low --at vdd=1.62 --at temp=-40 --samples 0 -j 4 --out build/crossings/ss_cold_rc_low; \
 	$(SIGNOFF) sim crossings/hometone.toml $(CROSSING_BENCHES) --corner ff_hot_rc_high --at vdd=1.98 --at temp=100 --samples 0 -j 4 --out build/crossings/ff_hot_rc_high
+
+# model bench at each corner and at tt over the clock range, one at a time
+# (each run takes up to 2 ngspice processes), then the model's long records
+MODEL_CLOCKS ?= 2.5e6,5e6,10e6,40e6
+model-params: all
+	for corner in tt ss_cold ff_hot; do \
+	  $(SIGNOFF) sim signoff/hometone.toml model --corner $$corner -j 1 --out build/model/$$corner; \
+	done
+	$(SIGNOFF) sim signoff/hometone.toml model --corner tt --at fclk=$(MODEL_CLOCKS) -j 1 --out build/model/clocks
+
+model-records:
+	@test -d build/model/tt || $(MAKE) model-params
+	tclsh tools/model_records.tcl --runs build/model --out build/model/records
 
 clean:
 	rm -rf build

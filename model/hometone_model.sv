@@ -1,0 +1,260 @@
+// hometone real-number model
+`timescale 1ns / 1ps
+
+module hometone_analog (
+  input  logic       clk,    // one model step a rising edge
+  input  logic       en,     // low: oscillator precharge and attenuator reset
+  input  logic [3:0] code,
+  input  logic       arst,   // attenuator reset cycle from the logic
+  input  logic       cmpen,  // comparator strobes in this cycle
+  input  real        voff,   // comparison offset at the comparator input, V
+  input  real        scale,  // multiplies the oscillator's amplitude (1.0 as characterised), for logic tests
+  output real        v02,    // buffer2 output, V, absolute
+  output real        out,    // tone at the load, V, absolute
+  output real        rep,    // replica output, V
+  output logic       cmp     // last comparator decision, 1 = out above rep
+);
+
+  localparam int TABLE_SIZE = 128;
+
+  // bench levels
+  real vbias = 0.95;
+  real vcm = 0.95;
+
+  // coefficients of the running core
+  real a = 0.587;
+  real b = 0.470;
+  real p3 = 0.0;
+  real p4 = 0.0;
+  real offset1 = 0.0;
+  real offset2 = 0.0;
+
+  // step of each node as its node-side gates open
+  real hold1_node1 = 0.0, hold1_offset = 0.0;
+  real hold2_node2 = 0.0, hold2_offset = 0.0;
+
+  // buffer1: sampled transfer about vcm at the end of each phase
+  real clip_high = 0.375;
+  real clip_low = 0.375;
+  real buffer1_in [TABLE_SIZE];
+  real buffer1_out [TABLE_SIZE];
+  real buffer1_transfer_out [TABLE_SIZE];
+  int  buffer1_points = 0;
+
+  // buffer2: gain, offset, output range and the fraction of a step left
+  // at a phase end
+  real buffer2_gain = 1.0;
+  real buffer2_offset = 0.0;
+  real buffer2_settle = 0.0;
+  real buffer2_clip_high = 0.8;
+  real buffer2_clip_low = 0.8;
+
+  // precharge of node 2 against vcm
+  real precharge = 0.16;
+
+  // attenuator, follower and replica
+  real atten_gain [16];
+  real atten_offset = 0.0;
+  real follower_gain = 0.985;
+  real follower_level = 0.6;
+  real replica_level = 0.85;
+
+  // state against vcm
+  real node1, node2;
+  real sampled_v02, sampled_v01;
+  real top;
+  logic running;
+
+  initial begin
+    for (int i = 0; i < 16; i++) atten_gain[i] = 0.6;
+    node1 = 0.0;
+    node2 = precharge;
+    sampled_v02 = precharge;
+    sampled_v01 = 0.0;
+    running = 1'b0;
+    cmp = 1'b0;
+  end
+
+  // Load parameters named on the command line; a testbench may call
+  // load_parameters itself instead.
+  initial begin
+    string path;
+    if ($value$plusargs("model_params=%s", path)) load_parameters(path);
+  end
+
+  // Read "name value" lines. A table entry carries its index in its name
+  // (buffer1_in_7, atten_gain_12).
+  task automatic load_parameters(input string path);
+    int file, count, index;
+    string line, name;
+    real value;
+
+    file = $fopen(path, "r");
+    if (file == 0) $fatal(1, "hometone_analog: cannot open parameter file %s", path);
+    count = 0;
+    while (!$feof(file)) begin
+      line = "";
+      void'($fgets(line, file));
+      if (line.len() == 0 || line[0] == "#" || $sscanf(line, "%s %f", name, value) != 2)
+        continue;
+      count++;
+      if ($sscanf(name, "buffer1_in_%d", index) == 1) buffer1_in[index] = value;
+      else if ($sscanf(name, "buffer1_out_%d", index) == 1) buffer1_out[index] = value;
+      else if ($sscanf(name, "buffer1_transfer_out_%d", index) == 1) buffer1_transfer_out[index] = value;
+      else if ($sscanf(name, "atten_gain_%d", index) == 1) atten_gain[index] = value;
+      else if (name == "vbias") vbias = value;
+      else if (name == "vcm") vcm = value;
+      else if (name == "a") a = value;
+      else if (name == "b") b = value;
+      else if (name == "p3") p3 = value;
+      else if (name == "p4") p4 = value;
+      else if (name == "offset1") offset1 = value;
+      else if (name == "offset2") offset2 = value;
+      else if (name == "hold1_node1") hold1_node1 = value;
+      else if (name == "hold1_offset") hold1_offset = value;
+      else if (name == "hold2_node2") hold2_node2 = value;
+      else if (name == "hold2_offset") hold2_offset = value;
+      else if (name == "clip_high") clip_high = value;
+      else if (name == "clip_low") clip_low = value;
+      else if (name == "buffer1_points") buffer1_points = int'(value);
+      else if (name == "buffer2_gain") buffer2_gain = value;
+      else if (name == "buffer2_offset") buffer2_offset = value;
+      else if (name == "buffer2_settle") buffer2_settle = value;
+      else if (name == "buffer2_clip_high") buffer2_clip_high = value;
+      else if (name == "buffer2_clip_low") buffer2_clip_low = value;
+      else if (name == "precharge") precharge = value;
+      else if (name == "atten_offset") atten_offset = value;
+      else if (name == "follower_gain") follower_gain = value;
+      else if (name == "follower_level") follower_level = value;
+      else if (name == "replica_level") replica_level = value;
+      else count--;
+    end
+    $fclose(file);
+    if (buffer1_points < 2 || buffer1_points > TABLE_SIZE)
+      $fatal(1, "hometone_analog: %s gives %0d buffer1 points, 2 to %0d are needed", path, buffer1_points, TABLE_SIZE);
+    $display("hometone_analog: %0d parameters from %s", count, path);
+    node2 = precharge;
+    sampled_v02 = buffer2(precharge);
+  endtask
+
+  // Interpolate a buffer1 table, flat beyond its ends
+  function automatic real lookup(input real x, input bit transfer);
+    int i;
+    real fraction, low, high;
+    if (buffer1_points < 2) return (x > clip_high) ? clip_high : (x < -clip_low) ? -clip_low : x;
+    if (x <= buffer1_in[0]) return transfer ? buffer1_transfer_out[0] : buffer1_out[0];
+    if (x >= buffer1_in[buffer1_points - 1])
+      return transfer ? buffer1_transfer_out[buffer1_points - 1] : buffer1_out[buffer1_points - 1];
+    i = 0;
+    while (buffer1_in[i + 1] < x) i++;
+    fraction = (x - buffer1_in[i]) / (buffer1_in[i + 1] - buffer1_in[i]);
+    low = transfer ? buffer1_transfer_out[i] : buffer1_out[i];
+    high = transfer ? buffer1_transfer_out[i + 1] : buffer1_out[i + 1];
+    return low + fraction * (high - low);
+  endfunction
+
+  // f at the end of the sampling phase, as C3 takes it
+  function automatic real f_sampled(input real x);
+    return lookup(x, 1'b0);
+  endfunction
+
+  // f at the end of the transfer phase, as C4 returns it to node 1
+  function automatic real f_transfer(input real x);
+    return lookup(x, 1'b1);
+  endfunction
+
+  // buffer2 settled on node 2, within its output range
+  function automatic real buffer2(input real x);
+    real y;
+    y = buffer2_gain * x + buffer2_offset;
+    if (y > buffer2_clip_high) return buffer2_clip_high;
+    if (y < -buffer2_clip_low) return -buffer2_clip_low;
+    return y;
+  endfunction
+
+  // (1 + a + p4) node1[n] - a f(node1[n]) = node1[n-1] + (a + p4) v02[n-1] + offset1
+  function automatic real solve_node1(input real held, input real sampled);
+    real rhs, low, high, middle, residual;
+    rhs = held + (a + p4) * sampled + offset1;
+    low = -2.0;
+    high = 2.0;
+
+    // Bisect: the left side rises with node1 while a f' < 1 + a + p4
+    repeat (48) begin
+      middle = 0.5 * (low + high);
+      residual = (1.0 + a + p4) * middle - a * f_transfer(middle) - rhs;
+      if (residual > 0.0) high = middle;
+      else low = middle;
+    end
+    return 0.5 * (low + high);
+  endfunction
+
+  // (1 + b + p3) node2[n] - b v02[n] = node2[n-1] - b f(node1[n-1]) + offset2,
+  // with v02[n] = (1 - settle) buffer2(node2[n]) + settle v02[n-1]
+  function automatic real solve_node2(input real held, input real sampled_v01_in, input real sampled_v02_in);
+    real lhs, rhs;
+    lhs = 1.0 + b + p3 - b * (1.0 - buffer2_settle) * buffer2_gain;
+    rhs = held - b * sampled_v01_in + b * (1.0 - buffer2_settle) * buffer2_offset
+          + b * buffer2_settle * sampled_v02_in + offset2;
+    return rhs / lhs;
+  endfunction
+
+  // One clock: the transfer of the last low half, the gates' steps, then
+  // the sampling phase of the high half that starts here
+  always @(posedge clk or negedge en) begin
+    real new1, new2, transfer_v02;
+    if (!en) begin
+      node1 = 0.0;
+      node2 = precharge;
+      sampled_v01 = f_sampled(0.0);
+      sampled_v02 = buffer2(precharge);
+      running = 1'b0;
+    end else begin
+      if (running) begin
+        // Transfer onto node 1 and node 2
+        new1 = solve_node1(node1, sampled_v02);
+        new2 = solve_node2(node2, sampled_v01, sampled_v02);
+        transfer_v02 = buffer2(new2) + buffer2_settle * (sampled_v02 - buffer2(new2));
+
+        // Step both nodes as their gates open
+        node1 = new1 + hold1_node1 * new1 + hold1_offset;
+        node2 = new2 + hold2_node2 * new2 + hold2_offset;
+
+        // Sample the buffer outputs
+        sampled_v01 = f_sampled(node1);
+        sampled_v02 = buffer2(node2) + buffer2_settle * (transfer_v02 - buffer2(node2));
+      end
+      running = 1'b1;
+    end
+  end
+
+  // Output path
+  assign v02 = vcm + scale * sampled_v02;
+  assign top = (!en || arst) ? vbias : vbias + atten_offset + atten_gain[code] * (v02 - vcm);
+  assign out = follower_level + follower_gain * (top - vbias);
+  assign rep = replica_level;
+
+  // Strobe at the falling edge, late in the phase in which v02 is held
+  always @(negedge clk or negedge en) begin
+    if (!en) cmp <= 1'b0;
+    else if (cmpen) cmp <= (out - rep + voff) > 0.0;
+  end
+
+endmodule
+
+module hometone_model (input logic clk, input logic en, input real voff, input real scale,
+  output real v02, output real out, output logic [3:0] code, output logic done);
+
+  logic arst, cmpen, cmp;
+  real rep;
+
+  hometone_analog analog (
+    .clk(clk), .en(en), .code(code), .arst(arst), .cmpen(cmpen), .voff(voff), .scale(scale),
+    .v02(v02), .out(out), .rep(rep), .cmp(cmp)
+  );
+
+  hometone_ctrl ctrl (
+    .clk(clk), .en(en), .cmp(cmp), .code(code), .done(done), .arst(arst), .cmpen(cmpen)
+  );
+
+endmodule
