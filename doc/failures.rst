@@ -1220,3 +1220,17 @@ Fix: the bench now takes the peak within each of the eight 16-cycle
 periods and averages them, and prints the lowest and highest period
 (amp_low_mv, amp_high_mv). The level's settling after a code change is not
 changed.
+
+The model's oscillation decays at ff_hot
+----------------------------------------
+
+At ff_hot the real-number model holds the ratio within 0.22% of the
+transistors (model bench, commit 7314696), but from the precharge its
+oscillation decays, by 0.7% a cycle at small signal, and v02 swings
+158.7 mV over cycles 64 to 200 against 194.9 mV on transistors. Its model
+records at ff_hot (calibration, start-up, long spectrum) are therefore
+missed. The cause is that a, b, p3 and p4 are fitted over the running
+amplitude, while the strays on the node-side plates change with level. A
+zero small-signal growth would need p3 1.5 points below its fitted 10.2%.
+Quadratic and cubic corrections of buffer 1's table and the hold steps'
+cross terms, tried on the same records, left the decay in place. Not mended.

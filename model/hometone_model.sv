@@ -53,27 +53,20 @@ module hometone_analog (
   real precharge = 0.16;
 
   // attenuator, follower and replica
-  real atten_gain [16];
+  real atten_gain [16] = '{0.6, 0.6, 0.6, 0.6, 0.6, 0.6, 0.6, 0.6, 0.6, 0.6, 0.6, 0.6, 0.6, 0.6, 0.6, 0.6};
   real atten_offset = 0.0;
   real follower_gain = 0.985;
   real follower_level = 0.6;
   real replica_level = 0.85;
 
   // state against vcm
-  real node1, node2;
-  real sampled_v02, sampled_v01;
+  real node1 = 0.0;
+  real node2 = 0.16;
+  real sampled_v02 = 0.16;
+  real sampled_v01 = 0.0;
   real top;
-  logic running;
-
-  initial begin
-    for (int i = 0; i < 16; i++) atten_gain[i] = 0.6;
-    node1 = 0.0;
-    node2 = precharge;
-    sampled_v02 = precharge;
-    sampled_v01 = 0.0;
-    running = 1'b0;
-    cmp = 1'b0;
-  end
+  logic running = 1'b0;
+  initial cmp = 1'b0;
 
   // Load parameters named on the command line; a testbench may call
   // load_parameters itself instead.
