@@ -190,8 +190,10 @@ With Verilator, build the same three files with
 The record holds time, v02, out, rep, code and done, one line a cycle.
 
 ``make model-params`` runs the bench at tt, ss_cold and ff_hot and at tt
-over the clocks in ``MODEL_CLOCKS`` into ``build/model``.
-``make model-records`` then runs the records below on the model.
+over the clocks in ``MODEL_CLOCKS`` into ``build/model``, one run at a
+time, in about 40 minutes. ``make model-records`` then runs the records
+below on the model in about a minute and writes them to
+``build/model/records/records.txt``.
 
 Results
 -------
@@ -258,7 +260,54 @@ cycle over the same search and tone, including its start-up and the reading
 of its parameters (340 cycles in the bench, 1288 in the long record), so it
 runs about 500 to 700 times faster.
 
-SPEED_CLOCKS
+Ratio over the clock range
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model bench ran at tt at each clock with every block run at that
+clock (``make model-params``, the ``clocks`` runs), so each row compares
+the model with the whole circuit at the same clock.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Clock, MHz
+     - Model ratio
+     - Transistor ratio
+     - model_err_pct
+     - v02 peak, model / transistors, mV
+   * - 2.5
+     - 16.0007
+     - 15.9788
+     - 0.1367
+     - 312.1 / 309.9
+   * - 5
+     - 16.0018
+     - 15.9888
+     - 0.0815
+     - 312.1 / 309.7
+   * - 10
+     - 16.0016
+     - 15.9933
+     - 0.0521
+     - 311.8 / 311.9
+   * - 25
+     - 16.0020
+     - 16.0010
+     - 0.0061
+     - 311.2 / 310.9
+   * - 40
+     - 16.0156
+     - 16.0174
+     - 0.0111
+     - 312.0 / 318.0
+
+From 2.5 to 25 MHz the model's ratio moves by 0.01% and the transistors'
+by 0.14%, so most of the transistors' small drift between the clock ends
+is not in the model. From 25 to 40 MHz both rise by about 0.1%, as the
+buffers' settling error grows (buffer 2 leaves 0.35% of its step at
+40 MHz against 0.02% at 25 MHz). At 40 MHz the line through buffer 1's
+samples leaves up to 10.4 mV, against 2.5 mV at 25 MHz, so a table fitted
+with the phase's settling would serve that clock better.
 
 Calibration over the comparison offset
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -378,7 +427,14 @@ Half the peak-to-peak of v02 over each tone period from enable, in mV:
      - 77.9
      - 16.2
 
-STARTUP_TRANSISTOR
+The startup bench at ff_hot (``signoff sim signoff/hometone.toml startup
+--corner ff_hot``, extracted core, reltol 1e-2 as that deck sets it) gives
+the transistors' envelope over the same periods: 208.6, 226.0, 241.0,
+249.9, 255.3, 266.5, 267.5, 263.0 and 256.6 mV. That deck warns that its
+amplitude wanders by about 1% from period to period, but it shows the
+transistors growing from the precharge where the model decays. The same
+635-cycle record took about 460 s of CPU on transistors at that setting
+(0.72 s a cycle) and 2.6 ms a cycle on the model.
 
 Limits
 ------

@@ -216,7 +216,7 @@ proc window {times values from to} {
 
 waveform::main model {
     set options [waveform::options $argv {
-        fclk 25e6 cycles 340 jobs 2 reuse flag verbose flag
+        fclk 25e6 cycles 340 jobs 2 reuse flag
     }]
     if {[info exists env(SIGNOFF_FCLK)] && ![string match *--fclk* $argv]} {
         dict set options fclk $env(SIGNOFF_FCLK)

@@ -42,7 +42,7 @@ proc column {record name} {
 
 waveform::main model_records {
     set options [waveform::options $argv {
-        runs required out required fclk 25e6 verbose flag
+        runs required out required fclk 25e6
     }]
     set runs [dict get $options runs]
     set out [dict get $options out]
