@@ -49,8 +49,10 @@ module hometone_analog (
   real buffer2_clip_high = 0.8;
   real buffer2_clip_low = 0.8;
 
-  // precharge of node 2 against vcm
-  real precharge = 0.16;
+  // node levels in the first sampling phase after enable: the precharge and
+  // the charge that the reset's release injects
+  real start_node1 = 0.0;
+  real start_node2 = 0.16;
 
   // attenuator, follower and replica
   real atten_gain [16] = '{0.6, 0.6, 0.6, 0.6, 0.6, 0.6, 0.6, 0.6, 0.6, 0.6, 0.6, 0.6, 0.6, 0.6, 0.6, 0.6};
@@ -115,7 +117,8 @@ module hometone_analog (
       else if (name == "buffer2_settle") buffer2_settle = value;
       else if (name == "buffer2_clip_high") buffer2_clip_high = value;
       else if (name == "buffer2_clip_low") buffer2_clip_low = value;
-      else if (name == "precharge") precharge = value;
+      else if (name == "start_node1") start_node1 = value;
+      else if (name == "start_node2") start_node2 = value;
       else if (name == "atten_offset") atten_offset = value;
       else if (name == "follower_gain") follower_gain = value;
       else if (name == "follower_level") follower_level = value;
@@ -126,8 +129,10 @@ module hometone_analog (
     if (buffer1_points < 2 || buffer1_points > TABLE_SIZE)
       $fatal(1, "hometone_analog: %s gives %0d buffer1 points, 2 to %0d are needed", path, buffer1_points, TABLE_SIZE);
     $display("hometone_analog: %0d parameters from %s", count, path);
-    node2 = precharge;
-    sampled_v02 = buffer2(precharge);
+    node1 = start_node1;
+    node2 = start_node2;
+    sampled_v01 = f_sampled(start_node1);
+    sampled_v02 = buffer2(start_node2);
   endtask
 
   // Interpolate a buffer1 table, flat beyond its ends
@@ -197,10 +202,10 @@ module hometone_analog (
   always @(posedge clk or negedge en) begin
     real new1, new2, transfer_v02;
     if (!en) begin
-      node1 = 0.0;
-      node2 = precharge;
-      sampled_v01 = f_sampled(0.0);
-      sampled_v02 = buffer2(precharge);
+      node1 = start_node1;
+      node2 = start_node2;
+      sampled_v01 = f_sampled(start_node1);
+      sampled_v02 = buffer2(start_node2);
       running = 1'b0;
     end else begin
       if (running) begin

@@ -331,6 +331,29 @@ waveform::main model {
         ".end"
     set outputDir [write_deck output $outputLines]
 
+    # Start: the whole circuit's first cycles after enable, as the core_start
+    # bench runs them, for the node levels at the end of the first sampling
+    # phase, which hold the charge that the reset's release injects
+    set lines {}
+    foreach line [expand_deck [file join $root benches core_start.sp]] {
+        if {[regexp {^\.tran} $line]} {
+            break
+        }
+        lappend lines [regsub {^\.param fclk=\S+} $line ".param fclk=$fclk"]
+    }
+    lappend lines \
+        ".tran {0.005/fclk} {6/fclk} 0 {0.025/fclk}" \
+        ".control" \
+        "set num_threads=1" \
+        "set wr_singlescale" \
+        "set wr_vecnames" \
+        "save v(xdut.xcore.n1) v(xdut.xcore.n2) v(xdut.vcm)" \
+        "run" \
+        "wrdata start.txt v(xdut.xcore.n1) v(xdut.xcore.n2) v(xdut.vcm)" \
+        ".endc" \
+        ".end"
+    set startDir [write_deck start $lines]
+
     # Transistors: the whole circuit as the tone bench runs it
     set lines [expand_deck [file join $root benches tone.sp]]
     set lines [lmap line $lines {regsub {^\.param fclk=\S+} $line ".param fclk=$fclk"}]
@@ -343,7 +366,8 @@ waveform::main model {
         [list tone $toneDir v02.txt] \
         [list coeff $coeffDir coeff.txt] \
         [list buffers $buffersDir buffers.txt] \
-        [list output $outputDir output.txt]]
+        [list output $outputDir output.txt] \
+        [list start $startDir start.txt]]
     if {[dict get $options reuse]} {
         foreach deck $decks {
             lassign $deck name folder record
@@ -465,6 +489,17 @@ waveform::main model {
     set attenStep [expr {($attenGain(0) - $attenGain(15)) / 15.0}]
     set attenCheck [expr {100.0 * ($attenGain(0) - 8 * $attenStep) / $attenGain(8) - 100.0}]
 
+    # Node levels late in the first sampling phase after enable, which
+    # starts at the third rising edge
+    set path [file join $startDir start.txt]
+    set instant [expr {3.45 * $period}]
+    foreach {name column} {n1 1 n2 2 vcm 3} {
+        lassign [waveform::read $path $column] times values
+        set first($name) [lindex [waveform::sample $times $values [list $instant]] 0]
+    }
+    set startNode1 [expr {$first(n1) - $first(vcm)}]
+    set startNode2 [expr {$first(n2) - $first(vcm)}]
+
     # Parameter file
     set parameters [file join $work model_params.txt]
     set channel [open $parameters w]
@@ -482,7 +517,7 @@ waveform::main model {
             buffer2_gain $buffer2Gain buffer2_offset $buffer2Offset buffer2_settle $buffer2Settle \
             buffer2_clip_high [tcl::mathfunc::max {*}$static2] \
             buffer2_clip_low [expr {-[tcl::mathfunc::min {*}$static2]}] \
-            precharge [expr {$vbias + 0.16 - $vcm}] \
+            start_node1 $startNode1 start_node2 $startNode2 \
             atten_offset $attenOffset follower_gain $followerGainMean \
             follower_level $followerLevel replica_level $replicaLevel] {
         puts $channel [format "%-22s %.9g" $name $value]
@@ -548,6 +583,7 @@ waveform::main model {
         model_amp_mv %.2f [expr {1000.0 * $loadAmplitude}] \
         model_amp02_mv %.2f [expr {1000.0 * [figure $modelTone amp02_v]}] \
         transistor_amp02_mv %.2f [expr {1000.0 * [figure $transistorTone amp02_v]}] \
+        start_node2_mv %.2f [expr {1000.0 * $startNode2}] \
         a_eff %.5f $a \
         b_eff %.5f $b \
         buffer2_gain %.5f $buffer2Gain \
