@@ -1221,16 +1221,27 @@ periods and averages them, and prints the lowest and highest period
 (amp_low_mv, amp_high_mv). The level's settling after a code change is not
 changed.
 
-The model's oscillation decays at ff_hot
-----------------------------------------
+The model's oscillation decayed at ff_hot
+-----------------------------------------
 
-At ff_hot the real-number model holds the ratio within 0.22% of the
-transistors (model bench, commit 7314696), but from the precharge its
-oscillation decays, by 0.7% a cycle at small signal, and v02 swings
-158.7 mV over cycles 64 to 200 against 194.9 mV on transistors. Its model
-records at ff_hot (calibration, start-up, long spectrum) are therefore
-missed. The cause is that a, b, p3 and p4 are fitted over the running
-amplitude, while the strays on the node-side plates change with level. A
-zero small-signal growth would need p3 1.5 points below its fitted 10.2%.
+The first model started node 2 at the precharge tap's design level
+(vbias + 0.16 V) and node 1 at vcm. At ff_hot it held the ratio within
+0.22% of the transistors (model bench, commit 7314696), but its oscillation
+decayed from the start, and v02 swung 158.7 mV over cycles 64 to 200
+against 194.9 mV on transistors, so every ff_hot model record missed.
+Two causes add up. The fitted loop decays by 0.7% a cycle at small signal
+at ff_hot, because a, b, p3 and p4 are fitted over the running amplitude
+while the strays on the node-side plates change with level (a zero
+small-signal growth would need p3 1.5 points below its fitted 10.2%). And
+the release of the reset injects about 29 mV into node 2 at ff_hot, which
+lifts the start above the level from which the fitted loop decays.
 Quadratic and cubic corrections of buffer 1's table and the hold steps'
-cross terms, tried on the same records, left the decay in place. Not mended.
+cross terms, tried on the same records, left the decay in place.
+
+Fix: the model now starts from the whole circuit's node levels late in its
+first sampling phase (a six-cycle run of the core_start bench's circuit in
+the model bench), which carry the release charge. At ff_hot the model then
+settles at 204.6 mV against 194.9 mV and holds the ratio within 0.08%
+(model bench, commit cc8751a). The
+small-signal decay remains, so the model at ff_hot does not start from a
+much smaller level.

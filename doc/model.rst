@@ -35,8 +35,13 @@ f_s and f_t are buffer 1's transfer at the end of the sampling and of the
 transfer phase. Each is the buffer's static transfer under the window bias,
 as a table every 10 mV over +/-0.6 V, plus a straight line fitted to the
 difference between the running core's samples and that curve. Beyond the
-table the output is held at its end values. While en is low node 1 sits at
-vcm and node 2 at the precharge tap, vbias + 0.16 V.
+table the output is held at its end values.
+
+While en is low, and through the first sampling phase after it, node 1
+and node 2 hold their levels at the end of that phase in the whole
+circuit. Node 2 then carries the precharge (vbias + 0.16 V) and the charge
+that the reset's release injects, 6 to 29 mV over the corners (see Limits
+for why it matters).
 
 Output path
 -----------
@@ -116,7 +121,7 @@ Parameters
 
 The parameter file holds one ``name value`` pair a line, and ``#`` starts
 a comment. Table entries carry their index in the name (``buffer1_in_7``,
-``atten_gain_12``). ``tools/model.tcl`` writes the file from four block
+``atten_gain_12``). ``tools/model.tcl`` writes the file from five block
 runs at the row's corner and clock. Each run includes the corner's models
 and netlists from ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``, so the core
 is the extracted one wherever the configuration gives it a layout.
@@ -161,9 +166,10 @@ is the extracted one wherever the configuration gives it a layout.
    * - follower_gain, follower_level, replica_level
      - follower gain and level at vbias, replica level
      - output, with both followers loaded by 1 pF and the comparator
-   * - precharge
-     - node 2 in reset, vbias + 0.16 V against vcm
-     - the tap's design value, not simulated
+   * - start_node1, start_node2
+     - node levels late in the first sampling phase after enable
+     - start: the whole circuit over its first six cycles, as the
+       core_start bench runs it
 
 Running it
 ----------
@@ -198,11 +204,12 @@ below on the model in about a minute and writes them to
 Results
 -------
 
-The figures below come from ``make model-params`` and ``make
-model-records`` at commit 7314696. The model bench ran through ``signoff
-sim`` with the core extracted from its layout (capacitance only) and the
-other blocks from their netlists, at the sign-off options for the whole
-circuit and reltol 1e-4 for the coefficient deck.
+The corner figures below come from ``make model-params`` at commit cc8751a
+and ``make model-records`` on its parameter files. The model bench ran
+through ``signoff sim`` with the core extracted from its layout
+(capacitance only) and the other blocks from their netlists, at the
+sign-off options for the whole circuit and reltol 1e-4 for the coefficient
+deck.
 
 Model bench at 25 MHz
 ~~~~~~~~~~~~~~~~~~~~~
@@ -219,53 +226,55 @@ Model bench at 25 MHz
      - Calibrated tone at the load, model, mV
      - ngspice CPU, s
    * - tt
-     - 16.002
+     - 16.004
      - 16.001
-     - 0.0061
+     - 0.0190
      - -32.66 / -31.54
      - 311.2 / 310.9
      - 255.8 (code 1)
-     - 363
+     - 385
    * - ss_cold
      - 16.264
      - 16.251
-     - 0.0767
+     - 0.0773
      - -31.12 / -30.50
-     - 362.6 / 364.0
+     - 362.5 / 364.0
      - 250.6 (code 10)
-     - 400
+     - 314
    * - ff_hot
-     - 15.787
+     - 15.765
      - 15.753
-     - 0.2194
-     - -34.28 / -30.12
-     - 158.7 / 194.9
-     - 105.5 (code 0)
-     - 394
+     - 0.0771
+     - -31.20 / -30.12
+     - 204.6 / 194.9
+     - 170.9 (code 0)
+     - 280
 
-The model holds the ratio within 0.22% at every corner, against the 1% of
-the model agreement row. At tt and ss_cold it also holds the peak of v02
-within 1.5 mV and THD within 1.2 dB. At ff_hot the model's oscillation is
-still decaying in the measured window (see Limits below), so its amplitude
-and THD there are not the transistors'. The bench's four ngspice runs take
-6.0 to 6.7 CPU-minutes a corner, three quarters of it in the whole-circuit
-record.
+The model holds the ratio within 0.08% at every corner, against the 1% of
+the model agreement row. At tt and ss_cold it holds the peak of v02 within
+1.5 mV, and at ff_hot it reads v02 5% high. Its THD is 0.6 to 1.1 dB lower
+than the transistors'. The bench's five ngspice runs take 4.7 to 6.4
+CPU-minutes a corner, three quarters of it in the whole-circuit record.
 
 Model speed
 ~~~~~~~~~~~
 
-The whole circuit took 1.33, 1.42 and 1.43 s of CPU a cycle at tt, ss_cold
-and ff_hot in the bench's 200-cycle record. The model took 1.9 to 2.8 ms a
-cycle over the same search and tone, including its start-up and the reading
-of its parameters (340 cycles in the bench, 1288 in the long record), so it
-runs about 500 to 700 times faster.
+The whole circuit took 1.36, 1.11 and 0.95 s of CPU a cycle at tt, ss_cold
+and ff_hot in the bench's 200-cycle record. The model took 1.3 to 1.4 ms a
+cycle over the 1288-cycle long record and 1.4 to 2.4 ms over the bench's
+340 cycles, which include reading the parameters. It runs about 700 to
+1000 times faster than the transistors on the same stretch of search and
+tone.
 
 Ratio over the clock range
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The model bench ran at tt at each clock with every block run at that
-clock (``make model-params``, the ``clocks`` runs), so each row compares
-the model with the whole circuit at the same clock.
+The model bench ran at tt at each clock with every block run at that clock
+(the ``clocks`` runs of ``make model-params`` at commit 7314696, before the
+model took its start levels from a block run). For the figures below the
+start deck was then run at each clock and the model run again on the same
+records (``tools/model.tcl --reuse`` at commit cc8751a). The 25 MHz row is
+the tt bench run above.
 
 .. list-table::
    :header-rows: 1
@@ -276,45 +285,48 @@ the model with the whole circuit at the same clock.
      - model_err_pct
      - v02 peak, model / transistors, mV
    * - 2.5
-     - 16.0007
+     - 16.0026
      - 15.9788
-     - 0.1367
+     - 0.1490
      - 312.1 / 309.9
    * - 5
-     - 16.0018
+     - 16.0038
      - 15.9888
-     - 0.0815
+     - 0.0936
      - 312.1 / 309.7
    * - 10
-     - 16.0016
+     - 16.0036
      - 15.9933
-     - 0.0521
+     - 0.0644
      - 311.8 / 311.9
    * - 25
-     - 16.0020
+     - 16.0041
      - 16.0010
-     - 0.0061
+     - 0.0190
      - 311.2 / 310.9
    * - 40
-     - 16.0156
      - 16.0174
-     - 0.0111
+     - 16.0174
+     - 0.0001
      - 312.0 / 318.0
 
-From 2.5 to 25 MHz the model's ratio moves by 0.01% and the transistors'
-by 0.14%, so most of the transistors' small drift between the clock ends
-is not in the model. From 25 to 40 MHz both rise by about 0.1%, as the
-buffers' settling error grows (buffer 2 leaves 0.35% of its step at
-40 MHz against 0.02% at 25 MHz). At 40 MHz the line through buffer 1's
-samples leaves up to 10.4 mV, against 2.5 mV at 25 MHz, so a table fitted
-with the phase's settling would serve that clock better.
+The bench runs at commit 7314696 read 0.1367, 0.0815, 0.0521 and 0.0111%
+at 2.5, 5, 10 and 40 MHz. From 2.5 to 25 MHz the model's ratio moves by
+0.01% and the transistors' by 0.14%, so most of the transistors' small
+drift between the clock ends is not in the model. From 25 to 40 MHz both
+rise by about 0.1%, as the buffers' settling error grows (buffer 2 leaves
+0.35% of its step at 40 MHz against 0.02% at 25 MHz). At 40 MHz the line
+through buffer 1's samples leaves up to 10.4 mV, against 2.5 mV at
+25 MHz, so a table fitted with the phase's settling would serve that clock
+better.
 
 Calibration over the comparison offset
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The search ran on the model for every voff from -12 to +12 mV in 1 mV steps
 at each corner's parameters (340 cycles, amplitude as half the
-peak-to-peak at the load over the 128 cycles after done).
+peak-to-peak at the load over the 128 cycles after done). The tone before
+calibration is taken at code 8 over cycles 48 to 63.
 
 .. list-table::
    :header-rows: 1
@@ -322,27 +334,31 @@ peak-to-peak at the load over the 128 cycles after done).
    * - Corner
      - Codes
      - Tone at the load, mV
+     - Before calibration, mV
      - Result against 225 to 275 mV
    * - tt
      - 0 (voff -12 to -4 mV) to 4 (voff +10 to +12 mV)
      - 241.9 to 260.4
+     - 211.9
      - met
    * - ss_cold
-     - 8 (voff -12 to -3 mV) to 11 (voff +8 to +12 mV)
-     - 245.1 to 261.5
+     - 8 (voff -12 to -3 mV) to 12 (voff +12 mV)
+     - 239.6 to 261.6
+     - 254.4
      - met
    * - ff_hot
      - 0 at every offset
-     - 105.5
+     - 170.9
+     - 144.7
      - missed at all 25 offsets
 
 At tt the search ends on code 0, the attenuator's largest gain, for every
 offset below -3 mV, so the tone there is the range's upper end and not the
-comparison. The ff_hot misses come from the model's decaying oscillation,
-not from the search. The transistors end on code 0 at ff_hot as well, with
-140.9 and 152.7 mV at voff = +12 and -12 mV (calib bench in the clean-clone
-sign-off run of commit e184f55), so both place the ff_hot tone below the
-range.
+comparison. At ff_hot the model, like the transistors, ends on code 0 with
+the tone below the range. The transistors read 140.9 and 152.7 mV there at
+voff = +12 and -12 mV, and 145.8 to 258.2 mV before calibration over the
+corners (calib bench in the clean-clone sign-off run of commit e184f55).
+The model's ff_hot tone is higher because its v02 is 5% high.
 
 Long spectrum and start-up
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -363,30 +379,30 @@ cycle 600 after enable against the last two periods up to cycle 728.
      - THD, 64 periods, dBc
      - Start-up error at cycle 600, %
    * - tt
-     - 16.0020
+     - 16.0041
      - 16.0041
      - -32.66
      - -32.73
      - 0.154
    * - ss_cold
-     - 16.2637
+     - 16.2638
      - 16.2643
      - -31.12
      - -31.11
-     - 0.025
+     - 0.087
    * - ff_hot
-     - 15.7872
-     - (decaying)
-     - -34.28
-     - (decaying)
-     - 107.6 (missed)
+     - 15.7648
+     - 15.7668
+     - -31.20
+     - -31.16
+     - 0.512
 
 Half the peak-to-peak of v02 over each tone period from enable, in mV:
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
+   * - Run
      - Period 0
      - 1
      - 2
@@ -396,45 +412,56 @@ Half the peak-to-peak of v02 over each tone period from enable, in mV:
      - 10
      - 20
      - 37
-   * - tt
-     - 180.9
-     - 219.7
-     - 265.2
-     - 294.0
-     - 305.7
-     - 310.6
+   * - model, tt
+     - 201.2
+     - 246.2
+     - 283.9
+     - 302.0
+     - 308.3
+     - 310.9
      - 311.1
      - 311.0
      - 310.7
-   * - ss_cold
-     - 198.2
-     - 283.2
-     - 342.3
-     - 351.5
-     - 358.2
-     - 361.1
+   * - model, ss_cold
+     - 209.1
+     - 296.5
+     - 346.7
+     - 352.5
+     - 358.1
+     - 361.3
+     - 360.6
+     - 362.2
      - 360.3
-     - 362.3
-     - 360.1
-   * - ff_hot
-     - 167.6
-     - 164.3
-     - 162.6
-     - 161.4
-     - 158.7
-     - 151.4
-     - 135.5
-     - 77.9
-     - 16.2
+   * - model, ff_hot
+     - 200.3
+     - 202.2
+     - 203.1
+     - 202.1
+     - 199.9
+     - 204.0
+     - 204.6
+     - 204.8
+     - 204.3
+   * - transistors, ff_hot
+     - 208.6
+     - 226.0
+     - 241.0
+     - 249.9
+     - 255.3
+     - 266.5
+     - 267.5
+     - 263.0
+     - 256.6
 
-The startup bench at ff_hot (``signoff sim signoff/hometone.toml startup
---corner ff_hot``, extracted core, reltol 1e-2 as that deck sets it) gives
-the transistors' envelope over the same periods: 208.6, 226.0, 241.0,
-249.9, 255.3, 266.5, 267.5, 263.0 and 256.6 mV. That deck warns that its
-amplitude wanders by about 1% from period to period, but it shows the
-transistors growing from the precharge where the model decays. The same
-635-cycle record took about 460 s of CPU on transistors at that setting
-(0.72 s a cycle) and 2.6 ms a cycle on the model.
+The transistor row comes from the startup bench at ff_hot (``signoff sim
+signoff/hometone.toml startup --corner ff_hot`` at commit 7314696,
+extracted core), which runs at reltol 1e-2 and warns that its amplitude
+wanders by about 1% from period to period. From the reset's release its
+first eight cycles agree with the model's within 6 mV, but it settles about 60 mV above both the
+model and the tone bench (194.9 mV at reltol 3e-3 over cycles 64 to 200),
+which is more than that warning covers. The same 635-cycle record took
+about 460 s of CPU on transistors at that setting (0.72 s a cycle) against
+1.4 ms a cycle on the model.
 
 Limits
 ------
@@ -442,17 +469,16 @@ Limits
 The coefficients are effective values over the running amplitude, which
 is how the coefficient deck measures them. At small signal the model's loop
 grows by 0.4% a cycle at tt and 1.5% at ss_cold, and decays by 0.7% a cycle
-at ff_hot (the largest eigenvalue of the one-cycle map about vcm). At ff_hot
-the model therefore holds a limit cycle of about 207 mV at v02 when it
-starts from the coefficient deck's levels, but from the precharge
-(about 160 mV) it decays to zero. The transistors settle at 195 mV from
-the same precharge. Raising the small-signal growth to zero at ff_hot would
-take the loss p3 1.5 points lower than its fit (10.2%), far beyond the fit's
-residual (0.15 and 0.21 mV rms on node 1 and node 2), so the error lies in
-the strays' dependence on level, which a constant p3 and p4 cannot
-represent. Trial fits on the ff_hot bench records, with buffer 1's
-correction as a quadratic or a cubic in place of a line and with the hold
-steps' cross terms, left the decay in place.
+at ff_hot (the largest eigenvalue of the one-cycle map about vcm, from a
+trial iteration of the same equations). At ff_hot the model therefore
+holds its limit cycle only from a start near the whole circuit's. From the
+tap's design level alone (node 2 at 158 mV, node 1 at vcm) it decays to
+zero, while from the measured start (187 mV) it settles at 205 mV. The
+release of the reset adds 14, 6 and 29 mV to node 2 at tt, ss_cold and
+ff_hot. Raising the small-signal growth to zero at ff_hot would take the
+loss p3 1.5 points below its fit (10.2%), far beyond the fit's residual
+(0.15 and 0.21 mV rms on node 1 and node 2), so the error lies in the
+strays' dependence on level, which a constant p3 and p4 cannot represent.
 
 The model leaves out the comparator's kickback, the follower's input
 low-pass, the attenuator's droop between resets, noise and mismatch other
