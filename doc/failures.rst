@@ -1289,3 +1289,55 @@ settles at 204.6 mV against 194.9 mV and holds the ratio within 0.08%
 (model bench, commit cc8751a). The
 small-signal decay remains, so the model at ff_hot does not start from a
 much smaller level.
+
+The loop has almost no excess gain at ff_hot
+--------------------------------------------
+
+The start-up figure at ff_hot depends on the simulator's tolerance. A copy
+of the startup bench at ff_hot (``signoff sim`` at commit 62856f3, extracted
+core) read v02's envelope, half the peak-to-peak of each 16-cycle period,
+as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Period 2
+     - Period 20
+     - Period 38
+     - settle_err_pct
+   * - startup bench, reltol 1e-2 (the sign-off setting)
+     - 275 mV
+     - 299 mV
+     - 286 mV
+     - met in the sign-off run
+   * - startup bench, reltol 3e-3
+     - 229 mV
+     - 175 mV
+     - 43 mV
+     - 18.1
+   * - startup bench, reltol 1e-3
+     - 230 mV
+     - 223 mV
+     - 213 mV
+     - 0.57
+   * - reference, core deck, reltol 1e-4, 600 cycles
+     - 271 mV
+     - 232 mV
+     - 220 mV (period 37)
+     - not measured
+
+The tight reference (``signoff sim signoff/hometone.toml reference
+--corner ff_hot --at fclk=25e6 --at cycles=600``, commit 62856f3) starts
+from set levels rather than from the reset and still falls by about 0.3%
+a period at cycle 600. At 3e-3 the whole circuit's tone collapses, and at
+1e-2 it settles 30% above the reference. The loop's small excess gain at
+ff_hot, where the strays on the node-side plates are largest against the
+MIM (see "The extracted core spreads the ratio over the corners"), lets the
+integration error decide whether the tone grows or dies. The model shows
+the same small-signal decay (see "The model's oscillation decayed at
+ff_hot"). The startup bench at 1e-3 takes about 24 minutes a run against
+the 10 minutes allowed, so the bench keeps 1e-2 and its ff_hot figure is
+listed in ``signoff/pending`` as not converged. The tone, drift and calib
+benches read the ratio within 0.1% of the reference over their windows
+(see the simulation accuracy notes), which end by cycle 330.
