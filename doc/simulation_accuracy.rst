@@ -193,5 +193,50 @@ same.
 
 The tone bench holds the reference within 0.03% on the ratio and 0.3 dB
 on THD at every corner, so the misses at ss_cold and ff_hot are the
-circuit's, not the simulator's. The 2.5 MHz reference was not run on the
-extracted core.
+circuit's, not the simulator's.
+
+The reference ran at 2.5 MHz on the extracted core of commit 62856f3
+(``signoff sim signoff/hometone.toml reference --corner tt,ss_cold,ff_hot
+--at fclk=2.5e6 --at cycles=336``). The tone bench's figures beside it come
+from the clean-clone sign-off run of the same commit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Ratio, 64 to 200
+     - Ratio, 192 to 328
+     - Ratio, 64 to 328
+     - THD, dBc
+     - Tone bench ratio
+     - Tone bench THD, dBc
+   * - tt
+     - 15.979
+     - 15.983
+     - 15.981
+     - -31.41
+     - 15.979
+     - -31.45
+   * - ss_cold
+     - 16.233
+     - 16.232
+     - 16.233
+     - -30.17
+     - 16.233
+     - -30.09
+   * - ff_hot
+     - 15.731
+     - 15.720
+     - 15.725
+     - -29.74
+     - 15.726
+     - -30.42
+
+The ratio agrees within 0.04% at every corner. THD agrees within 0.1 dB at
+tt and ss_cold, but at ff_hot the reference reads -29.74 dBc against the
+tone bench's -30.42, 0.68 dB apart and on the other side of the -30 dBc
+limit. At 25 MHz and ff_hot a 600-cycle reference of the same commit
+(``--at fclk=25e6 --at cycles=600``) read -29.84 dBc against the sign-off
+run's -30.12 dBc, with the ratio at 15.772 over cycles 64 to 200 against
+15.753. The THD row's pass at ff_hot therefore rests on figures that are
+not converged to its margin, and ``signoff/pending`` lists it.
