@@ -1338,6 +1338,7 @@ integration error decide whether the tone grows or dies. The model shows
 the same small-signal decay (see "The model's oscillation decayed at
 ff_hot"). The startup bench at 1e-3 takes about 24 minutes a run against
 the 10 minutes allowed, so the bench keeps 1e-2 and its ff_hot figure is
-listed in ``signoff/pending`` as not converged. The tone, drift and calib
-benches read the ratio within 0.1% of the reference over their windows
-(see the simulation accuracy notes), which end by cycle 330.
+listed in ``signoff/pending`` as not converged. Over cycles 64 to 200 the
+tone bench reads the ratio at ff_hot within 0.01% of the reference at
+2.5 MHz and 0.12% at 25 MHz (15.753 against 15.772), but THD 0.3 to 0.7 dB
+better than the reference (simulation accuracy notes, "Extracted core").
