@@ -28,6 +28,18 @@ code once after enable.
                                         ctrl (SystemVerilog) ◄─ comparator
 ```
 
+The datasheet (`doc/datasheet.rst`) gives the pins, biasing, start-up
+sequence, search timing and every parameter over the corners, with plots.
+The real-number model is described in `doc/model.rst` and the search
+logic, its testbench, reset test and stock-flow run in `doc/logic.rst`.
+
+To set it up and see it run, use two commands:
+
+```
+make demo    # the whole circuit at tt and 25 MHz, about 10 to 15 minutes
+make test    # the tools' tests, then every sign-off configuration
+```
+
 ## Results
 
 Every figure below comes from `signoff run signoff/hometone.toml` inside
@@ -289,7 +301,10 @@ least 66.6 deg (`pm` bench in the hometone configuration, same extraction).
 ## Using it
 
 You need the SKY130 PDK under `$PDK_ROOT`, ngspice 45 with XSPICE,
-Icarus Verilog, Tcl 8.6 and the project's sign-off command `signoff`.
+Icarus Verilog, Magic, Tcl 8.6 with tcllib, the OpenROAD flow scripts
+under `$FLOW_HOME` (with Yosys and OpenROAD), gnuplot for the plots and
+the project's sign-off command `signoff`, which the project needs for its
+test. `.ci/run` installs the Debian packages among these.
 `signoff` judges every row of the specification on the benches. Only a run
 whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that
 every failing item is on the list in `signoff/pending`.
@@ -304,6 +319,12 @@ every failing item is on the list in `signoff/pending`.
 | `make layout` | draws the oscillator core in Magic into `build/layout/` |
 | `make picture` | writes `doc/osc_core.png` from the drawn core |
 | `make times` | prints each bench's run time in the last sign-off run (also the end of `make test`) |
+| `make logic` | runs the search logic's reset test and its testbench on the model in Icarus (about a minute) |
+| `make flow` | puts the search logic through the stock OpenROAD flow on sky130hd into `build/flow` (about two minutes) |
+| `make model-params` | runs the model bench at tt, ss_cold and ff_hot and over the clock range into `build/model` (about 40 minutes) |
+| `make model-records` | runs the records too long for CI on the model (calibration over the offset range, long spectrum, start-up, clock sweep) |
+| `make logic-params` | copies the model bench's tt parameters into `model/params/tt.txt`, the file that the logic testbench reads |
+| `make plots RUN_NAME="..."` | redraws the datasheet's plots in `doc/plots` from a sign-off run's folder (`RUN_DIR`, default `build/signoff/hometone`) |
 | `signoff sim signoff/hometone.toml BENCH --corner tt` | one bench at one corner, while you work |
 
 The test command is `make test`; `.ci/run` installs what it needs and calls it.
@@ -314,10 +335,12 @@ The test command is `make test`; `.ci/run` installs what it needs and calls it.
 |---|---|
 | cells/ | one SPICE subcircuit per block; `hometone.spice` joins them |
 | rtl/ | the search logic and its build |
+| model/ | the real-number model, its record testbench and the logic testbench's parameter file |
+| flow/ | the stock OpenROAD flow's script, settings and constraints for the search logic |
 | benches/ | ngspice decks, sharing `sources.spice` |
 | tools/ | tone ratio, distortion, amplitude, start-up, drift and oscillator coefficient measurement in Tcl |
 | tests/ | tests of the tools, with their generated inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | signoff/ | the sign-off configurations (the whole IP, and the drawn core), the locked limits and the pending list |
 | crossings/ | the configuration that adds the crossing corners for `make crossings` |
 | layout/ | the oscillator core's Magic script and its picture script |
-| doc/ | design review findings, design failures, simulation accuracy and the core's picture |
+| doc/ | datasheet and its plots (`doc/plots`), model and logic guides, design review findings, design failures, simulation accuracy and the core's picture |
