@@ -14,17 +14,19 @@ sits at ``vref``, and a successive-approximation search sets the attenuator
 code once after enable.
 
 Every figure on this sheet comes from the clean-clone sign-off run of commit
-62856f3 (``signoff run signoff/hometone.toml`` inside ``.ci/run``, reltol
+576fb1f (``signoff run signoff/hometone.toml`` inside ``.ci/run``, reltol
 3e-3 unless a bench sets tighter options, 30 fixed-seed mismatch samples for
 the offset rows and 3 for the drift row), unless it names another run.
-Each figure says whether it comes from the schematic or from the extracted
-oscillator core. In the whole-circuit benches (tone, drift, startup, calib,
-coeff, core_start, pm) the oscillator core is the Magic extraction of its
-layout, capacitance only, and the other blocks are hand-written netlists with
-estimated junction areas and wire loads. The real-number model is not
-written yet, so no figure comes from the model. Note that the sign-off
-run's own results table labels every row as schematic. The netlist named
-here is read from each run's netlist.
+Each figure says whether it comes from the model, the schematic or the
+extracted oscillator core. In the whole-circuit benches (tone, drift,
+startup, calib, coeff, core_start, pm, and the transistor records of the
+model bench) the oscillator core is the Magic extraction of its layout,
+capacitance only, and the other blocks are hand-written netlists with
+estimated junction areas and wire loads. The model bench compares the
+real-number model, with its parameters from block runs at the same corner,
+against the transistors. Note that the sign-off run's own results table
+labels every row as schematic. The netlist named here is read from each
+run's netlist.
 
 Pins
 ----
@@ -144,7 +146,8 @@ While ``en`` is low, the oscillator is held in reset and C2 is precharged to
 about half the final amplitude from a resistor tap at vbias + 0.16 V, which
 draws from ``vref`` only during the reset. The reset is released on the
 first rising clock edge after ``en`` rises. The loop then grows by itself
-and settles within about 100 cycles (see the start-up plot).
+and settles within about 100 cycles at tt and ss_cold (see the start-up
+plot). At ff_hot it has almost no excess gain (see the known limits).
 
 The search runs from the same clock. Its timing, counted in clock cycles
 after ``en`` rises, is:
@@ -519,29 +522,69 @@ logs).
      - at most 3
      - schematic, mim
    * - Model against transistors on the ratio at 25 MHz
-     - placeholder, the model is being built
-     -
-     - not measured
-     -
+     - 100 abs(K_model / K_transistor - 1)
+     - 0.019 (tt)
+     - 0.019
+     - 0.077 (ss_cold)
      - %
      - at most 1
-     - model, not run
-   * - Failed checks of the logic's bench, unknown outputs in the reset test
-     - placeholder, the logic's benches are being built
+     - model and extracted, model
+   * - Model ratio at 25 MHz
+     - cycles 64 to 200
+     - 15.765 (ff_hot)
+     - 16.004
+     - 16.264 (ss_cold)
      -
-     - not measured
-     -
+     - printed only
+     - model, model
+   * - Model THD at v02
+     - 25 MHz, 8 periods
+     - -32.66 (tt)
+     - -32.66
+     - -31.12 (ss_cold)
+     - dBc
+     - printed only
+     - model, model
+   * - Model tone at the load after calibration
+     - 25 MHz, voff 0
+     - 170.9 (ff_hot)
+     - 255.8
+     - 255.8 (tt)
+     - mV
+     - printed only
+     - model, model
+   * - Failed checks of the logic's testbench on the model
+     - 35 searches, en toggled, clock stopped
+     - 0
+     - 0
+     - 0
+     - failures
+     - 0
+     - model and RTL, logic
+   * - Unknown outputs after reset
+     - 10 checks of 7 output bits
+     - 0
+     - 0
+     - 0
      -
      - 0
-     - not run
-   * - Routing violations and setup and hold slack of the logic
-     - placeholder, the logic's flow script is being built
+     - RTL in Icarus, logic
+   * - Routing violations of the logic
+     - stock OpenROAD flow, sky130hd
+     - 0
+     - 0
+     - 0
      -
-     - not measured
+     - 0
+     - routed layout, flow
+   * - Worst of setup and hold slack of the logic
+     - 40 ns clock, 5% derate
+     - 0.171 (ff, 1.95 V, -40 C)
      -
+     - 0.762 (ss, 1.60 V, -40 C)
      - ns
-     - 0 violations, slack at least 0
-     - not run
+     - at least 0
+     - routed layout, flow
 
 The tone bench runs the whole circuit with the search and reads v02 from
 61.5 to 197.5 cycles after enable, sampled once a clock, so its record
@@ -622,7 +665,9 @@ the code pins. The rebuilt final code matches the code that the run printed:
 .. image:: plots/search.png
    :alt: Search trace
 
-The start-up envelope of v02 at each corner:
+The start-up envelope of v02 at each corner. The startup bench runs at
+reltol 1e-2, and at ff_hot its envelope is not converged: at reltol 1e-3
+v02 holds near 215 mV there, and at 3e-3 it decays (see the known limits):
 
 .. image:: plots/startup.png
    :alt: Start-up envelope
@@ -642,8 +687,8 @@ histogram:
 Known limits
 ------------
 
-The sign-off run ended SIGNOFF OPEN. These items stand open, each with its
-best figure:
+The sign-off run ended SIGNOFF OPEN. These items stand open in
+``signoff/pending``, each with its best figure:
 
 - Clock-to-tone ratio. It reads 15.726 at ff_hot and 2.5 MHz and 16.251 at
   ss_cold and 25 MHz against 15.84 to 16.16, while tt reads 15.979 and
@@ -662,27 +707,29 @@ best figure:
   272 mV at every corner. Until then the search ends on code 0 at ff_hot.
 - Spread of the strays. p4 runs from 5.76 to 8.49% and p3 from 8.12 to
   10.22% over the corners, against a budget of 0.3% each.
-- Offset bench convergence. One offset sample (tt, sample 7, default seed,
-  outside the sign-off run) read the path offset as -4.27 mV at the bench's
-  setting and -2.90 mV at reltol 1e-5 or a 0.1 ns step. The bench's setting
-  is to be tightened and the 30-sample rows run again.
-- Crossings. ``make crossings`` ran once on the schematic core of commit
-  2d8d1b3. At ff, 1.62 V and 100 C the effective a/b read 1.210 against
-  1.25 within 1%, and this is not mended. The tone and calib benches were
-  not run at the crossings, and the crossings were not run again on the
-  extracted core.
-- Sign-off time. The 269 runs of this sign-off add up to 197.2 minutes of
-  single-thread run time (``make times``), against the aim of 150
-  CPU-minutes, and took 25.6 minutes of wall time on 8 cores. No run
-  exceeded 7.5 minutes. The drift, calib and tone runs take most of it. The
-  whole ``.ci/run`` of commit e184f55 took 26 minutes and 197 CPU-minutes.
+- Loop gain at ff_hot and at the crossings. The loop has almost no excess
+  gain where the strays are largest against the MIM. At ff_hot a tight
+  reference still loses 0.3% of amplitude a period at cycle 600, and the
+  startup bench's figure there depends on the simulator's tolerance
+  (settle_err_pct 18.1% at reltol 3e-3, 0.57% at 1e-3, met at the
+  sign-off setting of 1e-2), so that row's pass at ff_hot is not converged.
+  At ss with 1.62 V, -40 C and the passives low (a crossing outside the
+  sign-off corners) the oscillation decays, v02 falling from 105 to 32 mV
+  peak over eight periods at 2.5 MHz. At ff with 1.62 V, 100 C and the
+  passives low the effective a/b reads 1.228 against 1.25 within 1%, and
+  at ff with 1.98 V, 100 C and the passives high THD reads -29.45 dBc
+  (design failures, "Crossings" and "The loop has almost no excess gain at
+  ff_hot").
+- THD at ff_hot. The row passes on the tone bench's -30.42 dBc at 2.5 MHz
+  and -30.12 dBc at 25 MHz, but tight references of the same netlists read
+  -29.74 and -29.84 dBc (simulation accuracy notes, "Extracted core").
+- Sign-off time. The whole ``.ci/run`` took 33 minutes of wall time and
+  234 CPU-minutes (14066 s of user time) on 8 cores against the aim of 150 CPU-minutes. The drift,
+  calib and tone runs take most of it.
+- Netlist labels. The sign-off command's results table labels every row
+  "on the schematic", also those whose decks simulate the extracted core.
+  Each figure on this sheet takes its netlist from the run's own netlist
+  file instead.
 - Stretch rows. THD reads -30.1 to -31.5 dBc against the stretch limit of
   -36 dBc, and the ratio at 40 MHz reads 15.857 to 16.352 against 15.84 to
   16.16. Stretch rows gate nothing.
-- Real-number model. The model, its block runs, its agreement with the
-  transistors and its planted circuit fault are not built, so the model
-  row has no figure.
-- Search logic. Its self-checking bench, its reset test in Icarus, its
-  stock OpenROAD flow (routing and slack) and its planted fault are not
-  built. The logic runs at transistor level through d_cosim in the calib
-  bench, where every search decision agreed with the comparator's input.
