@@ -43,26 +43,35 @@ make test    # the tools' tests, then every sign-off configuration
 ## Results
 
 Every figure below comes from `signoff run signoff/hometone.toml` inside
-`.ci/run` on a clean clone of commit e184f55 (reltol 3e-3 unless a bench
+`.ci/run` on a clean clone of commit 576fb1f (reltol 3e-3 unless a bench
 sets tighter options, 30 fixed-seed mismatch samples for the offset rows
 and 3 for the drift row). Every whole-circuit bench (tone, drift, startup,
-calib, coeff, pm, core_start) simulates the oscillator core as extracted
-from its layout, capacitance only. The other blocks are the hand-written
-netlists with estimated junction areas and wire loads, and the benches
-`pm_schematic` and `sampled` keep the core's schematic behind a thin
-wrapper (`cells/osc_core_sch.spice`), whose wire loads on n1, n2, v01
-and v02 are the drawn core's extracted totals (80, 96, 68 and 66 fF). The
-rows of those two benches come from `signoff sim` runs with these loads,
-made when they replaced the former 15 to 20 fF estimates. The status column says
-which. The real-number model is not written yet. Rows that are missed stand in
-`signoff/pending` with their reasons. The run ended SIGNOFF OPEN, and the
-drawn core's own configuration (`signoff/osc_core.toml`) SIGNOFF PASS.
+calib, coeff, pm, core_start, and the transistor records of the model
+bench) simulates the oscillator core as extracted from its layout,
+capacitance only. The other blocks are the hand-written netlists with
+estimated junction areas and wire loads, and the benches `pm_schematic`
+and `sampled` keep the core's schematic behind a thin wrapper
+(`cells/osc_core_sch.spice`), whose wire loads on n1, n2, v01 and v02 are
+the drawn core's extracted totals (80, 96, 68 and 66 fF). The model bench
+compares the real-number model with the transistors, the logic bench runs
+the search RTL in Icarus and the flow bench times the routed logic. The
+status column says which netlist each row ran on, taken from each run's
+netlist file, since the sign-off command's own table labels every row
+"on the schematic". Rows that are missed stand in `signoff/pending` with
+their reasons. The run ended SIGNOFF OPEN, and the drawn core's own
+configuration (`signoff/osc_core.toml`) SIGNOFF PASS. Its transistor
+figures are the same, digit for digit, as those of the run of commit
+62856f3, whose netlists are the same.
 
 On the extracted core the clock-to-tone ratio misses at ss_cold and
 ff_hot, and the calibrated amplitude at ff_hot. The wiring and junctions on the
 node-side plates of C3 and C4 do not follow the MIM's corner, so the
 loop's coefficients and its excess gain move over the corners (design
-failures, "The extracted core spreads the ratio over the corners").
+failures, "The extracted core spreads the ratio over the corners"). At
+ff_hot the loop has almost no excess gain, so the startup row's figure
+there and the THD row's pass there are not converged against tight
+references, and at one crossing (ss, 1.62 V, -40 C, passives low) the
+oscillation decays. These stand in `signoff/pending` as well.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -78,11 +87,11 @@ failures, "The extracted core spreads the ratio over the corners").
 | phase margin of the second buffer in each clock phase with its switched load, schematic | at least 55 | 66.355 | deg | ff_hot | 66.355 | 97.629 | met on the schematic |
 | average supply power from enable to the end of the record, 25 MHz clock | at most 9 | 4.6807 | mW | tt voff=-0.012 | 4.6806 | 4.6807 | met on the extracted core |
 | StrongARM comparator input offset, one value per mismatch sample | at most 4 | 3.1703 | mV | ss_cold, sigma of 30 samples | 2.3137 | 3.1703 | met on the schematic |
-| real-number model against transistors on the clock-to-tone ratio at 25 MHz, parameters from block runs at the same corner | at most 1 |  | % |  |  |  | not measured |
-| failed checks of the self-checking bench around the model, and unknown outputs in the reset test | at most 0 |  |  |  |  |  | not measured |
-| logic_reset | at most 0 |  |  |  |  |  | not measured |
-| violations left after detailed routing in the kit's stock OpenROAD flow | at most 0 |  |  |  |  |  | not measured |
-| setup and hold slack at the slow and fast corners with a 5% derate, one value printed for each | at least 0 |  | ns |  |  |  | not measured |
+| real-number model against transistors on the clock-to-tone ratio at 25 MHz, parameters from block runs at the same corner | at most 1 | 0.0773 | % | ss_cold | 0.019 | 0.0773 | met on the model and extracted core |
+| failed checks of the self-checking bench around the model, and unknown outputs in the reset test | at most 0 | 0 |  | tt | 0 | 0 | met on the RTL |
+| logic_reset | at most 0 | 0 |  | tt | 0 | 0 | met on the RTL |
+| violations left after detailed routing in the kit's stock OpenROAD flow | at most 0 | 0 |  | tt | 0 | 0 | met on the routed layout |
+| setup and hold slack at the slow and fast corners with a 5% derate, one value printed for each | at least 0 | 0.171 | ns | tt | 0.171 | 0.762 | met on the routed layout |
 | printed only: tone peak at the load before calibration, at the search's first code | no limit | 220.1 | mV | tt voff=-0.012 | 145.77 | 258.24 | measured on the extracted core (stretch) |
 | thd_stretch | at most -36 | -30.117 | dBc | ff_hot fclk=25000000.0 | -31.539 | -30.117 | missed on the extracted core (stretch) |
 | the main figure held at f_clk/16 within 1% at a 40 MHz clock | at least 15.84, at most 16.16 | 16.352 |  | ss_cold fclk=40000000.0 | 15.857 | 16.352 | missed on the extracted core (stretch) |
@@ -122,42 +131,63 @@ decays at ss with resistors and capacitors low, and stands in
 ### Run time
 
 `make times` takes each run's time from its folder. Each run is one ngspice
-thread, so this is its CPU time where no more runs than cores share the
-machine. The clean-clone `.ci/run` of commit e184f55, on 8 cores:
+thread, except the model bench, which runs two ngspice processes at once,
+so this is its CPU time where no more runs than cores share the machine.
+The clean-clone `.ci/run` of commit 576fb1f, on 8 cores:
 
 | Bench | Runs | Run time, min | Longest run, min | Longest run |
 |---|---|---|---|---|
-| buffer2_ac | 27 | 4.8 | 0.3 | tt_temp_-40_vdd_1.62 |
-| buffer2_dc | 27 | 6.1 | 0.3 | tt_temp_100_vdd_1.98 |
-| calib | 6 | 46.5 | 8.4 | ff_hot_voff_0.012 |
-| coeff | 3 | 4.5 | 1.6 | ff_hot |
+| buffer2_ac | 27 | 5.5 | 0.2 | tt_temp_-40_vdd_1.62 |
+| buffer2_dc | 27 | 6.5 | 0.3 | tt_temp_27_vdd_1.62 |
+| calib | 6 | 39.7 | 6.9 | tt_voff_-0.012 |
+| coeff | 3 | 4.3 | 1.5 | tt |
 | core_start | 1 | 0.3 | 0.3 | tt |
-| drift | 9 | 46.4 | 6.0 | ff_hot_sample_3 |
-| hold | 3 | 1.1 | 0.4 | ss_cold |
+| drift | 9 | 50.3 | 6.2 | tt_sample_3 |
+| flow | 1 | 2.5 | 2.5 | tt |
+| hold | 3 | 1.1 | 0.4 | tt |
+| logic | 1 | 1.4 | 1.4 | tt |
 | mim | 1 | 0.0 | 0.0 | tt |
-| offset | 90 | 22.2 | 0.4 | ss_cold_sample_13 |
-| pm | 9 | 2.4 | 0.3 | tt_side_1 |
+| model | 3 | 17.6 | 6.2 | ss_cold |
+| offset | 90 | 26.8 | 0.4 | ff_hot_sample_30 |
+| pm | 9 | 2.3 | 0.3 | ss_cold_side_-1 |
 | pm_schematic | 9 | 1.6 | 0.2 | ss_cold_side_-1 |
-| sampled | 6 | 2.9 | 0.9 | tt_fclk_2500000.0 |
-| startup | 3 | 19.9 | 7.2 | tt |
-| tg | 27 | 0.1 | 0.0 | tt_temp_27_vdd_1.8 |
-| tone | 9 | 33.2 | 4.0 | ss_cold_fclk_2500000.0 |
-| window | 27 | 5.6 | 0.3 | tt_temp_-40_vdd_1.62 |
-| window_ac | 12 | 0.3 | 0.1 | ss_cold_temp_-40_vdd_1.62 |
-| all | 269 | 197.7 | 8.4 | |
+| sampled | 6 | 3.2 | 1.0 | tt_fclk_2500000.0 |
+| startup | 3 | 16.8 | 5.6 | tt |
+| tg | 27 | 0.1 | 0.0 | tt_temp_-40_vdd_1.62 |
+| tone | 9 | 40.7 | 5.6 | tt_fclk_40000000.0 |
+| window | 27 | 7.5 | 0.5 | tt_temp_-40_vdd_1.62 |
+| window_ac | 12 | 0.3 | 0.1 | ss_cold_temp_100_vdd_1.62 |
+| all | 274 | 228.5 | 6.9 | |
 
-The spec check took 25.8 minutes of wall time for 269 runs, and the whole
-`.ci/run` 26 minutes and 197 CPU-minutes (11803 s of user time), against
+The spec check took 29.5 minutes of wall time for 274 runs, the three
+planted faults of the hometone configuration 3.4 minutes, and the whole
+`.ci/run` 33 minutes and 234 CPU-minutes (14066 s of user time), against
 the aim of 30 minutes and 150 CPU-minutes. No run exceeds 10 minutes. The
-run of commit 5630963 on the same machine, with the same benches and
-buffer1's nulling resistor at 4.5 um, took 21 minutes and 158 CPU-minutes
-(9470 s), with every bench 15 to 30% faster, including those whose
-netlists did not change, so the machine's speed moves these figures by
-about a quarter. The window sweep steps 50 mV, calib steps 0.5 ns with
+model bench (17.6 minutes for three corners), the flow (2.5) and the logic
+(1.4) are new in this run, and the offset bench's forced time points over
+its staircase edges added about a fifth to it. The same machine has run
+the same benches 15 to 30% faster or slower from one run to the next
+(commits 5630963 and e184f55), so these figures carry about a quarter of
+machine speed. The window sweep steps 50 mV, calib steps 0.5 ns with
 breakpoints at the strobes and startup runs at reltol 1e-2, each compared
 with a tight run in the design failures ("The window, calib and startup
-benches ran long"). The CPU time stands in `signoff/pending` under
-`signoff_cpu`.
+benches ran long"), and the startup bench's figure at ff_hot is not
+converged at that setting ("The loop has almost no excess gain at
+ff_hot"). The CPU time stands in `signoff/pending` under `signoff_cpu`.
+
+## Real-number model
+
+`model/hometone_model.sv` steps the oscillator's state equations once a
+clock with the effective coefficients, buffer 1's sampled transfer and
+the path's gains from block runs at the same corner, and runs the search
+RTL unchanged (`doc/model.rst`). In the model bench of the run above it
+held the ratio at 25 MHz within 0.019%, 0.077% and 0.077% of the
+transistors at tt, ss_cold and ff_hot. It took 1.4 to 1.5 ms of CPU a
+cycle against 1.39 to 1.52 s for the whole circuit on transistors over the
+same record, about 900 to 1000 times faster. `make model-records` runs the
+records too long for CI on it (calibration over every offset from -12 to
++12 mV, a 64-period spectrum, the start-up envelope and the ratio from 2.5
+to 40 MHz), and `doc/model.rst` gives their results.
 
 ## Oscillator coefficients
 
