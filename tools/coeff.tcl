@@ -78,31 +78,6 @@ proc least_squares {rows targets} {
     return [list $solution [expr {sqrt($squares / $count)}]]
 }
 
-# Instants a short lead before each falling edge through mid-swing
-proc falling_edges {times phase name lead} {
-    set high [tcl::mathfunc::max {*}$phase]
-    set low [tcl::mathfunc::min {*}$phase]
-    if {$high - $low < 0.5} {
-        waveform::fail "$name swings only [format %.3f [expr {$high - $low}]] V, no clock in the record"
-    }
-    set level [expr {($high + $low) / 2.0}]
-    set start [lindex $times 0]
-    set edges {}
-    for {set k 1} {$k < [llength $times]} {incr k} {
-        set v0 [lindex $phase $k-1]
-        set v1 [lindex $phase $k]
-        if {$v0 >= $level && $v1 < $level} {
-            set t0 [lindex $times $k-1]
-            set t1 [lindex $times $k]
-            set instant [expr {$t0 + ($t1 - $t0) * ($v0 - $level) / ($v0 - $v1) - $lead}]
-            if {$instant >= $start} {
-                lappend edges $instant
-            }
-        }
-    }
-    return $edges
-}
-
 waveform::main coeff {
     set options [waveform::options $argv {
         file required lead 0.5e-9 skip 1 verbose flag
@@ -124,8 +99,8 @@ waveform::main coeff {
     }
 
     # Pair each sampling phase with the transfer after it
-    set holds [falling_edges $times $values(p1) p1 $lead]
-    set ends [falling_edges $times $values(p2) p2 $lead]
+    set holds [waveform::falling_edges $times $values(p1) p1 $lead]
+    set ends [waveform::falling_edges $times $values(p2) p2 $lead]
     set pairs {}
     set previous {}
     foreach end $ends {

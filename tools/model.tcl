@@ -70,36 +70,14 @@ proc run_decks {decks limit} {
     foreach deck $decks {
         lassign $deck name folder record
         set log [file join $folder $name.log]
-        set status [string trim [read_text [file join $folder $name.status]]]
-        if {$status ne "0" || [regexp -nocase {simulation\(s\) aborted|timestep too small|no simulations run} [read_text $log]]} {
+        set status [string trim [waveform::read_text [file join $folder $name.status]]]
+        if {$status ne "0" || [regexp -nocase {simulation\(s\) aborted|timestep too small|no simulations run} [waveform::read_text $log]]} {
             waveform::fail "ngspice failed on $name (log $log)"
         }
         if {![file exists [file join $folder $record]] || [file size [file join $folder $record]] == 0} {
             waveform::fail "$name wrote no $record (log $log)"
         }
     }
-}
-
-proc read_text {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-# Runs a figure tool and returns its figures as a dict
-proc figures {arguments} {
-    global root
-    if {[catch {exec tclsh {*}$arguments 2>@1} output]} {
-        waveform::fail "[lindex $arguments 0] failed: $output"
-    }
-    set result {}
-    foreach line [split $output \n] {
-        if {[regexp {^(\w+) = (\S+)$} [string trim $line] -> name value]} {
-            dict set result $name $value
-        }
-    }
-    return $result
 }
 
 proc figure {values name} {
@@ -132,30 +110,6 @@ proc line_fit {xs ys} {
     set dy [lmap y $ys {expr {$y - $mean_y}}]
     set c1 [slope $dx $dy]
     return [list [expr {$mean_y - $c1 * $mean_x}] $c1]
-}
-
-# Instants a short lead before each falling edge through mid-swing
-proc falling_edges {times phase lead} {
-    set high [tcl::mathfunc::max {*}$phase]
-    set low [tcl::mathfunc::min {*}$phase]
-    if {$high - $low < 0.5} {
-        waveform::fail "a clock phase swings only [format %.3f [expr {$high - $low}]] V"
-    }
-    set level [expr {($high + $low) / 2.0}]
-    set edges {}
-    for {set k 1} {$k < [llength $times]} {incr k} {
-        set v0 [lindex $phase $k-1]
-        set v1 [lindex $phase $k]
-        if {$v0 >= $level && $v1 < $level} {
-            set t0 [lindex $times $k-1]
-            set t1 [lindex $times $k]
-            set instant [expr {$t0 + ($t1 - $t0) * ($v0 - $level) / ($v0 - $v1) - $lead}]
-            if {$instant >= [lindex $times 0]} {
-                lappend edges $instant
-            }
-        }
-    }
-    return $edges
 }
 
 # Amplitude and mean of the component at a frequency, over whole periods
@@ -386,7 +340,7 @@ waveform::main model {
         lassign $deck name folder
         set path [file join $folder $name.cpu]
         if {[file exists $path]} {
-            set seconds($name) [lindex [split [string trim [read_text $path]] \n] end]
+            set seconds($name) [lindex [split [string trim [waveform::read_text $path]] \n] end]
             if {![waveform::is_number $seconds($name)]} {
                 waveform::fail "no CPU time in $path"
             }
@@ -395,7 +349,7 @@ waveform::main model {
     }
 
     # Coefficients of the running core
-    set coeff [figures [list [file join $root tools coeff.tcl] --file [file join $coeffDir coeff.txt]]]
+    set coeff [waveform::tool_figures [list [file join $root tools coeff.tcl] --file [file join $coeffDir coeff.txt]]]
     set a [figure $coeff a_eff]
     set b [figure $coeff b_eff]
     set p3 [expr {[figure $coeff p3_pct] / 100.0}]
@@ -421,8 +375,8 @@ waveform::main model {
     foreach {name column} {p1 1 p2 2 n1 3 n2 4 v01 5 v02 6 vcm 7} {
         lassign [waveform::read $path $column] times trace($name)
     }
-    set holds [falling_edges $times $trace(p1) 0.5e-9]
-    set ends [falling_edges $times $trace(p2) 0.5e-9]
+    set holds [waveform::falling_edges $times $trace(p1) p1 0.5e-9]
+    set ends [waveform::falling_edges $times $trace(p2) p2 0.5e-9]
     while {[llength $ends] > 0 && [lindex $ends 0] < [lindex $holds 0]} {
         set ends [lrange $ends 1 end]
     }
@@ -560,8 +514,8 @@ waveform::main model {
 
     # Ratio of both over the tone bench's window, cycles 64 to 200
     set window [list --fclk $fclk --phase 0.45 --start [expr {64.0 / $fclk}] --cycles 136]
-    set modelTone [figures [list [file join $root tools tone.tcl] --file $record --vector v02 {*}$window]]
-    set transistorTone [figures [list [file join $root tools tone.tcl] --file [file join $toneDir v02.txt] --phase 0.45 --fclk $fclk]]
+    set modelTone [waveform::tool_figures [list [file join $root tools tone.tcl] --file $record --vector v02 {*}$window]]
+    set transistorTone [waveform::tool_figures [list [file join $root tools tone.tcl] --file [file join $toneDir v02.txt] --phase 0.45 --fclk $fclk]]
     set modelRatio [figure $modelTone ratio]
     set transistorRatio [figure $transistorTone ratio]
 

@@ -15,27 +15,6 @@ proc run_model {vvp parameters folder name fclk cycles voff} {
     return $record
 }
 
-# Runs a figure tool and returns its figures as a dict
-proc figures {arguments} {
-    if {[catch {exec tclsh {*}$arguments 2>@1} output]} {
-        waveform::fail "[lindex $arguments 0] failed: $output"
-    }
-    set result {}
-    foreach line [split $output \n] {
-        if {[regexp {^(\w+) = (\S+)$} [string trim $line] -> name value]} {
-            dict set result $name $value
-        }
-    }
-    return $result
-}
-
-proc read_file {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 proc column {record name} {
     lindex [waveform::read $record $name] 1
 }
@@ -109,11 +88,11 @@ waveform::main model_records {
         set begin [clock milliseconds]
         set record [run_model $vvp $parameters $folder long $fclk $cycles 0.0]
         set seconds [expr {([clock milliseconds] - $begin) / 1000.0}]
-        set long [figures [list [file join $root tools tone.tcl] --file $record --vector v02 --fclk $fclk \
+        set long [waveform::tool_figures [list [file join $root tools tone.tcl] --file $record --vector v02 --fclk $fclk \
             --phase 0.45 --start [expr {200.0 / $fclk}] --periods 64]]
-        set short [figures [list [file join $root tools tone.tcl] --file $record --vector v02 --fclk $fclk \
+        set short [waveform::tool_figures [list [file join $root tools tone.tcl] --file $record --vector v02 --fclk $fclk \
             --phase 0.45 --start [expr {64.0 / $fclk}] --cycles 136]]
-        set settle [figures [list [file join $root tools settle.tcl] --file $record --vector v02 --fclk $fclk \
+        set settle [waveform::tool_figures [list [file join $root tools settle.tcl] --file $record --vector v02 --fclk $fclk \
             --t0 [expr {2.5 / $fclk}] --phase 0.45 --final-periods 2 --stop [expr {730.5 / $fclk}]]]
         puts $report [format "long %-8s ratio_64_200 %.5f ratio_200_end %.5f thd_8_dbc %.3f thd_64_dbc %.3f amp02_mv %.2f s_per_cycle %.3g" \
             $corner [dict get $short ratio] [dict get $long ratio] [dict get $short thd_dbc] \
@@ -136,7 +115,7 @@ waveform::main model_records {
         if {![regexp {fclk_([0-9.e+]+)} $run -> clock]} {
             continue
         }
-        set text [read_file $log]
+        set text [waveform::read_text $log]
         set line "clock $run"
         foreach name {model_ratio transistor_ratio model_err_pct model_thd_dbc transistor_thd_dbc transistor_s_per_cycle} {
             if {[regexp "$name = (\\S+)" $text -> value]} {
@@ -146,6 +125,6 @@ waveform::main model_records {
         puts $report $line
     }
     close $report
-    puts [read_file [file join $out records.txt]]
+    puts [waveform::read_text [file join $out records.txt]]
     waveform::report [list calib_misses %d $failures]
 }

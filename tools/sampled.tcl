@@ -21,27 +21,7 @@ waveform::main sampled {
     lassign [waveform::read [dict get $options tran] 3] - reference
 
     # Falling edges of p1 through half its high level
-    set high [tcl::mathfunc::max {*}$phase]
-    set low [tcl::mathfunc::min {*}$phase]
-    if {$high - $low < 0.5} {
-        waveform::fail "p1 swings only [format %.3f [expr {$high - $low}]] V, no clock in the record"
-    }
-    set level [expr {($high + $low) / 2.0}]
-    set start [lindex $times 0]
-    set instants {}
-    for {set k 1} {$k < [llength $times]} {incr k} {
-        set v0 [lindex $phase $k-1]
-        set v1 [lindex $phase $k]
-        if {$v0 >= $level && $v1 < $level} {
-            set t0 [lindex $times $k-1]
-            set t1 [lindex $times $k]
-            set edge [expr {$t0 + ($t1 - $t0) * ($v0 - $level) / ($v0 - $v1)}]
-            set instant [expr {$edge - $lead}]
-            if {$instant >= $start} {
-                lappend instants $instant
-            }
-        }
-    }
+    set instants [waveform::falling_edges $times $phase p1 $lead]
     if {[llength $instants] < $minSamples} {
         waveform::fail "record holds [llength $instants] sampling edges, $minSamples are needed"
     }

@@ -289,6 +289,53 @@ proc waveform::sample {times values instants} {
     return $samples
 }
 
+# Instants a lead before each falling edge of a clock phase through mid-swing
+proc waveform::falling_edges {times phase name lead} {
+    set high [tcl::mathfunc::max {*}$phase]
+    set low [tcl::mathfunc::min {*}$phase]
+    if {$high - $low < 0.5} {
+        waveform::fail "$name swings only [format %.3f [expr {$high - $low}]] V, no clock in the record"
+    }
+    set level [expr {($high + $low) / 2.0}]
+    set start [lindex $times 0]
+    set edges {}
+    for {set k 1} {$k < [llength $times]} {incr k} {
+        set v0 [lindex $phase $k-1]
+        set v1 [lindex $phase $k]
+        if {$v0 >= $level && $v1 < $level} {
+            set t0 [lindex $times $k-1]
+            set t1 [lindex $times $k]
+            set instant [expr {$t0 + ($t1 - $t0) * ($v0 - $level) / ($v0 - $v1) - $lead}]
+            if {$instant >= $start} {
+                lappend edges $instant
+            }
+        }
+    }
+    return $edges
+}
+
+# Whole text of a file
+proc waveform::read_text {path} {
+    set channel [open $path r]
+    set text [::read $channel]
+    close $channel
+    return $text
+}
+
+# Runs another figure tool and returns its figures as a dict
+proc waveform::tool_figures {arguments} {
+    if {[catch {exec tclsh {*}$arguments 2>@1} output]} {
+        waveform::fail "[lindex $arguments 0] failed: $output"
+    }
+    set result {}
+    foreach line [split $output \n] {
+        if {[regexp {^(\w+) = (\S+)$} [string trim $line] -> name value]} {
+            dict set result $name $value
+        }
+    }
+    return $result
+}
+
 # Samples once a clock cycle at start + (k + phase)/fclk for k = 0 .. count-1.
 # The last instant may overshoot the record end by rounding, so it is clamped.
 proc waveform::clock_samples {times values fclk start phase count} {
