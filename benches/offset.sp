@@ -15,21 +15,19 @@ Xbias ibias ib_buf1 ib_buf2 ib_vcm ib_win ib_fol ib_rep ib_spare vdd 0 bias
 Vstrobe strobe_src 0 pulse(0 {vdd} {0.5*tc} 0.2n 0.2n {0.5*tc-0.4n} {tc})
 Rstrobe strobe_src strobe 50
 
-* Force time points 50 ps apart for 1.5 ns after each strobe edge. The latch
-* regenerates in about 0.1 ns, and a longer step can flip a decision.
-Vfine fine 0 pwl(0 0 {0.5*tc} 0 {0.5*tc+0.05n} 0 {0.5*tc+0.1n} 0 {0.5*tc+0.15n} 0 {0.5*tc+0.2n} 0
+* Force time points over each staircase step's 1 ns edge, and 50 ps apart
+* for 1.5 ns after each strobe edge. The latch regenerates in about 0.1 ns,
+* and a longer step can flip a decision. Stepped across, a staircase edge
+* left a charge error on the follower's floating gate, and one sample read
+* its path offset 1.4 mV off a tight run.
+Vfine fine 0 pwl(0 0 0.1n 0 0.2n 0 0.3n 0 0.4n 0 0.5n 0 0.6n 0 0.7n 0 0.8n 0 0.9n 0 1n 0
++ 1.2n 0 1.5n 0 2n 0
++ {0.5*tc} 0 {0.5*tc+0.05n} 0 {0.5*tc+0.1n} 0 {0.5*tc+0.15n} 0 {0.5*tc+0.2n} 0
 + {0.5*tc+0.25n} 0 {0.5*tc+0.3n} 0 {0.5*tc+0.35n} 0 {0.5*tc+0.4n} 0 {0.5*tc+0.45n} 0 {0.5*tc+0.5n} 0
 + {0.5*tc+0.55n} 0 {0.5*tc+0.6n} 0 {0.5*tc+0.65n} 0 {0.5*tc+0.7n} 0 {0.5*tc+0.75n} 0 {0.5*tc+0.8n} 0
 + {0.5*tc+0.85n} 0 {0.5*tc+0.9n} 0 {0.5*tc+0.95n} 0 {0.5*tc+1n} 0 {0.5*tc+1.1n} 0 {0.5*tc+1.2n} 0
 + {0.5*tc+1.3n} 0 {0.5*tc+1.4n} 0 {0.5*tc+1.5n} 0 {tc} 0) r=0
 Rfine fine 0 1k
-
-* Force time points over each staircase step's 1 ns edge too. Stepped
-* across, the edge left a charge error on the follower's floating gate,
-* and one sample read its path offset 1.4 mV off a tight run.
-Vedge edge 0 pwl(0 0 0.1n 0 0.2n 0 0.3n 0 0.4n 0 0.5n 0 0.6n 0 0.7n 0 0.8n 0 0.9n 0 1n 0
-+ 1.2n 0 1.5n 0 2n 0 {tc} 0) r=0
-Redge edge 0 1k
 
 * path staircase with 1 ns edges, from buffer2's output impedance
 Bpath pstair_src 0 v = stair(floor(time*fclk) - 1, pspan, pstep)

@@ -60,6 +60,13 @@ again, and stop the clock for 20 us low and 20 us high in the middle of the
 search. A failed check prints its case, and the bench ends with
 ``failures``.
 
+In the clean-clone sign-off run of commit 576fb1f the logic bench printed
+``failures = 0`` over its 37 cases and ``unknown_outputs = 0``, with the
+model's parameters in ``model/params/tt.txt`` (the model bench at tt on the
+extracted core, commit cc8751a). The same run applied the planted fault
+that combines the decisions with AND in place of OR, and the bench then
+printed ``failures = 20``.
+
 Stock flow
 ----------
 

@@ -271,6 +271,7 @@ waveform::main model {
         "Xrep vref rep ib_rep vdd 0 follower" \
         "Xrload rep 0 replica_load" \
         "Xcmp out rep cmpclk cmp cmpn vdd 0 comparator" \
+        "* wiring estimates of cells/hometone.spice" \
         "Cw1 top 0 10f" \
         "Cw2 vcm 0 30f" \
         ".tran {0.01/fclk} [format %.6e [expr {$stop * $period}]] 0 {0.05/fclk}" \
@@ -313,7 +314,6 @@ waveform::main model {
     set lines [lmap line $lines {regsub {^\.param fclk=\S+} $line ".param fclk=$fclk"}]
     set toneDir [write_deck tone $lines]
 
-    # Run the decks
     # Run the decks, or take the records of an earlier run in the same folder
     set begin [clock milliseconds]
     set decks [list \

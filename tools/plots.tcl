@@ -242,13 +242,7 @@ proc plot_spectrum {run} {
     set tail [lrange $samples end-[expr {$length - 1}] end]
 
     # Remove the mean and apply a periodic Hann window
-    set mean [expr {[tcl::mathop::+ {*}$tail] / double($length)}]
-    set windowed {}
-    set n 0
-    foreach value $tail {
-        lappend windowed [expr {($value - $mean) * (0.5 - 0.5 * cos(2.0 * acos(-1) * $n / $length))}]
-        incr n
-    }
+    set windowed [waveform::hann $tail]
 
     # Scale every bin to the fundamental's
     set fundamental [waveform::bin_power $windowed $periods]

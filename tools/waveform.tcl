@@ -432,6 +432,19 @@ proc waveform::bin_power {samples bin} {
     expr {$real * $real + $imaginary * $imaginary}
 }
 
+# Sequence less its mean, under a periodic Hann window
+proc waveform::hann {samples} {
+    set count [llength $samples]
+    set mean [expr {[tcl::mathop::+ {*}$samples] / double($count)}]
+    set windowed {}
+    set n 0
+    foreach value $samples {
+        lappend windowed [expr {($value - $mean) * (0.5 - 0.5 * cos(2.0 * acos(-1) * $n / $count))}]
+        incr n
+    }
+    return $windowed
+}
+
 # Harmonic distortion of a sequence holding exactly `periods` tone periods.
 # The mean is removed and a periodic Hann window applied. Each tone's power
 # is summed over its bin and both neighbours, which holds the Hann main lobe
@@ -443,14 +456,7 @@ proc waveform::thd_dbc {samples periods {harmonics {2 3 4 5}}} {
         fail "$count samples are too few to resolve harmonic [tcl::mathfunc::max {*}$harmonics] of $periods periods"
     }
 
-    # Remove the mean and apply the window
-    set mean [expr {[tcl::mathop::+ {*}$samples] / double($count)}]
-    set windowed {}
-    set n 0
-    foreach value $samples {
-        lappend windowed [expr {($value - $mean) * (0.5 - 0.5 * cos(2.0 * acos(-1) * $n / $count))}]
-        incr n
-    }
+    set windowed [hann $samples]
 
     # Sum each tone over three bins
     set fundamental 0.0

@@ -353,7 +353,7 @@ every failing item is on the list in `signoff/pending`.
 | `make flow` | puts the search logic through the stock OpenROAD flow on sky130hd into `build/flow` (about two minutes) |
 | `make model-params` | runs the model bench at tt, ss_cold and ff_hot and over the clock range into `build/model` (about 40 minutes) |
 | `make model-records` | runs the records too long for CI on the model (calibration over the offset range, long spectrum, start-up, clock sweep) |
-| `make logic-params` | copies the model bench's tt parameters into `model/params/tt.txt`, the file that the logic testbench reads |
+| `make logic-params` | runs the model bench at tt and writes its parameters into `model/params/tt.txt`, the file that the logic testbench reads |
 | `make plots RUN_NAME="..."` | redraws the datasheet's plots in `doc/plots` from a sign-off run's folder (`RUN_DIR`, default `build/signoff/hometone`) |
 | `signoff sim signoff/hometone.toml BENCH --corner tt` | one bench at one corner, while you work |
 
