@@ -48,6 +48,7 @@ flow:
 
 tools-test:
 	tclsh tests/run_tests.tcl
+	tclsh tests/model_params.tcl
 
 # search logic: reset test in Icarus and the testbench on the model
 LOGIC_BUILD ?= build/logic

@@ -19,9 +19,10 @@ Iibias vdd ibias 10u
 Ribias ibias 0 10Meg
 
 * references through 1 kohm
-Vvbias vbias_src 0 0.95
+.param vbias_dc=0.95 vref_step=0.25
+Vvbias vbias_src 0 {vbias_dc}
 Rvbias vbias_src vbias 1k
-Vvref vref_src 0 {0.95 + 0.25}
+Vvref vref_src 0 {vbias_dc + vref_step}
 Rvref vref_src vref 1k
 
 * receiver front end

@@ -26,7 +26,7 @@ Xatt v02 vcm vbias top 0 0 0 vdd atop atopb abot abotb p1 p1b p2 p2b vdd 0 atten
 Xfol top out ib_fol vdd 0 follower
 
 * replica on its own reference, and the comparator
-Vvrep vrep_src 0 {0.95 + 0.25 + voff}
+Vvrep vrep_src 0 {vbias_dc + vref_step + voff}
 Rvrep vrep_src vrep 1k
 Xrep vrep rep ib_rep vdd 0 follower
 Xrload rep 0 replica_load

@@ -77,57 +77,167 @@ module hometone_analog (
     if ($value$plusargs("model_params=%s", path)) load_parameters(path);
   end
 
+  // Scalar parameters by number, for the reader
+  localparam int SCALARS = 26;
+
+  function automatic string scalar_name(input int k);
+    case (k)
+       0: return "vbias";
+       1: return "vcm";
+       2: return "a";
+       3: return "b";
+       4: return "p3";
+       5: return "p4";
+       6: return "offset1";
+       7: return "offset2";
+       8: return "hold1_node1";
+       9: return "hold1_offset";
+      10: return "hold2_node2";
+      11: return "hold2_offset";
+      12: return "clip_high";
+      13: return "clip_low";
+      14: return "buffer1_points";
+      15: return "buffer2_gain";
+      16: return "buffer2_offset";
+      17: return "buffer2_settle";
+      18: return "buffer2_clip_high";
+      19: return "buffer2_clip_low";
+      20: return "start_node1";
+      21: return "start_node2";
+      22: return "atten_offset";
+      23: return "follower_gain";
+      24: return "follower_level";
+      25: return "replica_level";
+      default: return "";
+    endcase
+  endfunction
+
+  task automatic set_scalar(input int k, input real value);
+    case (k)
+       0: vbias = value;
+       1: vcm = value;
+       2: a = value;
+       3: b = value;
+       4: p3 = value;
+       5: p4 = value;
+       6: offset1 = value;
+       7: offset2 = value;
+       8: hold1_node1 = value;
+       9: hold1_offset = value;
+      10: hold2_node2 = value;
+      11: hold2_offset = value;
+      12: clip_high = value;
+      13: clip_low = value;
+      14: buffer1_points = int'(value);
+      15: buffer2_gain = value;
+      16: buffer2_offset = value;
+      17: buffer2_settle = value;
+      18: buffer2_clip_high = value;
+      19: buffer2_clip_low = value;
+      20: start_node1 = value;
+      21: start_node2 = value;
+      22: atten_offset = value;
+      23: follower_gain = value;
+      24: follower_level = value;
+      25: replica_level = value;
+      default: ;
+    endcase
+  endtask
+
   // Read "name value" lines. A table entry carries its index in its name
-  // (buffer1_in_7, atten_gain_12).
+  // (buffer1_in_7, atten_gain_12). Every scalar, every table entry up to
+  // buffer1_points and every attenuator code must appear exactly once, and
+  // a line that does not read as a known name and one number stops the run,
+  // so that a short or garbled file never runs on the built-in defaults.
   task automatic load_parameters(input string path);
-    int file, count, index;
-    string line, name;
+    int file, count, index, fields, line_number, k, known;
+    string line, name, rest;
     real value;
+    bit scalar_seen [SCALARS];
+    bit in_seen [TABLE_SIZE];
+    bit out_seen [TABLE_SIZE];
+    bit transfer_seen [TABLE_SIZE];
+    bit gain_seen [16];
 
     file = $fopen(path, "r");
     if (file == 0) $fatal(1, "hometone_analog: cannot open parameter file %s", path);
+    for (k = 0; k < SCALARS; k++) scalar_seen[k] = 1'b0;
+    for (k = 0; k < TABLE_SIZE; k++) begin
+      in_seen[k] = 1'b0;
+      out_seen[k] = 1'b0;
+      transfer_seen[k] = 1'b0;
+    end
+    for (k = 0; k < 16; k++) gain_seen[k] = 1'b0;
     count = 0;
+    line_number = 0;
     while (!$feof(file)) begin
       line = "";
       void'($fgets(line, file));
-      if (line.len() == 0 || line[0] == "#" || $sscanf(line, "%s %f", name, value) != 2)
-        continue;
+      line_number++;
+
+      // Skip blank lines and comments
+      if (line.len() == 0 || $sscanf(line, "%s", name) < 1 || name[0] == "#") continue;
+      fields = $sscanf(line, "%s %f %s", name, value, rest);
+      if (fields != 2)
+        $fatal(1, "hometone_analog: %s line %0d does not read as a name and one number: %s", path, line_number, line);
+
+      // Table entries
+      known = 1;
+      if ($sscanf(name, "buffer1_in_%d", index) == 1
+          || $sscanf(name, "buffer1_out_%d", index) == 1
+          || $sscanf(name, "buffer1_transfer_out_%d", index) == 1) begin
+        if (index < 0 || index >= TABLE_SIZE)
+          $fatal(1, "hometone_analog: %s line %0d: %s is beyond the %0d-entry table", path, line_number, name, TABLE_SIZE);
+        if ($sscanf(name, "buffer1_in_%d", index) == 1) begin
+          if (in_seen[index]) known = -1;
+          in_seen[index] = 1'b1;
+          buffer1_in[index] = value;
+        end else if ($sscanf(name, "buffer1_out_%d", index) == 1) begin
+          if (out_seen[index]) known = -1;
+          out_seen[index] = 1'b1;
+          buffer1_out[index] = value;
+        end else begin
+          if (transfer_seen[index]) known = -1;
+          transfer_seen[index] = 1'b1;
+          buffer1_transfer_out[index] = value;
+        end
+      end else if ($sscanf(name, "atten_gain_%d", index) == 1) begin
+        if (index < 0 || index > 15)
+          $fatal(1, "hometone_analog: %s line %0d: %s is not a code of 0 to 15", path, line_number, name);
+        if (gain_seen[index]) known = -1;
+        gain_seen[index] = 1'b1;
+        atten_gain[index] = value;
+      end else begin
+
+        // Scalars
+        known = 0;
+        for (k = 0; k < SCALARS; k++) begin
+          if (name == scalar_name(k)) begin
+            known = scalar_seen[k] ? -1 : 1;
+            scalar_seen[k] = 1'b1;
+            set_scalar(k, value);
+          end
+        end
+      end
+      if (known == 0) $fatal(1, "hometone_analog: %s line %0d: unknown parameter %s", path, line_number, name);
+      if (known < 0) $fatal(1, "hometone_analog: %s line %0d: %s given twice", path, line_number, name);
       count++;
-      if ($sscanf(name, "buffer1_in_%d", index) == 1) buffer1_in[index] = value;
-      else if ($sscanf(name, "buffer1_out_%d", index) == 1) buffer1_out[index] = value;
-      else if ($sscanf(name, "buffer1_transfer_out_%d", index) == 1) buffer1_transfer_out[index] = value;
-      else if ($sscanf(name, "atten_gain_%d", index) == 1) atten_gain[index] = value;
-      else if (name == "vbias") vbias = value;
-      else if (name == "vcm") vcm = value;
-      else if (name == "a") a = value;
-      else if (name == "b") b = value;
-      else if (name == "p3") p3 = value;
-      else if (name == "p4") p4 = value;
-      else if (name == "offset1") offset1 = value;
-      else if (name == "offset2") offset2 = value;
-      else if (name == "hold1_node1") hold1_node1 = value;
-      else if (name == "hold1_offset") hold1_offset = value;
-      else if (name == "hold2_node2") hold2_node2 = value;
-      else if (name == "hold2_offset") hold2_offset = value;
-      else if (name == "clip_high") clip_high = value;
-      else if (name == "clip_low") clip_low = value;
-      else if (name == "buffer1_points") buffer1_points = int'(value);
-      else if (name == "buffer2_gain") buffer2_gain = value;
-      else if (name == "buffer2_offset") buffer2_offset = value;
-      else if (name == "buffer2_settle") buffer2_settle = value;
-      else if (name == "buffer2_clip_high") buffer2_clip_high = value;
-      else if (name == "buffer2_clip_low") buffer2_clip_low = value;
-      else if (name == "start_node1") start_node1 = value;
-      else if (name == "start_node2") start_node2 = value;
-      else if (name == "atten_offset") atten_offset = value;
-      else if (name == "follower_gain") follower_gain = value;
-      else if (name == "follower_level") follower_level = value;
-      else if (name == "replica_level") replica_level = value;
-      else count--;
     end
     $fclose(file);
+
+    // Every parameter present
+    for (k = 0; k < SCALARS; k++)
+      if (!scalar_seen[k]) $fatal(1, "hometone_analog: %s gives no %s", path, scalar_name(k));
     if (buffer1_points < 2 || buffer1_points > TABLE_SIZE)
       $fatal(1, "hometone_analog: %s gives %0d buffer1 points, 2 to %0d are needed", path, buffer1_points, TABLE_SIZE);
+    for (k = 0; k < TABLE_SIZE; k++) begin
+      if (k < buffer1_points && !(in_seen[k] && out_seen[k] && transfer_seen[k]))
+        $fatal(1, "hometone_analog: %s: buffer1 table entry %0d is incomplete", path, k);
+      if (k >= buffer1_points && (in_seen[k] || out_seen[k] || transfer_seen[k]))
+        $fatal(1, "hometone_analog: %s: buffer1 table entry %0d is beyond buffer1_points", path, k);
+    end
+    for (k = 0; k < 16; k++)
+      if (!gain_seen[k]) $fatal(1, "hometone_analog: %s gives no atten_gain_%0d", path, k);
     $display("hometone_analog: %0d parameters from %s", count, path);
     node1 = start_node1;
     node2 = start_node2;

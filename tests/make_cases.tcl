@@ -248,6 +248,38 @@ set text [read $channel]
 close $channel
 set at [string first "9.500000000e-01" $text 2000]
 write_text coeff_garbled.txt [string replace $text $at [expr {$at + 14}] "9.5OOOOOOOOe-01"]
+
+# Growth records: v02 a growing or decaying tone about vcm, exactly
+# 16 cycles a period, with a point at each sampling instant (0.5 ns before
+# p1 falls through mid-swing at 18.55 ns)
+proc growth_record {name cycles period_growth {amplitude 0.02}} {
+    global fclk banner cases pi
+    set vcm 0.95
+    set omega [expr {2.0 * $pi * $fclk / 16.0}]
+    set sigma [expr {log(1.0 + $period_growth) * $fclk / 16.0}]
+    set channel [open [file join $cases $name] w]
+    puts $channel $banner
+    puts $channel "time v(p1) v(v02) v(vcm)"
+    for {set cycle 0} {$cycle < $cycles} {incr cycle} {
+        set start [expr {$cycle / $fclk}]
+        foreach {offset p1} {0.0 0 0.5e-9 0 0.6e-9 1.8 18.05e-9 1.8 18.5e-9 1.8 18.6e-9 0 30e-9 0} {
+            set time [expr {$start + $offset}]
+            set v02 [expr {$vcm + $amplitude * exp($sigma * $time) * sin($omega * $time + 0.4)}]
+            puts $channel [format "%.8e %.3f %.9e %.9e" $time $p1 $v02 $vcm]
+        }
+    }
+    close $channel
+    puts "wrote $name ($cycles cycles)"
+}
+growth_record growth_rising.txt 112 0.10
+growth_record growth_falling.txt 112 -0.11
+growth_record growth_short.txt 40 0.10
+growth_record growth_flat.txt 112 0.10 0.0
+set channel [open [file join $cases growth_rising.txt]]
+set text [read $channel]
+close $channel
+set at [string first "9.500000000e-01" $text 2000]
+write_text growth_garbled.txt [string replace $text $at [expr {$at + 14}] "9.5OOOOOOOOe-01"]
 # Comparator records: one strobe a cycle, the input difference held through
 # the cycle and the decision changing 0.4 ns after the strobe
 proc decision_record {name differences decisions {swing 1.8}} {
@@ -283,3 +315,14 @@ decision_record decisions_no_clock.txt $rising [lmap d $rising {expr {$d > 0}}] 
 set inputs {3e-3 -3e-3 4e-3 -4e-3 0.5e-3 -2e-3 2e-3 -5e-3 5e-3 -1.5e-3}
 decision_record decisions_wrong_high_first.txt $inputs {1 1 0 0 0 0 1 0 1 0}
 decision_record decisions_wrong_low_first.txt $inputs {1 0 0 1 0 0 1 0 1 0}
+
+# Model parameter files, each the committed tt file with one fault
+set channel [open [file join [file dirname $here] model params tt.txt]]
+set parameters "$banner\n[read $channel]"
+close $channel
+write_text params_missing.txt [regsub -line {^p3 .*\n} $parameters ""]
+write_text params_unknown.txt "$parameters\np5                     0.01\n"
+write_text params_unparsed.txt [regsub -line {^(b +)0\.} $parameters {\1O.}]
+write_text params_trailing.txt [regsub -line {^(a +[0-9.]+)$} $parameters {\1 0.5}]
+write_text params_twice.txt "$parameters\na                      0.5\n"
+write_text params_short.txt [join [lrange [split $parameters \n] 0 120] \n]

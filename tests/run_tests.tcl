@@ -401,6 +401,18 @@ expect_failure "coeff: record of another bench" coeff [list --file [case tone_he
 expect_failure "coeff: truncated record" coeff [list --file [case truncated_midline.txt]] "truncated"
 expect_failure "coeff: garbled field" coeff [list --file [case coeff_garbled.txt]] "not a number: '9.5OOOOOOOOe-01'"
 expect_failure "coeff: missing file" coeff [list --file [case absent.txt]] "does not exist"
+expect_figures "coeff: growth of the fitted linear loop" coeff \
+    [list --file [case coeff_known.txt]] {gain1 1.0 0.0001 gain2 1.0 0.0001 loop_growth_pct 3.3699 0.001 loop_ratio 15.4392 0.001 loop_period_growth_pct 66.814 0.01}
+puts "# growth"
+expect_figures "growth: rising tone" growth \
+    [list --file [case growth_rising.txt]] {growth_pct 10.0 0.01 loop_ratio 16.0 0.001 envelope_periods 6 0}
+expect_figures "growth: falling tone" growth \
+    [list --file [case growth_falling.txt]] {growth_pct -11.0 0.01 loop_ratio 16.0 0.001}
+expect_failure "growth: too few cycles" growth [list --file [case growth_short.txt]] "48 are needed"
+expect_failure "growth: v02 still" growth [list --file [case growth_flat.txt]] "do not separate"
+expect_failure "growth: garbled field" growth [list --file [case growth_garbled.txt]] "not a number: '9.5OOOOOOOOe-01'"
+expect_failure "growth: record of another bench" growth [list --file [case tone_held.txt]] "no vector named"
+expect_failure "growth: missing file" growth [list --file [case absent.txt]] "does not exist"
 puts "# decisions"
 set columns {--clock 1 --plus 2 --minus 3 --decision 4}
 expect_figures "decisions: trip of a rising staircase" decisions \

@@ -3,81 +3,6 @@
 
 source [file join [file dirname [file normalize [info script]]] waveform.tcl]
 
-# Solves the normal equations of y = sum(c_i x_i) by Gaussian elimination.
-# Returns the coefficients and the rms residual.
-proc least_squares {rows targets} {
-    set width [llength [lindex $rows 0]]
-    set count [llength $rows]
-    if {$count < $width + 2} {
-        waveform::fail "$count transfers are too few to fit $width terms"
-    }
-
-    # Build the normal equations
-    for {set i 0} {$i < $width} {incr i} {
-        for {set j 0} {$j <= $width} {incr j} {
-            set m($i,$j) 0.0
-        }
-    }
-    foreach row $rows target $targets {
-        for {set i 0} {$i < $width} {incr i} {
-            set xi [lindex $row $i]
-            for {set j 0} {$j < $width} {incr j} {
-                set m($i,$j) [expr {$m($i,$j) + $xi * [lindex $row $j]}]
-            }
-            set m($i,$width) [expr {$m($i,$width) + $xi * $target}]
-        }
-    }
-
-    # Eliminate with partial pivoting
-    set scale 0.0
-    for {set i 0} {$i < $width} {incr i} {
-        set scale [expr {max($scale, abs($m($i,$i)))}]
-    }
-    for {set k 0} {$k < $width} {incr k} {
-        set pivot $k
-        for {set i [expr {$k + 1}]} {$i < $width} {incr i} {
-            if {abs($m($i,$k)) > abs($m($pivot,$k))} {
-                set pivot $i
-            }
-        }
-        if {abs($m($pivot,$k)) <= 1e-9 * $scale} {
-            waveform::fail "the levels do not separate the terms of the fit (singular at term [expr {$k + 1}])"
-        }
-        if {$pivot != $k} {
-            for {set j 0} {$j <= $width} {incr j} {
-                set swap $m($k,$j)
-                set m($k,$j) $m($pivot,$j)
-                set m($pivot,$j) $swap
-            }
-        }
-        for {set i [expr {$k + 1}]} {$i < $width} {incr i} {
-            set factor [expr {$m($i,$k) / $m($k,$k)}]
-            for {set j $k} {$j <= $width} {incr j} {
-                set m($i,$j) [expr {$m($i,$j) - $factor * $m($k,$j)}]
-            }
-        }
-    }
-    set solution [lrepeat $width 0.0]
-    for {set i [expr {$width - 1}]} {$i >= 0} {incr i -1} {
-        set sum $m($i,$width)
-        for {set j [expr {$i + 1}]} {$j < $width} {incr j} {
-            set sum [expr {$sum - $m($i,$j) * [lindex $solution $j]}]
-        }
-        lset solution $i [expr {$sum / $m($i,$i)}]
-    }
-
-    # Residual of the fit
-    set squares 0.0
-    foreach row $rows target $targets {
-        set estimate 0.0
-        foreach x $row c $solution {
-            set estimate [expr {$estimate + $x * $c}]
-        }
-        set squares [expr {$squares + ($target - $estimate) ** 2}]
-    }
-    return [list $solution [expr {sqrt($squares / $count)}]]
-}
-
 waveform::main coeff {
     set options [waveform::options $argv {
         file required lead 0.5e-9 skip 1 verbose flag
@@ -141,8 +66,8 @@ waveform::main coeff {
         lappend rows2 [list [expr {$vcm - $g - $v2n + $h}] [expr {$vcm - $v2n}] 1.0]
         lappend targets2 [expr {$v2n - $v2p}]
     }
-    lassign [least_squares $rows1 $targets1] fit1 rms1
-    lassign [least_squares $rows2 $targets2] fit2 rms2
+    lassign [waveform::least_squares $rows1 $targets1] fit1 rms1
+    lassign [waveform::least_squares $rows2 $targets2] fit2 rms2
     lassign $fit1 a p4 offset1
     lassign $fit2 b p3 offset2
 
@@ -157,8 +82,48 @@ waveform::main coeff {
         lappend steps1 [expr {[lindex $held(n1) $k+1] - [lindex $final(n1) $k]}]
         lappend steps2 [expr {[lindex $held(n2) $k+1] - [lindex $final(n2) $k]}]
     }
-    lassign [least_squares $rows $steps1] hold1
-    lassign [least_squares $rows $steps2] hold2
+    lassign [waveform::least_squares $rows $steps1] hold1
+    lassign [waveform::least_squares $rows $steps2] hold2
+
+    # Small-signal gains of the buffers: buffer1 over the middle half of
+    # v01's span, so that its clipped samples stay out, buffer2 over all
+    set low [tcl::mathfunc::min {*}$final(v01)]
+    set high [tcl::mathfunc::max {*}$final(v01)]
+    set rows {}
+    set targets {}
+    foreach x $final(n1) y $final(v01) {
+        if {abs($y - 0.5 * ($low + $high)) <= 0.25 * ($high - $low)} {
+            lappend rows [list $x 1.0]
+            lappend targets $y
+        }
+    }
+    lassign [waveform::least_squares $rows $targets] fit
+    set gain1 [lindex $fit 0]
+    set rows {}
+    foreach x $held(n2) {
+        lappend rows [list $x 1.0]
+    }
+    lassign [waveform::least_squares $rows $held(v02)] fit
+    set gain2 [lindex $fit 0]
+
+    # Linear loop from hold to hold: the transfer, then the steps as the gates open
+    set d1 [expr {1.0 + $a + $p4 - $a * $gain1}]
+    set d2 [expr {1.0 + $b * (1.0 - $gain2) + $p3}]
+    set transfer [list [list [expr {1.0 / $d1}] [expr {($a + $p4) * $gain2 / $d1}]] \
+        [list [expr {-$b * $gain1 / $d2}] [expr {1.0 / $d2}]]]
+    lassign $hold1 h11 h12
+    lassign $hold2 h21 h22
+    set steps [list [list [expr {1.0 + $h11}] $h12] [list $h21 [expr {1.0 + $h22}]]]
+    set loop {}
+    foreach row $steps {
+        set product {}
+        for {set j 0} {$j < 2} {incr j} {
+            lappend product [expr {[lindex $row 0] * [lindex $transfer 0 $j] + [lindex $row 1] * [lindex $transfer 1 $j]}]
+        }
+        lappend loop $product
+    }
+    lassign [waveform::rotation $loop] radius angle
+    set loopRatio [expr {2.0 * acos(-1) / $angle}]
 
     # Clip levels of buffer1 as C3 samples them, and the swing of each node
     set vcmMean [expr {[tcl::mathop::+ {*}$held(vcm)] / double($count)}]
@@ -177,6 +142,11 @@ waveform::main coeff {
         p4_pct %.4f [expr {100.0 * $p4}] \
         p3_pct %.4f [expr {100.0 * $p3}] \
         ratio_ab %.5f [expr {$a / $b}] \
+        gain1 %.5f $gain1 \
+        gain2 %.5f $gain2 \
+        loop_growth_pct %.4f [expr {100.0 * ($radius - 1.0)}] \
+        loop_period_growth_pct %.3f [expr {100.0 * (pow($radius, $loopRatio) - 1.0)}] \
+        loop_ratio %.4f $loopRatio \
         offset1_mv %.4f [expr {1000.0 * $offset1}] \
         offset2_mv %.4f [expr {1000.0 * $offset2}] \
         fit1_rms_mv %.4f [expr {1000.0 * $rms1}] \

@@ -1,8 +1,10 @@
 #!/usr/bin/env tclsh
 # Whole-circuit demonstration run
 
+source [file join [file dirname [file normalize [info script]]] waveform.tcl]
+
 set out build/demo
-puts "demo: the whole circuit at tt, 25 MHz, on the schematic: enable, the search, the steady tone"
+puts "demo: the whole circuit at tt, 25 MHz: enable, the search, the steady tone"
 puts "demo: three runs in parallel (the search with the comparison offset at -12 and +12 mV, the tone),"
 puts "demo: about 10 to 15 minutes; logs and decks in $out/spec"
 
@@ -27,15 +29,24 @@ while {[gets $handle line] >= 0} {
         puts stderr "demo: row $row has no figure"
         exit 1
     }
-    dict set benches $row "$value $unit at $where ($netlist)"
+    dict set benches $row "$value $unit at $where"
 }
 close $handle
-foreach row {amplitude power tone_ratio thd} {
+
+# Name the netlist of each figure from its own run's cells.spice, since the
+# sign-off command's table calls every row schematic
+foreach {row bench} {amplitude calib power calib tone_ratio tone thd tone} {
     if {![dict exists $benches $row]} {
         puts stderr "demo: row $row has no figure"
         exit 1
     }
-    puts "demo: $row = [dict get $benches $row]"
+    set folders [glob -nocomplain -type d [file join $out spec $bench *]]
+    if {$folders eq ""} {
+        puts stderr "demo: no run folder of bench $bench"
+        exit 1
+    }
+    set netlists [lsort -unique [lmap folder $folders {waveform::netlist_of $folder}]]
+    puts "demo: $row = [dict get $benches $row] ([join $netlists {, }])"
 }
 if {$status} {
     puts "demo: some rows above are missed; they stand in signoff/pending. A demo is not a sign-off."

@@ -443,6 +443,18 @@ waveform::main model {
     set attenStep [expr {($attenGain(0) - $attenGain(15)) / 15.0}]
     set attenCheck [expr {100.0 * ($attenGain(0) - 8 * $attenStep) / $attenGain(8) - 100.0}]
 
+    # Largest step between adjacent codes of the model's gain table, as a
+    # share of the smaller gain
+    set attenStepMax 0.0
+    for {set code 0} {$code < 15} {incr code} {
+        set upper [expr {$attenGain(0) - $code * $attenStep}]
+        set lower [expr {$attenGain(0) - ($code + 1) * $attenStep}]
+        if {$lower <= 0} {
+            waveform::fail "the attenuator's gain table reaches zero at code [expr {$code + 1}]"
+        }
+        set attenStepMax [expr {max($attenStepMax, abs($upper / $lower - 1.0))}]
+    }
+
     # Node levels late in the first sampling phase after enable, which
     # starts at the third rising edge
     set path [file join $startDir start.txt]
@@ -545,6 +557,7 @@ waveform::main model {
         buffer1_fit_mv %.3f [expr {1000.0 * max($spread(held), $spread(final))}] \
         atten_gain_8 %.5f $attenGain(8) \
         atten_line_pct %.4f $attenCheck \
+        atten_step_max_pct %.3f [expr {100.0 * $attenStepMax}] \
         follower_gain %.5f $followerGainMean \
         replica_level_v %.5f $replicaLevel \
         model_s_per_cycle %.3g [expr {$modelSeconds / $cycles}]]

@@ -21,22 +21,6 @@ proc bench_folder {run bench name} {
     return $folder
 }
 
-# The sign-off command writes the extracted core into a run's cells.spice
-# under a header line, so that line tells extracted from schematic.
-proc netlist_of {folder} {
-    set path [file join $folder cells.spice]
-    if {![file exists $path]} {
-        waveform::fail "no cells.spice in '$folder'"
-    }
-    set channel [open $path r]
-    set head [read $channel 4000]
-    close $channel
-    if {[string match "*extracted by Magic*" $head]} {
-        return "extracted core"
-    }
-    return "schematic"
-}
-
 proc figures_of {path} {
     if {![file exists $path]} {
         waveform::fail "no file '$path'"
@@ -149,12 +133,12 @@ proc gnuplot {name script} {
 
 proc title {what folder} {
     global runName
-    return "$what\\n$runName, [netlist_of $folder]"
+    return "$what\\n$runName, [waveform::netlist_of $folder]"
 }
 
 proc source_of {png text folder} {
     global sources
-    lappend sources $png $text [netlist_of $folder]
+    lappend sources $png $text [waveform::netlist_of $folder]
 }
 
 proc where {folder} {
@@ -214,7 +198,7 @@ set title "load (out) and replica (rep), calib [string map {_voff_ { voff=}} $ca
 plot '$load' using 1:2 with lines lw 1.2 lc rgb '#1f5fa8' title 'out', \
      '' using 1:3 with lines lw 1.2 dt 2 lc rgb '#c0392b' title 'rep'
 set xlabel "clock cycles"
-set title "v02, tone bench (search running), [netlist_of $tone], cycles [format %.1f [expr {$start * $toneClock - [enable_cycles $tone]}]] to [format %.1f [expr {$end * $toneClock - [enable_cycles $tone]}]] after enable" offset 0,-0.6
+set title "v02, tone bench (search running), [waveform::netlist_of $tone], cycles [format %.1f [expr {$start * $toneClock - [enable_cycles $tone]}]] to [format %.1f [expr {$end * $toneClock - [enable_cycles $tone]}]] after enable" offset 0,-0.6
 plot '$v02Data' using 1:2 with lines lw 1 lc rgb '#2a8a3a' title 'v02'
 unset multiplot
 }]

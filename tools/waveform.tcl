@@ -314,6 +314,22 @@ proc waveform::falling_edges {times phase name lead} {
     return $edges
 }
 
+# The sign-off command writes the extracted core into a run's cells.spice
+# under a header line, so that line tells extracted from schematic.
+proc waveform::netlist_of {folder} {
+    set path [file join $folder cells.spice]
+    if {![file exists $path]} {
+        fail "no cells.spice in '$folder'"
+    }
+    set channel [open $path r]
+    set head [read $channel 4000]
+    close $channel
+    if {[string match "*extracted by Magic*" $head]} {
+        return "extracted core"
+    }
+    return "schematic"
+}
+
 # Whole text of a file
 proc waveform::read_text {path} {
     set channel [open $path r]
@@ -477,6 +493,98 @@ proc waveform::thd_dbc {samples periods {harmonics {2 3 4 5}}} {
         fail "harmonic power is zero, THD is undefined"
     }
     expr {10.0 * log10($distortion / $fundamental)}
+}
+
+# Fits
+
+# Solves the normal equations of y = sum(c_i x_i) by Gaussian elimination.
+# Returns the coefficients and the rms residual.
+proc waveform::least_squares {rows targets} {
+    set width [llength [lindex $rows 0]]
+    set count [llength $rows]
+    if {$count < $width + 2} {
+        fail "$count transfers are too few to fit $width terms"
+    }
+
+    # Build the normal equations
+    for {set i 0} {$i < $width} {incr i} {
+        for {set j 0} {$j <= $width} {incr j} {
+            set m($i,$j) 0.0
+        }
+    }
+    foreach row $rows target $targets {
+        for {set i 0} {$i < $width} {incr i} {
+            set xi [lindex $row $i]
+            for {set j 0} {$j < $width} {incr j} {
+                set m($i,$j) [expr {$m($i,$j) + $xi * [lindex $row $j]}]
+            }
+            set m($i,$width) [expr {$m($i,$width) + $xi * $target}]
+        }
+    }
+
+    # Eliminate with partial pivoting
+    set scale 0.0
+    for {set i 0} {$i < $width} {incr i} {
+        set scale [expr {max($scale, abs($m($i,$i)))}]
+    }
+    for {set k 0} {$k < $width} {incr k} {
+        set pivot $k
+        for {set i [expr {$k + 1}]} {$i < $width} {incr i} {
+            if {abs($m($i,$k)) > abs($m($pivot,$k))} {
+                set pivot $i
+            }
+        }
+        if {abs($m($pivot,$k)) <= 1e-9 * $scale} {
+            fail "the levels do not separate the terms of the fit (singular at term [expr {$k + 1}])"
+        }
+        if {$pivot != $k} {
+            for {set j 0} {$j <= $width} {incr j} {
+                set swap $m($k,$j)
+                set m($k,$j) $m($pivot,$j)
+                set m($pivot,$j) $swap
+            }
+        }
+        for {set i [expr {$k + 1}]} {$i < $width} {incr i} {
+            set factor [expr {$m($i,$k) / $m($k,$k)}]
+            for {set j $k} {$j <= $width} {incr j} {
+                set m($i,$j) [expr {$m($i,$j) - $factor * $m($k,$j)}]
+            }
+        }
+    }
+    set solution [lrepeat $width 0.0]
+    for {set i [expr {$width - 1}]} {$i >= 0} {incr i -1} {
+        set sum $m($i,$width)
+        for {set j [expr {$i + 1}]} {$j < $width} {incr j} {
+            set sum [expr {$sum - $m($i,$j) * [lindex $solution $j]}]
+        }
+        lset solution $i [expr {$sum / $m($i,$i)}]
+    }
+
+    # Residual of the fit
+    set squares 0.0
+    foreach row $rows target $targets {
+        set estimate 0.0
+        foreach x $row c $solution {
+            set estimate [expr {$estimate + $x * $c}]
+        }
+        set squares [expr {$squares + ($target - $estimate) ** 2}]
+    }
+    return [list $solution [expr {sqrt($squares / $count)}]]
+}
+
+# Complex eigenvalue pair of a real 2x2 map {{m11 m12} {m21 m22}}, as
+# {radius angle}: the growth a step and the turn a step in radians
+proc waveform::rotation {matrix} {
+    lassign $matrix first second
+    lassign $first m11 m12
+    lassign $second m21 m22
+    set trace [expr {$m11 + $m22}]
+    set determinant [expr {$m11 * $m22 - $m12 * $m21}]
+    set discriminant [expr {$trace * $trace - 4.0 * $determinant}]
+    if {$discriminant >= 0 || $determinant <= 0} {
+        fail "the fitted loop does not oscillate (real eigenvalues)"
+    }
+    list [expr {sqrt($determinant)}] [expr {atan2(sqrt(-$discriminant), $trace)}]
 }
 
 # Output
