@@ -37,10 +37,10 @@ proc write_text {name text} {
     puts "wrote $name ([string length $text] bytes)"
 }
 
-proc continuous_tone {fclk ratio cycles {sign 1}} {
+proc continuous_tone {fclk ratio cycles {sign 1} {second_dbc -40} {third_dbc -30}} {
     set rows {}
     foreach time [jittered_grid 0.0 [expr {$cycles / $fclk}] [expr {1.0 / (16 * $fclk)}]] {
-        lappend rows [list $time [tone $time $fclk $ratio 0.4 $sign]]
+        lappend rows [list $time [tone $time $fclk $ratio 0.4 $sign $second_dbc $third_dbc]]
     }
     return $rows
 }
@@ -326,3 +326,7 @@ write_text params_unparsed.txt [regsub -line {^(b +)0\.} $parameters {\1O.}]
 write_text params_trailing.txt [regsub -line {^(a +[0-9.]+)$} $parameters {\1 0.5}]
 write_text params_twice.txt "$parameters\na                      0.5\n"
 write_text params_short.txt [join [lrange [split $parameters \n] 0 120] \n]
+# Tones with harmonic 2 and harmonic 3 at -40 and -33 dBc, and the two swapped.
+# They come last so that the records above keep their time steps.
+write_record tone_h2_40_h3_33.txt [continuous_tone $fclk 16.4 176 1 -40 -33]
+write_record tone_h2_33_h3_40.txt [continuous_tone $fclk 16.4 176 1 -33 -40]

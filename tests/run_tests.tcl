@@ -217,6 +217,15 @@ set measured [waveform::thd_dbc $offBin 8]
 check "distortion: window holds leakage of a pure tone half a bin off" {$measured < -50} {got $measured dBc}
 expect_error "distortion: too few samples" {waveform::thd_dbc [lrange $sequence 0 63] 8} "too few"
 
+# Read single harmonics of the same exact samples
+lassign [waveform::harmonics_dbc $sequence 8 {2 3 4 5}] second third fourth fifth
+check "harmonics: each level of exact samples" \
+    {[close_to $second -40 0.01] && [close_to $third -30 0.01] && [close_to $fourth -50 0.01] && [close_to $fifth -45 0.01]} \
+    {got $second $third $fourth $fifth dBc}
+lassign [waveform::harmonics_dbc $inverted 8 {2 3}] second third
+check "harmonics: inverted sequence" {[close_to $second -40 0.01] && [close_to $third -30 0.01]} {got $second $third dBc}
+expect_error "harmonics: too few samples" {waveform::harmonics_dbc [lrange $sequence 0 47] 8 {2 3}} "too few"
+
 # Parse options
 set options [waveform::options {--fclk=25e6 --start 1e-6 -v} {fclk required start 0 stop none verbose flag}]
 check "options: both value forms and a flag" {[dict get $options fclk] eq "25e6" && [dict get $options start] eq "1e-6" && [dict get $options verbose] && ![dict exists $options stop]} {got $options}
@@ -227,7 +236,7 @@ puts "# tone"
 
 set figures16 [expect_figures "tone: ratio 16 with known harmonics" tone \
     [list --file [case tone_16.txt] --fclk $fclk --start $start --cycles 160] \
-    [list ratio 16.0 0.0016 thd_dbc $thd 0.3 amp02_v [tone_half_span $fclk 16.0 $start 0 32 159] 2e-4]]
+    [list ratio 16.0 0.0016 thd_dbc $thd 0.3 h2_dbc -40 0.5 h3_dbc -30 0.5 amp02_v [tone_half_span $fclk 16.0 $start 0 32 159] 2e-4]]
 expect_figures "tone: ratio 16 with --stop" tone \
     [list --file [case tone_16.txt] --fclk $fclk --start $start --stop 7.0e-6] \
     [list ratio 16.0 0.0016 thd_dbc $thd 0.3]
@@ -252,6 +261,21 @@ expect_figures "tone: held steps, vector by number" tone \
 expect_figures "tone: companion vector is a pure tone" tone \
     [list --file [case tone_held.txt] --vector 1 --fclk $fclk --start $start --phase 0.5 --cycles 160] \
     [list ratio 16.4 0.00164 amp02_v 0.6 0.01]
+
+# Read each harmonic, then the same tone with the two swapped
+set thdPair [expr {10 * log10(1e-4 + pow(10, -3.3))}]
+set figuresH3 [expect_figures "tone: harmonic 2 at -40 and 3 at -33 dBc" tone \
+    [list --file [case tone_h2_40_h3_33.txt] --fclk $fclk --start $start --cycles 160] \
+    [list ratio 16.4 0.00164 thd_dbc $thdPair 0.3 h2_dbc -40 0.5 h3_dbc -33 0.5]]
+set figuresH2 [expect_figures "tone: harmonic 2 at -33 and 3 at -40 dBc" tone \
+    [list --file [case tone_h2_33_h3_40.txt] --fclk $fclk --start $start --cycles 160] \
+    [list ratio 16.4 0.00164 thd_dbc $thdPair 0.3 h2_dbc -33 0.5 h3_dbc -40 0.5]]
+if {[llength $figuresH3] && [llength $figuresH2]} {
+    set crossSecond [expr {abs([dict get $figuresH3 h2_dbc] - [dict get $figuresH2 h3_dbc])}]
+    set crossThird [expr {abs([dict get $figuresH3 h3_dbc] - [dict get $figuresH2 h2_dbc])}]
+    check "tone: swapped harmonics give swapped figures" \
+        {$crossSecond < 0.5 && $crossThird < 0.5} {differences $crossSecond and $crossThird dB}
+}
 
 set tail [list --fclk $fclk --start $start --cycles 160]
 expect_failure "tone: missing file" tone [list --file [case absent.txt] {*}$tail] "does not exist"

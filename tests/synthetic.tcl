@@ -25,12 +25,12 @@ proc jittered_grid {start stop step} {
     return $times
 }
 
-# Test tone with harmonic 2 at -40 dBc and harmonic 3 at -30 dBc, so its
-# distortion is 10*log10(1e-4 + 1e-3) = -29.586 dBc
-proc tone {time fclk ratio {amplitude 0.4} {sign 1}} {
+# Test tone with harmonic 2 at -40 dBc and harmonic 3 at -30 dBc unless told
+# otherwise, so its distortion is 10*log10(1e-4 + 1e-3) = -29.586 dBc
+proc tone {time fclk ratio {amplitude 0.4} {sign 1} {second_dbc -40} {third_dbc -30}} {
     global pi
     set angle [expr {2.0 * $pi * $time * $fclk / $ratio}]
-    set second [expr {$amplitude * pow(10, -40 / 20.0)}]
-    set third [expr {$amplitude * pow(10, -30 / 20.0)}]
+    set second [expr {$amplitude * pow(10, $second_dbc / 20.0)}]
+    set third [expr {$amplitude * pow(10, $third_dbc / 20.0)}]
     expr {0.9 + $sign * ($amplitude * sin($angle + 0.2) + $second * sin(2 * $angle + 0.3) + $third * sin(3 * $angle + 1.1))}
 }

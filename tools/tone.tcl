@@ -62,11 +62,14 @@ waveform::main tone {
     }
     set tail [lrange $samples end-[expr {$length - 1}] end]
     set thd [waveform::thd_dbc $tail $periods]
+    lassign [waveform::harmonics_dbc $tail $periods {2 3}] second third
     set amplitude [waveform::half_span $tail]
     waveform::note tone $options "distortion over the last $length samples"
 
     waveform::report [list \
         ratio %.5f $ratio \
         thd_dbc %.3f $thd \
+        h2_dbc %.3f $second \
+        h3_dbc %.3f $third \
         amp02_v %.6f $amplitude]
 }

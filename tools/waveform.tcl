@@ -461,33 +461,40 @@ proc waveform::hann {samples} {
     return $windowed
 }
 
+# Power of the tone at bin `center`, summed over the bin and both neighbours
+proc waveform::lobe_power {windowed center} {
+    set power 0.0
+    foreach bin [list [expr {$center - 1}] $center [expr {$center + 1}]] {
+        set power [expr {$power + [bin_power $windowed $bin]}]
+    }
+    return $power
+}
+
+# Windowed sequence and its fundamental's power, for a sequence holding
+# exactly `periods` tone periods and harmonics up to `highest`
+proc waveform::tone_spectrum {samples periods highest} {
+    set count [llength $samples]
+    set top [expr {$highest * $periods + 1}]
+    if {$top >= $count / 2} {
+        fail "$count samples are too few to resolve harmonic $highest of $periods periods"
+    }
+    set windowed [hann $samples]
+    set fundamental [lobe_power $windowed $periods]
+    if {$fundamental <= 0} {
+        fail "no fundamental at bin $periods"
+    }
+    list $windowed $fundamental
+}
+
 # Harmonic distortion of a sequence holding exactly `periods` tone periods.
 # The mean is removed and a periodic Hann window applied. Each tone's power
 # is summed over its bin and both neighbours, which holds the Hann main lobe
 # when the period count is rounded to whole samples.
 proc waveform::thd_dbc {samples periods {harmonics {2 3 4 5}}} {
-    set count [llength $samples]
-    set top [expr {[tcl::mathfunc::max {*}$harmonics] * $periods + 1}]
-    if {$top >= $count / 2} {
-        fail "$count samples are too few to resolve harmonic [tcl::mathfunc::max {*}$harmonics] of $periods periods"
-    }
-
-    set windowed [hann $samples]
-
-    # Sum each tone over three bins
-    set fundamental 0.0
-    foreach bin [list [expr {$periods - 1}] $periods [expr {$periods + 1}]] {
-        set fundamental [expr {$fundamental + [bin_power $windowed $bin]}]
-    }
-    if {$fundamental <= 0} {
-        fail "no fundamental at bin $periods"
-    }
+    lassign [tone_spectrum $samples $periods [tcl::mathfunc::max {*}$harmonics]] windowed fundamental
     set distortion 0.0
     foreach harmonic $harmonics {
-        set center [expr {$harmonic * $periods}]
-        foreach bin [list [expr {$center - 1}] $center [expr {$center + 1}]] {
-            set distortion [expr {$distortion + [bin_power $windowed $bin]}]
-        }
+        set distortion [expr {$distortion + [lobe_power $windowed [expr {$harmonic * $periods}]]}]
     }
     if {$distortion <= 0} {
         fail "harmonic power is zero, THD is undefined"
@@ -585,6 +592,20 @@ proc waveform::rotation {matrix} {
         fail "the fitted loop does not oscillate (real eigenvalues)"
     }
     list [expr {sqrt($determinant)}] [expr {atan2(sqrt(-$discriminant), $trace)}]
+}
+
+# Each harmonic's power against the fundamental, on the same window as thd_dbc
+proc waveform::harmonics_dbc {samples periods harmonics} {
+    lassign [tone_spectrum $samples $periods [tcl::mathfunc::max {*}$harmonics]] windowed fundamental
+    set levels {}
+    foreach harmonic $harmonics {
+        set power [lobe_power $windowed [expr {$harmonic * $periods}]]
+        if {$power <= 0} {
+            fail "harmonic $harmonic has no power, its level is undefined"
+        }
+        lappend levels [expr {10.0 * log10($power / $fundamental)}]
+    }
+    return $levels
 }
 
 # Output
