@@ -1342,3 +1342,63 @@ listed in ``signoff/pending`` as not converged. Over cycles 64 to 200 the
 tone bench reads the ratio at ff_hot within 0.01% of the reference at
 2.5 MHz and 0.12% at 25 MHz (15.753 against 15.772), but THD 0.3 to 0.7 dB
 better than the reference (simulation accuracy notes, "Extracted core").
+
+The loop does not grow at ff_hot
+--------------------------------
+
+The growth bench (``benches/growth.sp``: the coefficient deck's circuit,
+extracted core, both nodes 20 mV off vbias, 112 cycles, reltol 1e-4) reads
+the growth of v02's envelope a tone period from a second-order fit of v02
+sampled once a cycle. With the netlists of commit 13ed887 (``signoff sim
+signoff/hometone.toml growth coeff --corner C --samples 0``) it read
++1.39% at tt, +18.08% at ss_cold and -11.25% at ff_hot, against the row's
+10%. The coefficient bench's fitted linear loop agrees in sign at the two
+corners run at its own levels: +5.83% a period at tt and +27.96% at
+ss_cold; a copy of the coefficient deck at ff_hot from 20 mV fitted
+-12.15%. The row stands in ``signoff/pending``.
+
+Three changes of this design were built on separate branches and measured
+before merging. None is on main yet.
+
+- Core strays (branch ``core_strays``): C3, C4 and the loss drawn as a
+  band about the array's centre with their far-plate spines at the array's
+  edges, each node-side gate pair sharing its plate diffusion (cell
+  ``tgpair``), and the far-side gates on early phases. Extracted (capacitance
+  only, ``signoff extract``, LVS match) c4t carries 33.9 fF against 50.6 and
+  c3t 28.3 fF against 53.8; n1 73.5 and n2 98.8 fF. The coefficient bench
+  (extracted, early phases still tied to p1 and p2) read p4 4.82, 3.78 and
+  5.89% and p3 6.53, 5.80 and 7.21% at tt, ss_cold and ff_hot (7.1, 5.8,
+  8.5 and 9.2, 8.1, 10.3 before), so p4 fell to 0.65 to 0.69 of the drawn
+  core's and the non-MIM part of p3 to 0.50 to 0.55. The effective a/b
+  moved to 1.271, 1.261 and 1.286, outside coeff_ab_ratio at tt and
+  ff_hot, so the array must be retrimmed before this can merge, and its
+  DRC and the phase margins at tt and ss_cold were not run (buffer2 read
+  55.36 degrees at ff_hot). Two other spine placements were drawn and
+  dropped: spines beside their own top line put 44.6 and 40.3 fF on c4t and
+  c3t (the gap needed metal3 jumpers), and spines beside n1 and n2 needed a
+  vss shield that raised n1 to 93 fF.
+- Early phases (branch ``clkgen_early``): clkgen gives p1e and p2e, which
+  fall 0.475 to 1.046 ns before p1 and p2 over the supply and temperature
+  range, with the far-side gates off at least 0.35 ns before the node-side
+  gates start to turn off and a non-overlap gap of at least 0.82 ns
+  (clkgen_tran, schematic). p1 and p2 move by about 1.1 ns, and the
+  comparator strobe's lead on p2 grows from 1.24 to 2.16 ns; calib, offset
+  and tone were not run with the moved phases.
+- A symmetric limit in buffer1 (branch ``buffer1_sym``): the lower clamp
+  replaced by a third pair steered like the upper one. H2 at v02 fell from
+  -33.5 to -45.9 dBc at tt, but THD at ss_cold rose from -30.50 to
+  -27.93 dBc (tone bench, extracted core, 25 MHz, reltol 3e-3, not
+  compared with a reference) and the ratio moved to 16.25 at tt and 16.51
+  at ss_cold. A steering limit sets the output to a weighted mean of the
+  input and the edge, so it expands the transfer before it clips, node 1
+  swings further into the limit (v02 15 to 16% larger) and H3 rises. The
+  same study found the lower pair already starved at its edge in the
+  present cell (tail A 16.8 uA at tt and 7 to 11 uA at ss_cold and 1.62 V
+  instead of 40 uA). Not merged. A soft minimum of node 1 and vhi ahead of
+  pair B, with the present lower clamp, rounded both corners the same way
+  in a DC sweep (even part within 1 mV up to 0.3 V from vcm at tt) and
+  was not taken further.
+
+The tone tool now prints H2 and H3 beside THD. At commit 13ed887's
+netlists the tone bench read H2 -33.51 and H3 -36.57 dBc at tt and H2
+-39.17 and H3 -31.41 dBc at ss_cold (25 MHz, extracted core).
