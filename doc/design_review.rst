@@ -6,7 +6,7 @@ concrete cases through it (headroom, range, stability and start-up at the
 worst corner, the search sequence, run lengths). A second pass over the plan
 and the specification added cases 13 to 17, and a review of the oscillator change
 after the first circuit (stray charge, loss, amplitude and run accuracy)
-added cases 18 to 22. The table gives each failing
+added cases 18 to 22, and a review of the drawn core added cases 31 to 36. The table gives each failing
 case, its severity, what the design does about it, and the run that covers
 it. "Pending" in the last column means that the run exists but its figure is
 not yet met, and the row stands in ``signoff/pending``.
@@ -318,3 +318,60 @@ fix and the run that now covers it.
      - Rows ``vcm_buffer_pm``, ``window_bias_peaking``,
        ``window_bias_peaking_low``, ``path_offset_sigma``,
        ``path_offset_mean`` and ``thd``.
+   * - 31
+     - From a 20 mV start the drawn core's v02 falls by about 11% a tone
+       period at ff_hot (+1.5% at tt, +17% at ss_cold), so the tone there
+       lives on its precharge and no row caught it.
+     - critical
+     - Not fixed yet. A growth bench and row (at least 10% a period) now
+       show it, and the coefficient bench prints the growth of its fitted
+       linear loop beside a, b, p3 and p4.
+     - Row ``growth`` (bench ``growth``), pending; printed
+       ``coeff_loop_growth``. Growth of +1.39, +18.08 and -11.25% at tt,
+       ss_cold and ff_hot (design failures, "The loop does not grow at
+       ff_hot").
+   * - 32
+     - The non-MIM charge on the node-side plates (p4 about 7.1% of C1, about
+       6% of C2 on C3's plate) and on the nodes does not follow the MIM's
+       corner, so the ratio spreads by +1.6%/-1.7%.
+     - critical
+     - Under way: a centre band for C3, C4 and the loss with shared plate
+       diffusions cut p4 to 0.65 to 0.69 and the non-MIM part of p3 to
+       0.50 to 0.55 of the drawn core's; the array is not yet retrimmed
+       and the change is not merged.
+     - Bench ``coeff`` at every corner; row ``tone_ratio`` (pending);
+       pending ``core_strays``.
+   * - 33
+     - No MIM loss meets both ends: the THD ceiling at ss_cold and the
+       growth floor at ff_hot, with buffer1's asymmetric limit adding
+       about -32 dBc of H2.
+     - critical
+     - Not fixed. A steering limit made symmetric cut H2 to -45.9 dBc at
+       tt but raised THD at ss_cold to -27.9 dBc, and was not merged.
+     - Row ``thd`` with the printed ``thd_h2`` and ``thd_h3``; pending
+       ``buffer1_symmetric``.
+   * - 34
+     - The half-size gates alone carry about 3.4% of p4, and a standard
+       PMOS would leave a dead zone at ss_cold and 1.62 V.
+     - critical
+     - lvt gates kept; each node-side pair shares its plate diffusion, and
+       the clock generator has early phases for bottom-plate timing (not
+       yet wired on main).
+     - Bench ``tg`` at every corner; bench ``clkgen_tran`` for the early
+       phases (on the branch that carries them).
+   * - 35
+     - Scaling every stray with the MIM alone misses the crossings, where
+       junctions follow the transistor corner and C4's transfer is short
+       at ff, 100 C and 1.62 V.
+     - major
+     - Not done in this round: C4's transfer gate and node 1's dummy are
+       not resized.
+     - ``make crossings`` (coeff and tone at the three crossings); pending
+       ``crossings``.
+   * - 36
+     - The balance of plate and node strays is two-sided: too little plate
+       charge over-compensates the ratio.
+     - major
+     - The array is to be retrimmed on coefficients measured at every
+       corner once the new core merges.
+     - Row ``tone_ratio``; pending ``core_strays``.
