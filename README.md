@@ -73,6 +73,15 @@ there and the THD row's pass there are not converged against tight
 references, and at one crossing (ss, 1.62 V, -40 C, passives low) the
 oscillation decays. These stand in `signoff/pending` as well.
 
+Rows added since then, from the clean-clone sign-off run of commit ae3ff36
+(extracted core): the loop's growth from a 20 mV start (row `growth`, at
+least 10% a tone period) reads +1.39% at tt, +18.08% at ss_cold and
+-11.13% at ff_hot, missed and listed; the attenuator's largest step
+between adjacent codes (row `atten_step`, at most 4%) reads 2.41, 2.46
+and 2.36%; H2 at v02 reads -33.55, -39.16 and -29.94 dBc. The same run
+read THD at ff_hot at -29.88 dBc, now listed, and its other figures as
+in the table below.
+
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | clock-to-tone ratio f_clk/f_tone at both ends of the clock range, whole circuit on transistors | at least 15.84, at most 16.16 | 15.979 |  | tt fclk=2500000.0 | 15.979 | 16.001 | met on the extracted core |
