@@ -79,8 +79,9 @@ least 10% a tone period) reads +1.39% at tt, +18.08% at ss_cold and
 -11.13% at ff_hot, missed and listed; the attenuator's largest step
 between adjacent codes (row `atten_step`, at most 4%) reads 2.41, 2.46
 and 2.36%; H2 at v02 reads -33.55, -39.16 and -29.94 dBc. The same run
-read THD at ff_hot at -29.88 dBc, now listed, and its other figures as
-in the table below.
+read THD at ff_hot at -29.88 dBc, now listed; its other figures were not
+compared row by row with the table below, which differs in places (the
+calibrated amplitude at ff_hot read 137.1 mV against 140.9).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
