@@ -502,6 +502,20 @@ proc waveform::thd_dbc {samples periods {harmonics {2 3 4 5}}} {
     expr {10.0 * log10($distortion / $fundamental)}
 }
 
+# Each harmonic's power against the fundamental, on the same window as thd_dbc
+proc waveform::harmonics_dbc {samples periods harmonics} {
+    lassign [tone_spectrum $samples $periods [tcl::mathfunc::max {*}$harmonics]] windowed fundamental
+    set levels {}
+    foreach harmonic $harmonics {
+        set power [lobe_power $windowed [expr {$harmonic * $periods}]]
+        if {$power <= 0} {
+            fail "harmonic $harmonic has no power, its level is undefined"
+        }
+        lappend levels [expr {10.0 * log10($power / $fundamental)}]
+    }
+    return $levels
+}
+
 # Fits
 
 # Solves the normal equations of y = sum(c_i x_i) by Gaussian elimination.
@@ -592,20 +606,6 @@ proc waveform::rotation {matrix} {
         fail "the fitted loop does not oscillate (real eigenvalues)"
     }
     list [expr {sqrt($determinant)}] [expr {atan2(sqrt(-$discriminant), $trace)}]
-}
-
-# Each harmonic's power against the fundamental, on the same window as thd_dbc
-proc waveform::harmonics_dbc {samples periods harmonics} {
-    lassign [tone_spectrum $samples $periods [tcl::mathfunc::max {*}$harmonics]] windowed fundamental
-    set levels {}
-    foreach harmonic $harmonics {
-        set power [lobe_power $windowed [expr {$harmonic * $periods}]]
-        if {$power <= 0} {
-            fail "harmonic $harmonic has no power, its level is undefined"
-        }
-        lappend levels [expr {10.0 * log10($power / $fundamental)}]
-    }
-    return $levels
 }
 
 # Output
