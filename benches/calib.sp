@@ -16,7 +16,7 @@ Xvcm vbias vcm_out vcm_out vcm ib_vcm vdd 0 vcm_buffer
 Xwin vbias vref vcm ib_win vhi vlo vdd 0 window_bias
 
 * clocks and search
-Xclk clk en arst cmpen p1 p1b p2 p2b rst rstb cmpclk atop atopb abot abotb vdd 0 clkgen
+Xclk clk en arst cmpen p1 p1b p2 p2b rst rstb cmpclk atop atopb abot abotb vdd 0 p1e p1eb p2e p2eb clkgen
 Xctrl clk en cmp code0 code1 code2 code3 done arst cmpen vdd 0 ctrl vhigh={vdd}
 
 * oscillator, attenuator and output follower

@@ -19,7 +19,7 @@ rarst arst_src arst 200
 vcmpen cmpen_src 0 pwl(0 0 340.6n 0 340.8n {vdd} 420.6n {vdd} 420.8n 0)
 rcmpen cmpen_src cmpen 200
 
-xdut clk en arst cmpen p1 p1b p2 p2b rst rstb cmpclk atop atopb abot abotb vdd vss clkgen
+xdut clk en arst cmpen p1 p1b p2 p2b rst rstb cmpclk atop atopb abot abotb vdd vss p1e p1eb p2e p2eb clkgen
 
 * Loads: 16 transmission gates per phase line, comparator clock, attenuator switches
 cp1 p1 0 60f

@@ -17,7 +17,7 @@ Xvcm vbias vcm_out vcm_out vcm ib_vcm vdd 0 vcm_buffer
 Xwin vbias vref vcm ib_win vhi vlo vdd 0 window_bias
 
 * phases from the clock generator, the core's reset held off
-Xclk clk en 0 0 p1 p1b p2 p2b rst rstb cmpclk atop atopb abot abotb vdd 0 clkgen
+Xclk clk en 0 0 p1 p1b p2 p2b rst rstb cmpclk atop atopb abot abotb vdd 0 p1e p1eb p2e p2eb clkgen
 Rrst rst_off 0 200
 Rrstb rstb_on vdd 200
 Xcore p1 p1b p2 p2b rst_off rstb_on vcm vbias vref vhi vlo ib_buf1 ib_buf2 v01 v01 v02 v02 vdd 0 osc_core

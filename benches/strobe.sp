@@ -18,7 +18,7 @@ Xwin vbias vref vcm ib_win vhi vlo vdd 0 window_bias
 * clocks; arst in cycle 3 as the logic drives it, strobe always enabled
 Varst arst_src 0 pwl(0 0 {3*tc+0.6n} 0 {3*tc+0.8n} {vdd} {4*tc+0.6n} {vdd} {4*tc+0.8n} 0)
 Rarst arst_src arst 200
-Xclk clk en arst vdd p1 p1b p2 p2b rst rstb cmpclk atop atopb abot abotb vdd 0 clkgen
+Xclk clk en arst vdd p1 p1b p2 p2b rst rstb cmpclk atop atopb abot abotb vdd 0 p1e p1eb p2e p2eb clkgen
 
 * oscillator, attenuator at code 8 and output follower
 Xcore p1 p1b p2 p2b rst rstb vcm vbias vref vhi vlo ib_buf1 ib_buf2 v01 v01 v02 v02 vdd 0 osc_core

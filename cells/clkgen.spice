@@ -1,6 +1,6 @@
 * hometone two-phase clock generator
 
-.subckt clkgen clk en arst cmpen p1 p1b p2 p2b rst rstb cmpclk atop atopb abot abotb vdd vss
+.subckt clkgen clk en arst cmpen p1 p1b p2 p2b rst rstb cmpclk atop atopb abot abotb vdd vss p1e p1eb p2e p2eb
 
 * Receive the clock
 xck_in   clk  ck_b vdd vss clkgen_inv_small
@@ -18,6 +18,10 @@ xp1_drv  p1_n p1 p1b vdd vss clkgen_driver
 xp2_drv  p2_n p2 p2b vdd vss clkgen_driver
 xp1_dly  p1 p1_late vdd vss clkgen_delay
 xp2_dly  p2 p2_late vdd vss clkgen_delay
+
+* Drive the far-side phases with p1 and p2
+xp1e_drv p1_n p1e p1eb vdd vss clkgen_driver
+xp2e_drv p2_n p2e p2eb vdd vss clkgen_driver
 
 * Strobe the comparator while clk is low
 xcmp_inv cmpen cmpen_b vdd vss clkgen_inv_small

@@ -7,7 +7,7 @@ Xvcm vbias vcm_out vcm_out vcm ib_vcm vdd vss vcm_buffer
 Xwin vbias vref vcm ib_win vhi vlo vdd vss window_bias
 
 * clocks and search
-Xclk clk en arst cmpen p1 p1b p2 p2b rst rstb cmpclk atop atopb abot abotb vdd vss clkgen
+Xclk clk en arst cmpen p1 p1b p2 p2b rst rstb cmpclk atop atopb abot abotb vdd vss p1e p1eb p2e p2eb clkgen
 Xctrl clk en cmp code0 code1 code2 code3 done arst cmpen vdd vss ctrl vhigh={vdd}
 
 * oscillator, each OTA output joined to the net it drives

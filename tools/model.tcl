@@ -262,7 +262,7 @@ waveform::main model {
         lappend outputLines "Vcode$bit code${bit}_src 0 pwl([lindex $bits $bit])" "Rcode$bit code${bit}_src code$bit 200"
     }
     lappend outputLines \
-        "Xclk clk en arst 0 p1 p1b p2 p2b rst rstb cmpclk atop atopb abot abotb vdd 0 clkgen" \
+        "Xclk clk en arst 0 p1 p1b p2 p2b rst rstb cmpclk atop atopb abot abotb vdd 0 p1e p1eb p2e p2eb clkgen" \
         "Vtone tone_src 0 sin(0.95 0.3 {fclk/16})" \
         "Rtone tone_src tone 1k" \
         "Xbuf tone v02 v02 ib_buf2 vdd 0 buffer2" \
