@@ -20,7 +20,7 @@ Xclk clk en arst cmpen p1 p1b p2 p2b rst rstb cmpclk atop atopb abot abotb vdd 0
 Xctrl clk en cmp code0 code1 code2 code3 done arst cmpen vdd 0 ctrl vhigh={vdd}
 
 * oscillator, attenuator and output follower
-Xcore p1 p1b p2 p2b rst rstb vcm vbias vref vhi vlo ib_buf1 ib_buf2 v01 v01 v02 v02 vdd 0 osc_core
+Xcore p1 p1b p2 p2b rst rstb vcm vbias vref vhi vlo ib_buf1 ib_buf2 v01 v01 v02 v02 vdd 0 p1e p1eb p2e p2eb osc_core
 Xatt v02 vcm vbias top code0 code1 code2 code3 atop atopb abot abotb p1 p1b p2 p2b vdd 0 atten
 Xfol top out ib_fol vdd 0 follower
 

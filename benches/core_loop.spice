@@ -20,7 +20,7 @@ Xwin vbias vref vcm ib_win vhi vlo vdd 0 window_bias
 Xclk clk en 0 0 p1 p1b p2 p2b rst rstb cmpclk atop atopb abot abotb vdd 0 p1e p1eb p2e p2eb clkgen
 Rrst rst_off 0 200
 Rrstb rstb_on vdd 200
-Xcore p1 p1b p2 p2b rst_off rstb_on vcm vbias vref vhi vlo ib_buf1 ib_buf2 v01 v01 v02 v02 vdd 0 osc_core
+Xcore p1 p1b p2 p2b rst_off rstb_on vcm vbias vref vhi vlo ib_buf1 ib_buf2 v01 v01 v02 v02 vdd 0 p1e p1eb p2e p2eb osc_core
 
 * the attenuator at code 8 and the follower on v02
 Xatt v02 vcm vbias top 0 0 0 vdd atop atopb abot abotb p1 p1b p2 p2b vdd 0 atten

@@ -28,7 +28,7 @@ Vrst rst 0 0
 Vrstb rstb 0 {vdd}
 
 * core, both loops broken at the OTA outputs
-Xcore p1 p1b p2 p2b rst rstb vcm vbias vref vhi vlo ib_buf1 ib_buf2 o1 v01 o2 v02 vdd 0 osc_core
+Xcore p1 p1b p2 p2b rst rstb vcm vbias vref vhi vlo ib_buf1 ib_buf2 o1 v01 o2 v02 vdd 0 p1 p1b p2 p2b osc_core
 Vz1 v01 o1 dc 0 ac 0
 Iz1 0 o1 dc 0 ac 0
 Vz2 v02 o2 dc 0 ac 0

@@ -37,7 +37,7 @@ Xwin vbias vref vcm ib_win vhi vlo vdd 0 window_bias
 Varst arst_src 0 pwl(0 0 {3/fclk+0.6e-9} 0 {3/fclk+0.8e-9} {vdd} {4/fclk+0.6e-9} {vdd} {4/fclk+0.8e-9} 0)
 Rarst arst_src arst 200
 Xclk clk en arst 0 p1 p1b p2 p2b rst rstb cmpclk atop atopb abot abotb vdd 0 p1e p1eb p2e p2eb clkgen
-Xcore p1 p1b p2 p2b rst rstb vcm vbias vref vhi vlo ib_buf1 ib_buf2 v01 v01 v02 v02 vdd 0 osc_core_sch
+Xcore p1 p1b p2 p2b rst rstb vcm vbias vref vhi vlo ib_buf1 ib_buf2 v01 v01 v02 v02 vdd 0 p1e p1eb p2e p2eb osc_core_sch
 
 * the attenuator at code 8 and the follower on v02
 Xatt v02 vcm vbias top 0 0 0 vdd atop atopb abot abotb p1 p1b p2 p2b vdd 0 atten

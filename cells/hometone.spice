@@ -11,7 +11,7 @@ Xclk clk en arst cmpen p1 p1b p2 p2b rst rstb cmpclk atop atopb abot abotb vdd v
 Xctrl clk en cmp code0 code1 code2 code3 done arst cmpen vdd vss ctrl vhigh={vdd}
 
 * oscillator, each OTA output joined to the net it drives
-Xcore p1 p1b p2 p2b rst rstb vcm vbias vref vhi vlo ib_buf1 ib_buf2 v01 v01 v02 v02 vdd vss osc_core
+Xcore p1 p1b p2 p2b rst rstb vcm vbias vref vhi vlo ib_buf1 ib_buf2 v01 v01 v02 v02 vdd vss p1e p1eb p2e p2eb osc_core
 
 * attenuator and output follower
 Xatt v02 vcm vbias top code0 code1 code2 code3 atop atopb abot abotb p1 p1b p2 p2b vdd vss atten

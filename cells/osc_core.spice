@@ -2,29 +2,32 @@
 * p1 samples, p2 transfers. While rst is high both phases are off, node 1 and
 * the far plates sit at vcm and node 2 at the precharge tap.
 .subckt osc_core p1 p1b p2 p2b rst rstb vcm vbias vref vhi vlo ib1 ib2 o1 v01 o2 v02 vdd vss
++ p1e p1eb p2e p2eb
 
 * capacitor array, with the loss capacitor on C3's node-side plate
 Xarray n1 n2 c3t c3b c4t c4b vss osc_array
 
 * Node-side gates are the half-size tgs, whose junction and channel charge
 * enter the coefficients. Far-side gates see only buffer outputs and vcm, so
-* each is two tg in parallel for settling.
+* each is two tg in parallel for settling. They open on the early phases
+* (p1e, p2e), ahead of the node-side gates, so that a node-side gate's
+* channel charge finds no path through its capacitor.
 
 * C4: v02 against vcm, then onto node 1 against v01
 XS1 v02 c4t p1 p1b vdd vss tgs
-XS2a vcm c4b p1 p1b vdd vss tg
-XS2b vcm c4b p1 p1b vdd vss tg
+XS2a vcm c4b p1e p1eb vdd vss tg
+XS2b vcm c4b p1e p1eb vdd vss tg
 XS3 c4t n1 p2 p2b vdd vss tgs
-XS4a c4b v01 p2 p2b vdd vss tg
-XS4b c4b v01 p2 p2b vdd vss tg
+XS4a c4b v01 p2e p2eb vdd vss tg
+XS4b c4b v01 p2e p2eb vdd vss tg
 
 * C3 and the loss: vcm against v01, then onto node 2 against v02
 XS5 vcm c3t p1 p1b vdd vss tgs
-XS6a v01 c3b p1 p1b vdd vss tg
-XS6b v01 c3b p1 p1b vdd vss tg
+XS6a v01 c3b p1e p1eb vdd vss tg
+XS6b v01 c3b p1e p1eb vdd vss tg
 XS7 c3t n2 p2 p2b vdd vss tgs
-XS8a c3b v02 p2 p2b vdd vss tg
-XS8b c3b v02 p2 p2b vdd vss tg
+XS8a c3b v02 p2e p2eb vdd vss tg
+XS8b c3b v02 p2e p2eb vdd vss tg
 
 * dummies on the nodes for the channel charge of XS3 and XS7
 XD3 n1 p2b p2 vdd vss tgd

@@ -25,20 +25,20 @@ set gates {
     D3 tgd n1 n1 p2b p2
     S3 tgs c4t n1 p2 p2b
     S1 tgs v02 c4t p1 p1b
-    S2a tg vcm c4b p1 p1b
-    S2b tg vcm c4b p1 p1b
-    S4a tg c4b v01 p2 p2b
-    S4b tg c4b v01 p2 p2b
+    S2a tg vcm c4b p1e p1eb
+    S2b tg vcm c4b p1e p1eb
+    S4a tg c4b v01 p2e p2eb
+    S4b tg c4b v01 p2e p2eb
     R6 tg vcm c4b rst rstb
     S5 tgs vcm c3t p1 p1b
     S7 tgs c3t n2 p2 p2b
     D7 tgd n2 n2 p2b p2
     R2 tg pre n2 rst rstb
     R4 tg vcm c3b rst rstb
-    S6a tg v01 c3b p1 p1b
-    S6b tg v01 c3b p1 p1b
-    S8a tg c3b v02 p2 p2b
-    S8b tg c3b v02 p2 p2b
+    S6a tg v01 c3b p1e p1eb
+    S6b tg v01 c3b p1e p1eb
+    S8a tg c3b v02 p2e p2eb
+    S8b tg c3b v02 p2e p2eb
     R7 tg vref tapt rst rstb
 }
 
@@ -164,7 +164,7 @@ set models {
     plvt sky130_fd_pr__pfet_01v8_lvt
     pfet sky130_fd_pr__pfet_01v8
 }
-set ports {p1 p1b p2 p2b rst rstb vcm vbias vref vhi vlo ib1 ib2 o1 v01 o2 v02 vdd vss}
+set ports {p1 p1b p2 p2b rst rstb vcm vbias vref vhi vlo ib1 ib2 o1 v01 o2 v02 vdd vss p1e p1eb p2e p2eb}
 
 # Paint helpers, all in um on the 5 nm grid
 
