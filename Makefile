@@ -23,7 +23,7 @@ cells:
 # drawn oscillator core: GDS and .mag in build/layout, Magic's log beside them
 layout: build/layout/osc_core.gds
 
-build/layout/osc_core.gds: layout/osc_core.tcl cells/osc_core.spice
+build/layout/osc_core.gds: layout/osc_core.tcl cells/osc_core.spice cells/osc_counts.tcl
 	rm -rf build/layout
 	mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/osc_core.tcl \

@@ -1,10 +1,12 @@
 # Oscillator core layout
 
-# capacitor array, unit cap_mim_m3_1 in um
-set unit_side 2.5
-set counts {C1 55 C2 56 C3 23 C4 27 CL 2}
-set trims {C1 0.25 C2 0.5}
-set plates {C1 {n1 vss} C2 {n2 vss} C3 {c3t c3b} C4 {c4t c4b} CL {c3t vss}}
+# capacitor array, counts shared with the array netlist
+source [file join [file dirname [file normalize [info script]]] .. cells osc_counts.tcl]
+set drawn_trims {}
+foreach {name fraction} $trims {
+    if {$fraction > 0} { lappend drawn_trims $name $fraction }
+}
+set trims $drawn_trims
 set ring_depth 1.2
 set array_cols 15
 set deal_order {C3 CL C4 C1 C2}
@@ -295,6 +297,12 @@ proc place_cell {info x y {flip 0}} {
     return [list $dx $dy]
 }
 
+# Capacitance of one drawn MIM in fF
+proc mim_ff {w l} {
+    set defaults [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
+    return [expr {[dict get $defaults carea] * $w * $l + [dict get $defaults cperi] * 2 * ($w + $l)}]
+}
+
 # MIM unit: plate, cap, contact and top metal
 set mim_drawn_ff 0.0
 proc mim_unit {x y w l {contact 0}} {
@@ -311,9 +319,7 @@ proc mim_unit {x y w l {contact 0}} {
         draw_rect mimcc [expr {$x + 0.2}] [expr {$y + 0.2}] [expr {$x + $w - 0.2}] [expr {$y + $l - 0.2}]
         draw_rect m4 [expr {$x + 0.195}] [expr {$y + 0.195}] [expr {$x + $w - 0.195}] [expr {$y + $l - 0.195}]
     }
-    set defaults [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
-    set mim_drawn_ff [expr {$mim_drawn_ff + [dict get $defaults carea] * $w * $l \
-        + [dict get $defaults cperi] * 2 * ($w + $l)}]
+    set mim_drawn_ff [expr {$mim_drawn_ff + [mim_ff $w $l]}]
 }
 
 # Common-centroid placement of the units: point-symmetric pairs dealt in turn,
@@ -373,11 +379,14 @@ proc assign_sites {rows cols counts trims order} {
     if {$spare % 2} { fail "an odd number of spare sites is left" }
 
     # Spare pairs take the outermost sites
+    global spare_pairs
+    set spare_pairs {}
     for {set k 0} {$k < $spare / 2} {incr k} {
         set pair [lindex $pairs end]
         set pairs [lrange $pairs 0 end-1]
         dict set sites [lindex $pair 1] dummy
         dict set sites [lindex $pair 2] dummy
+        lappend spare_pairs [lrange $pair 1 2]
     }
 
     # Deal the remaining pairs in bands from the centre column outwards, so
@@ -695,11 +704,40 @@ proc slot_x {g net} {
     return [expr {[lindex $gap_x $g] + $track_offset + [lsearch [dict get $gap_nets $g] $net] * $slot_pitch}]
 }
 
+# Leave spare pairs undrawn, outermost first, while the array with its ring
+# would exceed the MIM limit
+set planned_ff 0.0
+for {set i 0} {$i < $rows_inner + 2} {incr i} {
+    for {set j 0} {$j < $cols + 2} {incr j} {
+        set inner [expr {$i > 0 && $i <= $rows_inner && $j > 0 && $j <= $cols}]
+        set what [expr {$inner ? [dict get $sites [list [expr {$i - 1}] [expr {$j - 1}]]] : "dummy"}]
+        set w [lindex $column_w $j]
+        set l [lindex $row_h $i]
+        if {[lindex $what 1] eq "trim"} {
+            set w [on_grid [expr {$unit_side * sqrt([dict get $trims [lindex $what 0]])}]]
+            set l $w
+        }
+        set planned_ff [expr {$planned_ff + [mim_ff $w $l]}]
+    }
+}
+set empty_sites {}
+foreach pair $spare_pairs {
+    if {$planned_ff <= $mim_limit_ff} { break }
+    foreach site $pair {
+        lappend empty_sites [list [expr {[lindex $site 0] + 1}] [expr {[lindex $site 1] + 1}]]
+        set planned_ff [expr {$planned_ff - [mim_ff $unit_side $unit_side]}]
+    }
+}
+if {[llength $empty_sites]} {
+    puts "osc_core: [llength $empty_sites] spare sites left empty to keep within the MIM limit"
+}
+
 # Units with their top and bottom connections
 set column_low [dict create]
 set row_span [dict create]
 for {set i 0} {$i < $rows_inner + 2} {incr i} {
     for {set j 0} {$j < $cols + 2} {incr j} {
+        if {[list $i $j] in $empty_sites} { continue }
         set inner [expr {$i > 0 && $i <= $rows_inner && $j > 0 && $j <= $cols}]
         set what [expr {$inner ? [dict get $sites [list [expr {$i - 1}] [expr {$j - 1}]]] : "dummy"}]
         set name [lindex $what 0]
@@ -1222,14 +1260,19 @@ foreach link [lsort -decreasing -command {apply {{a b} {
 
 dict for {name channel} $channels {
     set spans [dict create]
+    set pads [dict create]
     foreach p [dict get $channel pins] {
         lassign $p net kind px py
         draw_pin $name $net $kind $px $py
         dict lappend spans $net $px
+        if {$kind eq "m1"} { dict lappend pads $net $px }
     }
-    # Join the landing pads of close pins on one net, such as both ends of
-    # a dummy gate, whose separate pads would sit under metal1 spacing.
-    dict for {net xs} $spans {
+
+    # Join the metal1 landing pads of close pins on one net, such as both
+    # ends of a dummy gate, whose separate pads would sit under metal1
+    # spacing. Pins from the array land without metal1 and are left out,
+    # because a joining bar to one of them could cross another net's strap.
+    dict for {net xs} $pads {
         set xs [lsort -real $xs]
         foreach a [lrange $xs 0 end-1] b [lrange $xs 1 end] {
             if {$b - $a < 0.6} {
