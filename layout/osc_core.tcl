@@ -9,7 +9,8 @@ foreach {name fraction} $trims {
 set trims $drawn_trims
 set ring_depth 1.2
 set array_cols 15
-set deal_order {C3 CL C4 C1 C2}
+set deal_order {C4 C3 CL C1 C2}
+set band {C3 C4 CL}
 set mim_limit_ff 3000.0
 set plate_contact 0.5
 
@@ -25,22 +26,22 @@ set gate_sizes {
 set gates {
     R1 tg vcm n1 rst rstb
     D3 tgd n1 n1 p2b p2
-    S3 tgs c4t n1 p2 p2b
-    S1 tgs v02 c4t p1 p1b
     S2a tg vcm c4b p1e p1eb
     S2b tg vcm c4b p1e p1eb
     S4a tg c4b v01 p2e p2eb
     S4b tg c4b v01 p2e p2eb
-    R6 tg vcm c4b rst rstb
+    S3 tgs c4t n1 p2 p2b
+    S1 tgs v02 c4t p1 p1b
     S5 tgs vcm c3t p1 p1b
     S7 tgs c3t n2 p2 p2b
-    D7 tgd n2 n2 p2b p2
-    R2 tg pre n2 rst rstb
-    R4 tg vcm c3b rst rstb
     S6a tg v01 c3b p1e p1eb
     S6b tg v01 c3b p1e p1eb
     S8a tg c3b v02 p2e p2eb
     S8b tg c3b v02 p2e p2eb
+    D7 tgd n2 n2 p2b p2
+    R2 tg pre n2 rst rstb
+    R6 tg vcm c4b rst rstb
+    R4 tg vcm c3b rst rstb
     R7 tg vref tapt rst rstb
 }
 
@@ -322,9 +323,13 @@ proc mim_unit {x y w l {contact 0}} {
     set mim_drawn_ff [expr {$mim_drawn_ff + [mim_ff $w $l]}]
 }
 
-# Common-centroid placement of the units: point-symmetric pairs dealt in turn,
-# odd units and trims next to the centre
-proc assign_sites {rows cols counts trims order} {
+# Common-centroid placement of the units in point-symmetric pairs. The band
+# names (C3, C4 and the loss) take the middle and the columns about it, with
+# their odd units next to the centre. The odd units and trims of the others
+# pair up between the first two outer names, so that node 1 and node 2 keep
+# out of the band.
+proc assign_sites {rows cols counts trims order band} {
+    global spare_pairs
     set centre [list [expr {($rows - 1) / 2.0}] [expr {($cols - 1) / 2.0}]]
     set pairs {}
     set middle {}
@@ -342,44 +347,52 @@ proc assign_sites {rows cols counts trims order} {
     }
     set pairs [lsort -real -index 0 $pairs]
 
-    set singles {}
+    # Sort the odd units and trims
+    set inner_singles {}
+    set outer_singles {}
     set units 0
     foreach {name count} $counts {
-        if {$count % 2} { lappend singles $name }
+        if {$count % 2} {
+            if {$name in $band} { lappend inner_singles $name } else { lappend outer_singles $name }
+        }
         incr units $count
     }
     foreach {name fraction} $trims {
-        lappend singles "$name trim"
+        if {$name in $band} { lappend inner_singles "$name trim" } else { lappend outer_singles "$name trim" }
         incr units
     }
     set spare [expr {$rows * $cols - $units}]
-    if {$spare < 0} { fail "the array has fewer sites than units" }
+    if {$spare < 0} { return "" }
 
+    # Place the band's singles at the centre
     set sites [dict create]
     if {$middle ne ""} {
-        if {[llength $singles] % 2} {
-            dict set sites $middle [lindex $singles 0]
-            set singles [lrange $singles 1 end]
+        if {[llength $inner_singles] % 2} {
+            dict set sites $middle [lindex $inner_singles 0]
+            set inner_singles [lrange $inner_singles 1 end]
         } else {
             dict set sites $middle dummy
             incr spare -1
         }
     }
-    while {[llength $singles]} {
+    while {[llength $inner_singles]} {
         set pairs [lassign $pairs pair]
-        dict set sites [lindex $pair 1] [lindex $singles 0]
-        if {[llength $singles] > 1} {
-            dict set sites [lindex $pair 2] [lindex $singles 1]
+        dict set sites [lindex $pair 1] [lindex $inner_singles 0]
+        if {[llength $inner_singles] > 1} {
+            dict set sites [lindex $pair 2] [lindex $inner_singles 1]
         } else {
             dict set sites [lindex $pair 2] dummy
             incr spare -1
         }
-        set singles [lrange $singles 2 end]
+        set inner_singles [lrange $inner_singles 2 end]
     }
-    if {$spare % 2} { fail "an odd number of spare sites is left" }
+    if {[llength $outer_singles] % 2} {
+        lappend outer_singles dummy
+        incr spare -1
+    }
+    if {$spare < 0 || $spare % 2} { return "" }
 
     # Spare pairs take the outermost sites
-    global spare_pairs
     set spare_pairs {}
     for {set k 0} {$k < $spare / 2} {incr k} {
         set pair [lindex $pairs end]
@@ -397,12 +410,16 @@ proc assign_sites {rows cols counts trims order} {
         expr {$ka < $kb ? -1 : ($ka > $kb ? 1 : 0)}
     }} [lindex $centre 1]] $pairs]
     set queue {}
+    set outer 0
     foreach name $order {
-        for {set k 0} {$k < [dict get $counts $name] / 2} {incr k} { lappend queue $name }
+        for {set k 0} {$k < [dict get $counts $name] / 2} {incr k} { lappend queue [list $name $name] }
+        if {$name ni $band && [incr outer] == 1} {
+            foreach {first second} $outer_singles { lappend queue [list $first $second] }
+        }
     }
-    foreach pair $pairs name $queue {
-        dict set sites [lindex $pair 1] $name
-        dict set sites [lindex $pair 2] $name
+    foreach pair $pairs names $queue {
+        dict set sites [lindex $pair 1] [lindex $names 0]
+        dict set sites [lindex $pair 2] [lindex $names 1]
     }
     return $sites
 }
@@ -461,7 +478,14 @@ set cols $array_cols
 set rows_inner [expr {int(ceil(double($units) / $cols))}]
 set order $deal_order
 foreach {name count} $counts { if {$name ni $order} { lappend order $name } }
-set sites [assign_sites $rows_inner $cols $counts $trims $order]
+
+# Add a row where the singles do not pair up on the sites left
+set sites [assign_sites $rows_inner $cols $counts $trims $order $band]
+if {$sites eq ""} {
+    incr rows_inner
+    set sites [assign_sites $rows_inner $cols $counts $trims $order $band]
+}
+if {$sites eq ""} { fail "no placement of the units on $rows_inner x $cols sites" }
 puts "osc_core: array of $rows_inner x $cols units inside a ring of dummies"
 
 # Top-plate lines run in the gaps between columns, gap g between columns g
@@ -619,16 +643,12 @@ dict for {g nets} $gap_nets {
     foreach net $top_slots { if {$net in $nets} { lappend ordered $net } }
     dict set gap_nets $g $ordered
 }
+# Far-plate spines run at the array's edges, c3b on the left and c4b on the
+# right, to keep them and their shields out of the band
 set spine_gap [dict create]
-dict for {net columns} $plate_columns {
-    set mean [expr {[tcl::mathop::+ {*}$columns] / double([llength $columns])}]
-    set best ""
-    dict for {g nets} $gap_nets {
-        set score [expr {abs($g + 0.5 - $mean) * 100 + [llength $nets]}]
-        if {$best eq "" || $score < $best_score} { set best $g; set best_score $score }
-    }
-    dict set spine_gap $net $best
-    dict lappend gap_nets $best $net
+foreach net [lsort [dict keys $plate_columns]] g [list 0 $cols] {
+    dict set spine_gap $net $g
+    dict lappend gap_nets $g $net
 }
 
 # Put a vss line between unlike nets that share a gap, where one of them is
