@@ -22,7 +22,10 @@ set gate_sizes {
 }
 
 # gates in drawing order: name, size, a, b, on, onb. A dummy has both
-# terminals on its node.
+# terminals on its node. The gates of each pair below share the pfet
+# diffusion on their plate, so the first ends on the plate (b) and the
+# second starts on it (a).
+set plate_pairs {S3 S1 S5 S7}
 set gates {
     R1 tg vcm n1 rst rstb
     D3 tgd n1 n1 p2b p2
@@ -30,8 +33,8 @@ set gates {
     S2b tg vcm c4b p1e p1eb
     S4a tg c4b v01 p2e p2eb
     S4b tg c4b v01 p2e p2eb
-    S3 tgs c4t n1 p2 p2b
-    S1 tgs v02 c4t p1 p1b
+    S3 tgs n1 c4t p2 p2b
+    S1 tgs c4t v02 p1 p1b
     S5 tgs vcm c3t p1 p1b
     S7 tgs c3t n2 p2 p2b
     S6a tg v01 c3b p1e p1eb
@@ -895,6 +898,20 @@ proc cap_item {w l nets} {
     return [dict create kind cap type c well c info $info nets $nets body ""]
 }
 
+# Two like devices drawn on one diffusion, the first's right terminal
+# shared with the second's left
+proc pair_item {first second} {
+    if {[dict get $first info] ne [dict get $second info]} { fail "a diffusion pair needs two like devices" }
+    lassign [dict get $first nets] a on shared body
+    lassign [dict get $second nets] other onb b
+    if {$other ne $shared} { fail "the devices of a pair do not meet on one net" }
+    set item $first
+    dict set item kind pair
+    dict set item nets [list $a $on $shared $body]
+    dict set item second [list $shared $onb $b $body]
+    return $item
+}
+
 proc tap_item {type net} {
     return [dict create kind tap type $type well [expr {$type eq "ntap" ? "p" : "n"}] nets [list $net] body $net]
 }
@@ -977,6 +994,13 @@ foreach {name size a b on onb} $gates {
     for {set k 0} {$k < $fingers} {incr k} {
         lappend p_items [mos_item $model $w $l [list $a $onb $b vdd]]
     }
+    set index [lsearch $plate_pairs $name]
+    if {$index >= 0 && $index % 2 == 1 && $flip && [llength $p_items] == 1} {
+        set p_items [list [pair_item [lindex $tg_items end] [lindex $p_items 0]]]
+        set tg_items [lrange $tg_items 0 end-1]
+    } elseif {$index >= 0 && ($index % 2 == 0) == $flip} {
+        fail "gate $name cannot share its plate diffusion with its pair"
+    }
     set tg_items [concat $tg_items [expr {$flip ? [concat $p_items $n_items] : [concat $n_items $p_items]}]]
     set flip [expr {!$flip}]
 }
@@ -1003,7 +1027,7 @@ proc with_taps {items} {
     set since 0
     foreach item $items {
         set kind [dict get $item kind]
-        if {$kind ne "mos"} {
+        if {$kind ni {mos pair}} {
             set group ""
             lappend out $item
             continue
@@ -1035,7 +1059,7 @@ proc item_frame {item} {
     set shapes [dict get $info shapes]
     set frame [dict create width [expr {$ox2 - $ox1}] height [expr {$oy2 - $oy1}] below {} above {}]
     set nets [dict get $item nets]
-    if {$kind eq "mos"} {
+    if {$kind in {mos pair}} {
         set sd {}
         foreach r [dict get $shapes viali] {
             lassign $r x1 y1 x2 y2
@@ -1049,6 +1073,18 @@ proc item_frame {item} {
         dict set frame below [list \
             [list [lindex $nets 0] m1 {*}[lindex $sd 0]] \
             [list [lindex $nets 2] m1 {*}[lindex $sd 1]]]
+
+        # pair: the second device sits one contact pitch to the right
+        if {$kind eq "pair"} {
+            set pitch [expr {[lindex $sd 1 0] - [lindex $sd 0 0]}]
+            lassign [dict get $item second] shared on b body
+            lassign [lindex [dict get $frame above] 0] gate layer gx gy
+            lassign [lindex $sd 1] sx sy
+            dict set frame pitch $pitch
+            dict set frame width [expr {[dict get $frame width] + $pitch}]
+            dict lappend frame above [list $on m1 [expr {$gx + $pitch}] $gy]
+            dict lappend frame below [list $b m1 [expr {$sx + $pitch}] $sy]
+        }
     } elseif {$kind eq "res"} {
         set contacts [lsort -real -index 1 [dict get $shapes viali]]
         lassign [lindex $contacts 0] x1 y1 x2 y2
@@ -1116,7 +1152,7 @@ proc draw_row {items y0 extra_below order_below {flip 0}} {
         if {$flip} { set frame [flipped_frame $frame] }
         set key "[dict get $item well] [dict get $item body]"
         if {$previous ne ""} {
-            set x [expr {$x + ($key eq $previous && [dict get $item kind] in {mos tap} ? $gap_same : $gap_other)}]
+            set x [expr {$x + ($key eq $previous && [dict get $item kind] in {mos pair tap} ? $gap_same : $gap_other)}]
         }
         lappend placed [list $item $frame [on_grid $x]]
         set x [expr {$x + [dict get $frame width]}]
@@ -1149,6 +1185,9 @@ proc draw_row {items y0 extra_below order_below {flip 0}} {
             draw_tap $item $x $base
         } else {
             place_cell [dict get $item info] $x $base $flip
+        }
+        if {[dict get $item kind] eq "pair"} {
+            place_cell [dict get $item info] [expr {$x + [dict get $frame pitch]}] $base $flip
         }
         foreach terminal [dict get $frame below] {
             lassign $terminal net kind tx ty
