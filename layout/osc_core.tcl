@@ -327,9 +327,9 @@ proc mim_unit {x y w l {contact 0}} {
 }
 
 # Common-centroid placement of the units in point-symmetric pairs. The band
-# names (C3, C4 and the loss) take the middle and the columns about it, with
-# their odd units next to the centre. The odd units and trims of the others
-# pair up between the first two outer names, so that node 1 and node 2 keep
+# names (C3, C4 and the loss) take the middle and the columns about it. Odd
+# units and trims pair up after the first name of their group, so that a
+# single unit lands beside units of its own plate and node 1 and node 2 keep
 # out of the band.
 proc assign_sites {rows cols counts trims order band} {
     global spare_pairs
@@ -367,7 +367,7 @@ proc assign_sites {rows cols counts trims order band} {
     set spare [expr {$rows * $cols - $units}]
     if {$spare < 0} { return "" }
 
-    # Place the band's singles at the centre
+    # Centre site to a band single, else a dummy
     set sites [dict create]
     if {$middle ne ""} {
         if {[llength $inner_singles] % 2} {
@@ -378,16 +378,9 @@ proc assign_sites {rows cols counts trims order band} {
             incr spare -1
         }
     }
-    while {[llength $inner_singles]} {
-        set pairs [lassign $pairs pair]
-        dict set sites [lindex $pair 1] [lindex $inner_singles 0]
-        if {[llength $inner_singles] > 1} {
-            dict set sites [lindex $pair 2] [lindex $inner_singles 1]
-        } else {
-            dict set sites [lindex $pair 2] dummy
-            incr spare -1
-        }
-        set inner_singles [lrange $inner_singles 2 end]
+    if {[llength $inner_singles] % 2} {
+        lappend inner_singles dummy
+        incr spare -1
     }
     if {[llength $outer_singles] % 2} {
         lappend outer_singles dummy
@@ -405,17 +398,22 @@ proc assign_sites {rows cols counts trims order band} {
         lappend spare_pairs [lrange $pair 1 2]
     }
 
-    # Deal the remaining pairs in bands from the centre column outwards, so
-    # that each column holds few plates and the plate wiring stays short
+    # Deal the remaining pairs from the centre column outwards and within a
+    # column from the middle row outwards, so that each column holds few
+    # plates and the band's plates form compact blocks
     set pairs [lsort -command [list apply {{centre a b} {
-        set ka [expr {abs([lindex $a 1 1] - $centre) * 1000 + [lindex $a 1 0]}]
-        set kb [expr {abs([lindex $b 1 1] - $centre) * 1000 + [lindex $b 1 0]}]
+        set ka [expr {abs([lindex $a 1 1] - [lindex $centre 1]) * 1000 + abs([lindex $a 1 0] - [lindex $centre 0]) * 10 + [lindex $a 1 0]}]
+        set kb [expr {abs([lindex $b 1 1] - [lindex $centre 1]) * 1000 + abs([lindex $b 1 0] - [lindex $centre 0]) * 10 + [lindex $b 1 0]}]
         expr {$ka < $kb ? -1 : ($ka > $kb ? 1 : 0)}
-    }} [lindex $centre 1]] $pairs]
+    }} $centre] $pairs]
     set queue {}
     set outer 0
+    set inner 0
     foreach name $order {
         for {set k 0} {$k < [dict get $counts $name] / 2} {incr k} { lappend queue [list $name $name] }
+        if {$name in $band && [incr inner] == 1} {
+            foreach {first second} $inner_singles { lappend queue [list $first $second] }
+        }
         if {$name ni $band && [incr outer] == 1} {
             foreach {first second} $outer_singles { lappend queue [list $first $second] }
         }
