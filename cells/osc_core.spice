@@ -53,8 +53,8 @@ XRb pre vbias vss sky130_fd_pr__res_high_po w=0.35 l=32
 * wiring of the schematic, each the sum of the drawn core's extracted
 * capacitance on that net; make layout leaves these lines out of the drawn
 * core's LVS source, whose extraction carries its own wiring
-Cw1 n1 vss 80f
+Cw1 n1 vss 70f
 Cw2 n2 vss 96f
-Cw3 v01 vss 68f
-Cw4 v02 vss 66f
+Cw3 v01 vss 64f
+Cw4 v02 vss 63f
 .ends osc_core

@@ -1402,3 +1402,56 @@ before merging. None is on main yet.
 The tone tool now prints H2 and H3 beside THD. At commit 13ed887's
 netlists the tone bench read H2 -33.51 and H3 -36.57 dBc at tt and H2
 -39.17 and H3 -31.41 dBc at ss_cold (25 MHz, extracted core).
+
+The core's node-side strays were drawn again on branch ``core`` (commit
+611886b). The far-side gates take the early phases p1e and p2e, which are
+new ports of osc_core and for now run in step with p1 and p2. C3, C4 and
+the loss form a band at the array's centre with C4 as a block in the
+middle, the single units of each group pair up beside units of their own
+plate, the far-plate spines run at the array's edges, the node-side gates
+sit above the band, and S3 with S1 and S5 with S7 share their pfet
+diffusion on the plate. The nfets of those gates could not share theirs,
+because the two gate contacts of 0.15 um devices do not fit on one side.
+The array is now 12 x 15 sites (2990.0 fF of MIM) and the unit counts are
+kept in ``cells/osc_counts.tcl``.
+
+Extracted (capacitance only, ``signoff extract signoff/osc_core.toml
+osc_core``, LVS match), the wiring sums read:
+
+=====  ==========  =========
+Net    drawn core  611886b
+=====  ==========  =========
+c3t    53.8 fF     40.1 fF
+c4t    50.6 fF     32.8 fF
+n1     79.7 fF     70.0 fF
+n2     95.7 fF     95.5 fF
+v01    67.9 fF     63.5 fF
+v02    66.1 fF     63.1 fF
+c3b    125.6 fF    176.2 fF
+c4b    147.7 fF    167.0 fF
+=====  ==========  =========
+
+The plate strays are 0.61 to 0.75 of the drawn core's, short of the 0.4 to
+0.6 aimed at. About 11 fF of c4t and 12 fF of c3t lie to their own far
+plates under the units' contacts and jumpers and scale with the unit
+count. Spines at the edges put about 40 fF more on c3b and c4b, which
+buffer1 and buffer2 drive. ``signoff run signoff/osc_core.toml`` passed
+(DRC, LVS, planted fault) with the lowest phase margins of 58.1 deg for
+buffer1 and 55.7 deg for buffer2 at ff_hot, 70.0 and 66.7 deg at tt, and
+88.0 and 80.5 deg at ss_cold.
+
+The coefficient bench (``signoff sim signoff/hometone.toml coeff --corner
+C --samples 0 -j 1``, extracted core, early phases tied in step) read:
+
+=======  =======  =======  ========  ======  ======  ==================
+Corner   a_eff    b_eff    ratio_ab  p3 %    p4 %    loop growth, %/T
+=======  =======  =======  ========  ======  ======  ==================
+tt       0.43953  0.34466  1.2752    7.13    5.05    +34.4
+ss_cold  0.44545  0.35396  1.2585    6.32    3.97    +57.3
+ff_hot   0.43461  0.33471  1.2984    7.83    6.15    +13.3
+=======  =======  =======  ========  ======  ======  ==================
+
+The fitted linear loop now grows at ff_hot as well, but part of that is
+the ratio's move to 1.275 to 1.298, outside ``coeff_ab_ratio``, so the
+array must be retrimmed from these figures before the loop's margin can
+be judged. The growth bench was not run on this layout.

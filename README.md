@@ -252,76 +252,93 @@ channels of a net.
 
 ![Drawn oscillator core](doc/osc_core.png)
 
-The capacitor array sits at the bottom, with 11 x 15 unit sites in a ring
-of narrower dummies. The units are placed in point-symmetric pairs, so
-that every capacitor's centroid lies at the centre of the array. C3 and
-the loss capacitor CL take the centre columns, C4 the columns beside them
-and C1 and C2 the outer ones. The quarter-unit trims of C1 and C2 are
-square and sit near the centre. The MIM top plate is on the node side (n1,
-n2, c3t, c4t) and is contacted through a 0.5 um via patch at its centre,
-because a plate covered with metal4 adds about 1 fF of fringe to its own
-bottom plate.
+The capacitor array sits at the bottom, with 12 x 15 unit sites in a ring
+of narrower dummies. The unit counts and trims are kept in
+`cells/osc_counts.tcl`, which both the array netlist script and the layout
+script read, so you retrim the array by editing that file alone (a trim of
+0 draws no trim unit). The units are placed in point-symmetric pairs, so
+that every capacitor's centroid lies at the centre of the array. C3, C4
+and the loss capacitor CL form a band in the centre columns, with C4 as a
+block at the middle and C3 and CL around it, and C1 and C2 take the outer
+columns. The odd units and trims of C1 and C2 pair up at the border
+between the C1 and C2 columns, so that neither n1 nor n2 enters the band. The MIM top plate is on the node
+side (n1, n2, c3t, c4t) and is contacted through a 0.5 um via patch at its
+centre, because a plate covered with metal4 adds about 1 fF of fringe to
+its own bottom plate.
 
 Each top net has its own metal4 lines in the gaps between the columns,
 one line for two columns of the same net. A column left alone beside a
-column of its own net, and a unit on another net's column, is strapped
-in metal4 to a neighbour of its net in the row.
-Only the two gaps beside the centre column carry more than one net (the
-centre's odd units and trims), and there a vss line runs between unlike
-nets. In the transmission-gate row's lower channel the tracks of nets
-with many gate pins lie nearest the gates, and no two node-side tracks
-are neighbours. The gates form one row above the array, with their clock
-tracks on the side away from it, and the two buffers follow in five rows,
+column of its own net, and a unit on another net's column, is strapped in
+metal4 to a neighbour of its net in the row. Where unlike nets share a
+gap, a vss line runs between them. The far-side spines run at the array's
+edges, c3b on the left and c4b on the right, which keeps them and their
+shields out of the band at the cost of longer row tracks on c3b and c4b.
+The count of drawn sites grows by a row where the single units do not pair
+up, and spare sites are left undrawn, outermost first, while the array
+with its ring would exceed 3 pF. Past 180 units and trims no array of 15
+columns with its ring fits within 3 pF, and the script stops with an
+error there.
+
+The gates form one row above the array, with their clock tracks on the
+side away from it and the node-side gates (S3, S1, S5, S7) above the band.
+S3 and S1 share one pfet diffusion on c4t, and S5 and S7 one on c3t. The
+nfets of these gates stay apart, because two gate contacts of 0.15 um
+devices do not fit on one side of a shared diffusion. The far-side gates
+(S2, S4, S6, S8) take the early phases p1e, p1eb, p2e and p2eb, which are
+ports of osc_core after vss. A testbench that makes its phases from
+sources ties them to p1, p1b, p2 and p2b. In the row's lower channel the
+tracks of nets with many gate pins lie nearest the gates, and no two
+node-side tracks are neighbours. The two buffers follow in five rows,
 their input pairs in ABBA order. The NMOS rows of both buffers are drawn
 upside down, so that their drains face the PMOS row's drains across one
-channel pair. The script stops with an error if the drawn cap_mim_m3_1
-exceeds 3 pF. Sizes, finger counts, unit counts and the order of each row
-are variables at the top of the script.
+channel pair. Sizes, finger counts and the order of each row are
+variables at the top of the script.
 
 `signoff run signoff/osc_core.toml` checks the drawn core: DRC (KLayout's
 deck and Magic's full rules), LVS against `cells/osc_core.spice` without
 its wiring estimates, the phase margin of both buffers on the extracted
 core (bench `pm`) and one planted layout fault, which LVS must catch. Its
-run with the array trimmed on the extracted core and buffer1's nulling
-resistor at 5.5 um read:
+run at commit 611886b read:
 
 | Item | Result |
 |---|---|
-| size | 134.4 x 248.9 um, 33447 um^2 |
+| size | 131.9 x 256.8 um, 33867 um^2 |
 | DRC, KLayout and Magic | 0 errors |
 | LVS | match |
-| wiring capacitance, all nets | 1922 fF |
-| drawn cap_mim_m3_1, dummies included | 2759.2 fF |
+| wiring capacitance, all nets | 1955 fF |
+| drawn cap_mim_m3_1, dummies included | 2990.0 fF |
 | planted fault (open via on S4b) | caught by LVS |
 | verdict | SIGNOFF PASS |
 
 | Net | Wiring, fF | Net | Wiring, fF |
 |---|---|---|---|
-| n1 | 79.7 | p1, p1b | 19.6, 28.3 |
-| n2 | 95.7 | p2, p2b | 32.2, 34.4 |
-| c3t | 53.8 | rst, rstb | 23.3, 34.6 |
-| c4t | 50.6 | vcm | 60.9 |
-| c3b | 125.6 | vbias, vref | 1.7, 13.2 |
-| c4b | 147.7 | vhi, vlo | 6.3, 2.5 |
-| v01, o1 | 67.9, 46.4 | ib1, ib2 | 8.6, 151.5 |
-| v02, o2 | 66.1, 138.5 | vdd, vss | 580.6, 1122.6 |
+| n1 | 70.0 | p1, p1b | 3.5, 5.3 |
+| n2 | 95.5 | p2, p2b | 23.7, 21.9 |
+| c3t | 40.1 | p1e, p1eb | 17.6, 20.6 |
+| c4t | 32.8 | p2e, p2eb | 17.1, 19.6 |
+| c3b | 176.2 | rst, rstb | 22.4, 32.9 |
+| c4b | 167.0 | vcm | 63.6 |
+| v01, o1 | 63.5, 46.6 | vbias, vref | 1.7, 13.2 |
+| v02, o2 | 63.1, 138.5 | vhi, vlo | 6.3, 2.4 |
+| ib1, ib2 | 8.5, 151.5 | vdd, vss | 579.4, 1152.5 |
 
 The wiring figures sum every extracted capacitor on the net, coupling
-included. The couplings that bridge a switch or join the two integrators
-are 4.8 fF (c4t to n1), 3.7 fF (c3t to n2) and 2.4 fF (n1 to n2), and
-the S3 and S7 gates' own terminals are part of them. Most of the rest of
-n1 and n2 lies to vss (47 and 53 fF), in the array lines, the gate
-channel and n2's 140 um link to buffer2. The links of n1 and n2 keep
-2 um from other links.
+included. Of c4t, 13.9 fF lies to its own far plate c4b and 6.3 fF to vss,
+and of c3t 11.5 fF to c3b and 10.5 fF to vss. The couplings that bridge a
+switch or join the two integrators are 2.2 fF (c4t to n1), 3.0 fF (c3t to
+n2), 3.3 fF (c3t to c4t) and 2.3 fF (n1 to n2). Most of the rest of n1 and
+n2 lies to vss (40 and 48 fF). The links of n1 and n2 keep 2 um from other
+links.
 
-| Phase margin, deg, extracted, ff_hot | buffer1 | buffer2 |
+| Phase margin, deg, extracted, lowest of both phases | buffer1 | buffer2 |
 |---|---|---|
-| lowest of both phases | 59.3 | 55.5 |
+| tt | 70.0 | 66.7 |
+| ss_cold | 88.0 | 80.5 |
+| ff_hot | 58.1 | 55.7 |
 
 The extracted netlist holds capacitance only. These margins need the
 larger nulling resistor in buffer1 and Miller capacitor in buffer2 that
-the design failure notes describe. At tt and ss_cold every margin is at
-least 66.6 deg (`pm` bench in the hometone configuration, same extraction).
+the design failure notes describe.
 
 `make picture` redraws `doc/osc_core.png` from the built GDS with KLayout.
 
