@@ -1432,10 +1432,10 @@ c4b    147.7 fF    167.0 fF
 =====  ==========  =========
 
 The plate strays are 0.61 to 0.75 of the drawn core's, short of the 0.4 to
-0.6 aimed at. About 11 fF of c4t and 12 fF of c3t lie to their own far
-plates under the units' contacts and jumpers and scale with the unit
-count. Spines at the edges put about 40 fF more on c3b and c4b, which
-buffer1 and buffer2 drive. ``signoff run signoff/osc_core.toml`` passed
+0.6 aimed at. Of c4t, 13.9 fF lies to c4b and of c3t 11.5 fF to c3b,
+under the units' contacts and jumpers, and this part scales with the unit
+count. The spines at the edges put 51 fF more on c3b and 19 fF more on
+c4b, which buffer1 and buffer2 drive. ``signoff run signoff/osc_core.toml`` passed
 (DRC, LVS, planted fault) with the lowest phase margins of 58.1 deg for
 buffer1 and 55.7 deg for buffer2 at ff_hot, 70.0 and 66.7 deg at tt, and
 88.0 and 80.5 deg at ss_cold.
@@ -1443,13 +1443,13 @@ buffer1 and 55.7 deg for buffer2 at ff_hot, 70.0 and 66.7 deg at tt, and
 The coefficient bench (``signoff sim signoff/hometone.toml coeff --corner
 C --samples 0 -j 1``, extracted core, early phases tied in step) read:
 
-=======  =======  =======  ========  ======  ======  ==================
-Corner   a_eff    b_eff    ratio_ab  p3 %    p4 %    loop growth, %/T
-=======  =======  =======  ========  ======  ======  ==================
+=======  =======  =======  ========  ======  ======  ======================
+Corner   a_eff    b_eff    ratio_ab  p3 %    p4 %    loop_period_growth_pct
+=======  =======  =======  ========  ======  ======  ======================
 tt       0.43953  0.34466  1.2752    7.13    5.05    +34.4
 ss_cold  0.44545  0.35396  1.2585    6.32    3.97    +57.3
 ff_hot   0.43461  0.33471  1.2984    7.83    6.15    +13.3
-=======  =======  =======  ========  ======  ======  ==================
+=======  =======  =======  ========  ======  ======  ======================
 
 The fitted linear loop now grows at ff_hot as well, but part of that is
 the ratio's move to 1.275 to 1.298, outside ``coeff_ab_ratio``, so the
