@@ -21,7 +21,7 @@ rcmpen cmpen_src cmpen 200
 
 xdut clk en arst cmpen p1 p1b p2 p2b rst rstb cmpclk atop atopb abot abotb vdd vss p1e p1eb p2e p2eb clkgen
 
-* Loads: 16 transmission gates per phase line, comparator clock, attenuator switches
+* Loads: node-side gates and keeper on the main lines, comparator clock, attenuator switches
 cp1 p1 0 60f
 cp1b p1b 0 60f
 cp2 p2 0 60f
@@ -34,9 +34,25 @@ catopb atopb 0 30f
 cabot abot 0 30f
 cabotb abotb 0 30f
 
+* Far-side lines: four tg each, two on vcm and two on a buffer output at its crest
+vvcm vcm 0 {vdd/2}
+vcrest crest 0 {vdd/2+0.5}
+xf1a vcm vcm p1e p1eb vdd vss tg
+xf1b vcm vcm p1e p1eb vdd vss tg
+xf1c crest crest p1e p1eb vdd vss tg
+xf1d crest crest p1e p1eb vdd vss tg
+xf2a vcm vcm p2e p2eb vdd vss tg
+xf2b vcm vcm p2e p2eb vdd vss tg
+xf2c crest crest p2e p2eb vdd vss tg
+xf2d crest crest p2e p2eb vdd vss tg
+cp1e p1e 0 20f
+cp1eb p1eb 0 20f
+cp2e p2e 0 20f
+cp2eb p2eb 0 20f
+
 .control
 set num_threads=1
-save vdd clk en p1 p1b p2 p2b rst rstb cmpclk atop abot
+save vdd clk en p1 p1b p2 p2b p1e p1eb p2e p2eb rst rstb cmpclk atop abot
 echo "clkgen_tran: 12 cycles at 25 MHz"
 tran 10p 480n
 
@@ -48,6 +64,8 @@ let vhigh = 0.9*vsupply
 * Phases held low in reset
 meas tran p1_reset_max max v(p1) from=20n to=139n
 meas tran p2_reset_max max v(p2) from=20n to=139n
+meas tran p1e_reset_max max v(p1e) from=20n to=139n
+meas tran p2e_reset_max max v(p2e) from=20n to=139n
 
 * Reset release
 meas tran t_en when v(en)=$&vmid rise=1
@@ -85,6 +103,57 @@ meas tran t_p1b_fall when v(p1b)=$&vmid fall=1 td=370n
 meas tran t_p2b_fall when v(p2b)=$&vmid fall=1 td=350n
 let skew_ns = max(abs(t_p1b_fall - t_p1_rise), abs(t_p2b_fall - t_p2_rise))/1n
 print skew_ns
+
+* Far-side falling edges against the main ones
+meas tran t_p1e_fall when v(p1e)=$&vmid fall=1 td=350n
+meas tran t_p2e_fall when v(p2e)=$&vmid fall=1 td=370n
+let early_lead_p1 = (t_p1_fall - t_p1e_fall)/1n
+let early_lead_p2 = (t_p2_fall - t_p2e_fall)/1n
+print early_lead_p1 early_lead_p2
+
+* Far-side gates fully off before the main line leaves its rail
+meas tran t_p1e_off when v(p1e)=$&vlow fall=1 td=350n
+meas tran t_p1eb_off when v(p1eb)=$&vhigh rise=1 td=350n
+meas tran t_p1_leave when v(p1)=$&vhigh fall=1 td=350n
+meas tran t_p1b_leave when v(p1b)=$&vlow rise=1 td=350n
+meas tran t_p2e_off when v(p2e)=$&vlow fall=1 td=370n
+meas tran t_p2eb_off when v(p2eb)=$&vhigh rise=1 td=370n
+meas tran t_p2_leave when v(p2)=$&vhigh fall=1 td=370n
+meas tran t_p2b_leave when v(p2b)=$&vlow rise=1 td=370n
+let off_p1 = min(t_p1_leave - t_p1e_off, t_p1b_leave - t_p1eb_off)
+let off_p2 = min(t_p2_leave - t_p2e_off, t_p2b_leave - t_p2eb_off)
+let early_off_first = min(off_p1, off_p2)/1n
+print early_off_first
+
+* Far-side lines against the other phase's lines
+meas tran t_p2e_rise when v(p2e)=$&vmid rise=1 td=350n
+meas tran t_p1e_rise when v(p1e)=$&vmid rise=1 td=370n
+let gap_far = min(t_p2e_rise - t_p1e_fall, t_p1e_rise - t_p2e_fall)
+let gap_mixed = min(t_p2e_rise - t_p1_fall, t_p1e_rise - t_p2_fall)
+let gap_main_far = min(t_p2_rise - t_p1e_fall, t_p1_rise - t_p2e_fall)
+let early_gap = min(min(gap_far, gap_mixed), gap_main_far)/1n
+print early_gap
+
+* Time both gates of a phase are on
+let early_phase_ns = min(t_p1e_fall - t_p1_rise + 40n, t_p2e_fall - t_p2_rise)/1n
+print early_phase_ns
+
+* Far-side edges and skew
+meas tran t_p1e_up trig v(p1e) val=$&vlow rise=1 td=370n targ v(p1e) val=$&vhigh rise=1 td=370n
+meas tran t_p1e_down trig v(p1e) val=$&vhigh fall=1 td=350n targ v(p1e) val=$&vlow fall=1 td=350n
+meas tran t_p1eb_up trig v(p1eb) val=$&vlow rise=1 td=350n targ v(p1eb) val=$&vhigh rise=1 td=350n
+meas tran t_p1eb_down trig v(p1eb) val=$&vhigh fall=1 td=370n targ v(p1eb) val=$&vlow fall=1 td=370n
+meas tran t_p2e_up trig v(p2e) val=$&vlow rise=1 td=350n targ v(p2e) val=$&vhigh rise=1 td=350n
+meas tran t_p2e_down trig v(p2e) val=$&vhigh fall=1 td=370n targ v(p2e) val=$&vlow fall=1 td=370n
+meas tran t_p2eb_up trig v(p2eb) val=$&vlow rise=1 td=370n targ v(p2eb) val=$&vhigh rise=1 td=370n
+meas tran t_p2eb_down trig v(p2eb) val=$&vhigh fall=1 td=350n targ v(p2eb) val=$&vlow fall=1 td=350n
+let edge_true = max(max(t_p1e_up, t_p1e_down), max(t_p2e_up, t_p2e_down))
+let edge_comp = max(max(t_p1eb_up, t_p1eb_down), max(t_p2eb_up, t_p2eb_down))
+let early_edge_ns = max(edge_true, edge_comp)/1n
+meas tran t_p1eb_rise when v(p1eb)=$&vmid rise=1 td=350n
+meas tran t_p2eb_rise when v(p2eb)=$&vmid rise=1 td=370n
+let early_skew_ns = max(abs(t_p1eb_rise - t_p1e_fall), abs(t_p2eb_rise - t_p2e_fall))/1n
+print early_edge_ns early_skew_ns
 
 * Strobe ahead of the transfer phase
 meas tran t_cmp_rise when v(cmpclk)=$&vmid rise=1 td=350n

@@ -12,16 +12,22 @@ xrst_inv run rst_i vdd vss clkgen_inv_small
 xrst_drv rst_i rst rstb vdd vss clkgen_driver
 
 * Cross-couple the phases through a delay
+* The other phase waits on the late main line, so that it opens only after
+* both gates of this phase are off.
 xp1_gate ck_b p2_late rst_i p1_n vdd vss clkgen_nor3
 xp2_gate ck   p1_late rst_i p2_n vdd vss clkgen_nor3
-xp1_drv  p1_n p1 p1b vdd vss clkgen_driver
-xp2_drv  p2_n p2 p2b vdd vss clkgen_driver
-xp1_dly  p1 p1_late vdd vss clkgen_delay
-xp2_dly  p2 p2_late vdd vss clkgen_delay
+xp1_dly  p1 p1_late vdd vss clkgen_delay_gap
+xp2_dly  p2 p2_late vdd vss clkgen_delay_gap
 
-* Drive the far-side phases with p1 and p2
-xp1e_drv p1_n p1e p1eb vdd vss clkgen_driver
-xp2e_drv p2_n p2e p2eb vdd vss clkgen_driver
+* Drive the far-side phases straight from the gates
+xp1e_drv p1_n p1e p1eb vdd vss clkgen_driver_far
+xp2e_drv p2_n p2e p2eb vdd vss clkgen_driver_far
+
+* Hold back the falling edge of the main phases
+xp1_hold p1_n p1_h vdd vss clkgen_hold
+xp2_hold p2_n p2_h vdd vss clkgen_hold
+xp1_drv  p1_h p1 p1b vdd vss clkgen_driver
+xp2_drv  p2_h p2 p2b vdd vss clkgen_driver
 
 * Strobe the comparator while clk is low
 xcmp_inv cmpen cmpen_b vdd vss clkgen_inv_small
@@ -90,7 +96,48 @@ xpp a vss a_d vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=5.16 ps=
 xcomp a_d yb vdd vss clkgen_inv_big
 .ends clkgen_driver
 
+* Far-side phases, whose complement carries the wide pfet gates
+.subckt clkgen_driver_far a y yb vdd vss
+xin   a a_b vdd vss clkgen_inv_small
+xbuf  a_b a_s vdd vss clkgen_inv_big
+xpn   a_b vdd a_d vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=4.16 ps=4.16 $ always on, matches xbuf
+xpp   a_b vss a_d vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=7.16 ps=7.16 $ always on, matches xbuf
+xtrue a_d y vdd vss clkgen_inv_big
+xcomp a_s yb vdd vss clkgen_inv_far
+.ends clkgen_driver_far
+
+.subckt clkgen_inv_far a y vdd vss
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ four 20/0.35 pfet gates and wiring, about 120 fF
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=33.16 ps=33.16 $ twice n for equal edges
+.ends clkgen_inv_far
+
+* Rises with a and falls a lead after it
+.subckt clkgen_hold a y vdd vss
+xdly a a_late vdd vss clkgen_delay_lead
+xnor a a_late y_b vdd vss clkgen_nor2
+xinv y_b y vdd vss clkgen_inv_small
+.ends clkgen_hold
+
+* Sets the far-side lines' lead on the main phases
+.subckt clkgen_delay_lead a y vdd vss
+xn1 m a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.8 ad=0.1218 as=0.1218 pd=2 ps=2 $ centres the lead between ss_cold and ff_hot
+xp1 m a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.8 ad=0.2436 as=0.2436 pd=2.84 ps=2.84 $ long channel for delay
+xn2 y m vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.8 ad=0.1218 as=0.1218 pd=2 ps=2 $ long channel for delay
+xp2 y m vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.8 ad=0.2436 as=0.2436 pd=2.84 ps=2.84 $ long channel for delay
+.ends clkgen_delay_lead
+
 * Sets the non-overlap gap and the strobe's lead on p2
+* Shorter than clkgen_delay because the far-side lead comes out of the time
+* both gates of a phase are on. With L=1 that time was 17.0 ns and the gap
+* 1.99 ns at ss_cold.
+.subckt clkgen_delay_gap a y vdd vss
+xn1 m a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.85 ad=0.1218 as=0.1218 pd=2 ps=2 $ long channel for delay
+xp1 m a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.85 ad=0.2436 as=0.2436 pd=2.84 ps=2.84 $ long channel for delay
+xn2 y m vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.85 ad=0.1218 as=0.1218 pd=2 ps=2 $ long channel for delay
+xp2 y m vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.85 ad=0.2436 as=0.2436 pd=2.84 ps=2.84 $ long channel for delay
+.ends clkgen_delay_gap
+
+* Delays the clock for the top-plate reset
 .subckt clkgen_delay a y vdd vss
 xn1 m a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=2 ps=2 $ long channel for delay
 xp1 m a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.84 ps=2.84 $ long channel for delay
