@@ -615,6 +615,26 @@ proc plan_gaps {} {
             }
         }
     }
+
+    # A strap must not cross a gap that took a line later, as a trim does
+    # on a mixed column. Serve such a unit from the crossed gap instead.
+    set changed 1
+    while {$changed} {
+        set changed 0
+        set lined [dict create]
+        dict for {site g} $serve {
+            if {[lindex $g 0] ne "strap"} { dict set lined $g 1 }
+        }
+        dict for {site g} $serve {
+            if {[lindex $g 0] ne "strap"} { continue }
+            set crossed [expr {min([lindex $site 1], [lindex $g 1])}]
+            if {[dict exists $lined $crossed]} {
+                dict set serve $site $crossed
+                dict set lined $crossed 1
+                set changed 1
+            }
+        }
+    }
     return $serve
 }
 set unit_gaps [plan_gaps]
