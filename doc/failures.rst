@@ -1454,4 +1454,21 @@ ff_hot   0.43461  0.33471  1.2984    7.83    6.15    +13.3
 The fitted linear loop now grows at ff_hot as well, but part of that is
 the ratio's move to 1.275 to 1.298, outside ``coeff_ab_ratio``, so the
 array must be retrimmed from these figures before the loop's margin can
-be judged. The growth bench was not run on this layout.
+be judged. The growth bench was not run on this layout. At the crossing
+ff_hot_low (``signoff sim crossings/hometone.toml coeff --corner
+ff_hot_low --at vdd=1.62 --at temp=100``, same commit) the bench read
+a_eff 0.42903, b_eff 0.33364, ratio_ab 1.2859, p3 7.94% and p4 6.18%.
+C4's transfer gate and node 1's dummy were not resized.
+
+The drawing had failed LVS for some counts before (v01 shorted to c4b,
+for example C1 55.25 with C2 55.5). The bar that joins close metal1 pads
+of one net in a channel also joined a pad to an array pin on metal4 and
+crossed a neighbouring strap of v01, so only metal1 pads are joined now.
+A strap across a gap that later took a trim's line is now served from
+that gap. Over 47 sets of counts in the retrim range (C1 50 to 57, C2 51
+to 58, C3 20 to 27, C4 24 to 31, CL 2 to 7, trims of 0 to 0.75 on C1, C2
+and CL), every drawing passed LVS (``signoff extract``) and DRC
+(``signoff run signoff/osc_core.toml --only drc``) except the largest
+set (183 units and trims), which exceeds 3 pF. Over those sets c4t read
+29.9 to 43.4 fF, c3t 36.5 to 60.1 fF, n1 66.5 to 91.0 fF and n2 90.5 to
+105.3 fF.

@@ -275,9 +275,9 @@ edges, c3b on the left and c4b on the right, which keeps them and their
 shields out of the band at the cost of longer row tracks on c3b and c4b.
 The count of drawn sites grows by a row where the single units do not pair
 up, and spare sites are left undrawn, outermost first, while the array
-with its ring would exceed 3 pF. Past 180 units and trims no array of 15
-columns with its ring fits within 3 pF, and the script stops with an
-error there.
+with its ring would exceed 3 pF. An array that needs a 13th row, which
+happens past 180 units and trims, exceeds 3 pF even with its spare sites
+empty, and the script stops there with an error.
 
 The gates form one row above the array, with their clock tracks on the
 side away from it and the node-side gates (S3, S1, S5, S7) above the band.
