@@ -28,20 +28,20 @@ set gate_sizes {
 set plate_pairs {S3 S1 S5 S7}
 set gates {
     R1 tg vcm n1 rst rstb
-    D3 tgd n1 n1 p2b p2
+    D3 tgd n1 n1 p2eb p2e
     S2a tg vcm c4b p1e p1eb
     S2b tg vcm c4b p1e p1eb
-    S4a tg c4b v01 p2e p2eb
-    S4b tg c4b v01 p2e p2eb
-    S3 tgs n1 c4t p2 p2b
+    S4a tg c4b v01 p2 p2b
+    S4b tg c4b v01 p2 p2b
+    S3 tgs n1 c4t p2e p2eb
     S1 tgs c4t v02 p1 p1b
-    S5 tgs vcm c3t p1 p1b
-    S7 tgs c3t n2 p2 p2b
-    S6a tg v01 c3b p1e p1eb
-    S6b tg v01 c3b p1e p1eb
-    S8a tg c3b v02 p2e p2eb
-    S8b tg c3b v02 p2e p2eb
-    D7 tgd n2 n2 p2b p2
+    S5 tgs vcm c3t p1e p1eb
+    S7 tgs c3t n2 p2e p2eb
+    S6a tg v01 c3b p1 p1b
+    S6b tg v01 c3b p1 p1b
+    S8a tg c3b v02 p2 p2b
+    S8b tg c3b v02 p2 p2b
+    D7 tgd n2 n2 p2eb p2e
     R2 tg pre n2 rst rstb
     R6 tg vcm c4b rst rstb
     R4 tg vcm c3b rst rstb
