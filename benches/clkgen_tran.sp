@@ -21,7 +21,7 @@ rcmpen cmpen_src cmpen 200
 
 xdut clk en arst cmpen p1 p1b p2 p2b rst rstb cmpclk atop atopb abot abotb vdd vss p1e p1eb p2e p2eb clkgen
 
-* Loads: node-side gates and keeper on the main lines, comparator clock, attenuator switches
+* Loads: wiring and the attenuator's keeper on the main lines, comparator clock, attenuator switches
 cp1 p1 0 60f
 cp1b p1b 0 60f
 cp2 p2 0 60f
@@ -34,17 +34,27 @@ catopb atopb 0 30f
 cabot abot 0 30f
 cabotb abotb 0 30f
 
-* Far-side lines: four tg each, two on vcm and two on a buffer output at its crest
+* Core gates, the buffer outputs at their crest
 vvcm vcm 0 {vdd/2}
 vcrest crest 0 {vdd/2+0.5}
-xf1a vcm vcm p1e p1eb vdd vss tg
-xf1b vcm vcm p1e p1eb vdd vss tg
-xf1c crest crest p1e p1eb vdd vss tg
-xf1d crest crest p1e p1eb vdd vss tg
-xf2a vcm vcm p2e p2eb vdd vss tg
-xf2b vcm vcm p2e p2eb vdd vss tg
-xf2c crest crest p2e p2eb vdd vss tg
-xf2d crest crest p2e p2eb vdd vss tg
+
+* p1: S1 and S6 on the main line, S2 and S5 (at vcm) on the early line
+xm1a crest crest p1 p1b vdd vss tgs
+xm1b crest crest p1 p1b vdd vss tg
+xm1c crest crest p1 p1b vdd vss tg
+xe1a vcm vcm p1e p1eb vdd vss tg
+xe1b vcm vcm p1e p1eb vdd vss tg
+xe1c vcm vcm p1e p1eb vdd vss tgs
+
+* p2: S4 and S8 on the main line, S3, S7 and their dummies on the early line
+xm2a crest crest p2 p2b vdd vss tg
+xm2b crest crest p2 p2b vdd vss tg
+xm2c crest crest p2 p2b vdd vss tg
+xm2d crest crest p2 p2b vdd vss tg
+xe2a crest crest p2e p2eb vdd vss tgs
+xe2b crest crest p2e p2eb vdd vss tgs
+xe2c crest p2eb p2e vdd vss tgd
+xe2d crest p2eb p2e vdd vss tgd
 cp1e p1e 0 20f
 cp1eb p1eb 0 20f
 cp2e p2e 0 20f

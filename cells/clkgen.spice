@@ -19,9 +19,9 @@ xp2_gate ck   p1_late rst_i p2_n vdd vss clkgen_nor3
 xp1_dly  p1 p1_late vdd vss clkgen_delay_gap
 xp2_dly  p2 p2_late vdd vss clkgen_delay_gap
 
-* Drive the far-side phases straight from the gates
-xp1e_drv p1_n p1e p1eb vdd vss clkgen_driver_far
-xp2e_drv p2_n p2e p2eb vdd vss clkgen_driver_far
+* Drive the early phases straight from the gates
+xp1e_drv p1_n p1e p1eb vdd vss clkgen_driver_early
+xp2e_drv p2_n p2e p2eb vdd vss clkgen_driver_early
 
 * Hold back the falling edge of the main phases
 xp1_hold p1_n p1_h vdd vss clkgen_hold
@@ -96,20 +96,20 @@ xpp a vss a_d vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=5.16 ps=
 xcomp a_d yb vdd vss clkgen_inv_big
 .ends clkgen_driver
 
-* Far-side phases, whose complement carries the wide pfet gates
-.subckt clkgen_driver_far a y yb vdd vss
+* Early phases, whose complement carries the wide pfet gates
+.subckt clkgen_driver_early a y yb vdd vss
 xin   a a_b vdd vss clkgen_inv_small
 xbuf  a_b a_s vdd vss clkgen_inv_big
 xpn   a_b vdd a_d vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=4.16 ps=4.16 $ always on, matches xbuf
 xpp   a_b vss a_d vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=7.16 ps=7.16 $ always on, matches xbuf
 xtrue a_d y vdd vss clkgen_inv_big
-xcomp a_s yb vdd vss clkgen_inv_far
-.ends clkgen_driver_far
+xcomp a_s yb vdd vss clkgen_inv_early
+.ends clkgen_driver_early
 
-.subckt clkgen_inv_far a y vdd vss
-xn y a vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ four 20/0.35 pfet gates and wiring, about 120 fF
+.subckt clkgen_inv_early a y vdd vss
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ on p1eb two 20/0.35 and one 10/0.35 pfet gates and wiring
 xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=33.16 ps=33.16 $ twice n for equal edges
-.ends clkgen_inv_far
+.ends clkgen_inv_early
 
 * Rises with a and falls a lead after it
 .subckt clkgen_hold a y vdd vss
@@ -118,7 +118,7 @@ xnor a a_late y_b vdd vss clkgen_nor2
 xinv y_b y vdd vss clkgen_inv_small
 .ends clkgen_hold
 
-* Sets the far-side lines' lead on the main phases
+* Sets the early lines' lead on the main phases
 .subckt clkgen_delay_lead a y vdd vss
 xn1 m a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.8 ad=0.1218 as=0.1218 pd=2 ps=2 $ centres the lead between ss_cold and ff_hot
 xp1 m a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.8 ad=0.2436 as=0.2436 pd=2.84 ps=2.84 $ long channel for delay
@@ -127,7 +127,7 @@ xp2 y m vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.8 ad=0.2436 as=0.2436 pd=2.84
 .ends clkgen_delay_lead
 
 * Sets the non-overlap gap and the strobe's lead on p2
-* Shorter than clkgen_delay because the far-side lead comes out of the time
+* Shorter than clkgen_delay because the early lead comes out of the time
 * both gates of a phase are on. With L=1 that time was 17.0 ns and the gap
 * 1.99 ns at ss_cold.
 .subckt clkgen_delay_gap a y vdd vss
