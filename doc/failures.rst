@@ -1472,3 +1472,132 @@ and CL), every drawing passed LVS (``signoff extract``) and DRC
 set (183 units and trims), which exceeds 3 pF. Over those sets c4t read
 29.9 to 43.4 fF, c3t 36.5 to 60.1 fF, n1 66.5 to 91.0 fF and n2 90.5 to
 105.3 fF.
+
+A limit built from soft maxima in buffer1 (branch ``buffer1``, commits
+dc9a545 and 2112a22) was measured against the present cell at commit
+2e3cbec. The present cell read the following (``signoff sim
+signoff/hometone.toml tone --corner C --samples 0 -j 1``, extracted core,
+25 MHz), and its window bench (schematic) read an upper-corner overshoot
+of 9.5 to 11.6 mV and window_edges_equal from -1.85 to 1.88% over the
+three corners.
+
+========  =======  ========  ========  ========  =========
+Corner    Ratio    THD, dBc  H2, dBc   H3, dBc   amp02, V
+========  =======  ========  ========  ========  =========
+tt        16.015   -31.73    -33.72    -36.74    0.313
+ss_cold   16.258   -30.53    -39.49    -31.41    0.364
+========  =======  ========  ========  ========  =========
+
+The new cell keeps every tail fixed. An NMOS group (pair A: inp and vlo
+against out, pair B: vhi against out, pair D: out against inp and vhi)
+forms min(x, vhi) = x + vhi - max(x, vhi), and a PMOS group (E, F, H)
+forms the mirror image for the lower edge, where no lvt NMOS pair keeps
+its tail (an lvt gate needs 0.63 V at 20 uA at ss_cold, against vlo at
+0.575 V). PMOS sources on c1 and c2 and NMOS sinks on the PMOS group's
+mirror nodes take most of the current that the edge pairs steer to one
+side. A DC sweep of the cell with the window bias (reltol 1e-4, 5 mV
+steps) compared the deviation from the ideal clip at the lower edge with
+the mirrored deviation at the upper edge, within 150 mV of each edge. The
+difference was nearly constant, twice the cell's offset, and varied by
+2.6 mV at tt, 5.9 mV at ss_cold and 0.9 mV at ff_hot about that constant
+(1.9 to 4.4, -7.9 to -2.0 and 9.8 to 10.7 mV). The corners themselves sat
+38 to 52 mV off the ideal clip. Out never turned back, and the edge pairs
+B, D, F and H kept 29 to 40 uA at every corner while A and E, the window
+pairs, fell away outside the window. The drawn core matched in LVS. Figures of commit 2112a22:
+
+- Window bench (schematic): window_edges_equal missed at -40 C and
+  1.62 V, -3.19% at ss_cold and -2.05% at tt (met at ff_hot, 1.69%). The
+  vs rows were met (361.4 to 373.1 mV). The cell's offset moves from
+  -2 mV at ss_cold and 1.62 V to +5 mV at ff_hot and 1.98 V, and the upper
+  clip sits 8 mV low at 1.62 V and -40 C, because the first stage's gain
+  is about a fifth of the present cell's and XO1 has 0.31 V across it there.
+- pm (extracted): 67.9 degrees at tt (edges 69.0), 82.4 at ss_cold
+  (edges 77.4) and 68.8 at ff_hot (edges 64.6). pm_schematic: 83.5, 100.8
+  and 76.5 (edges 86.5, 100.2, 73.7). Cc at 14 um with Rz at 9 um had left
+  49.9 at tt and 46.8 at ff_hot on the drawn core.
+- sampled at tt (schematic core): 0.22 mV at 2.5 MHz and 0.39 mV at 25 MHz.
+- Tone at 25 MHz (extracted): at tt the tone decays from the precharge
+  (v02's peak falls from 150 to 72 mV over the eight recorded periods,
+  ratio 16.50, THD -54.1 dBc), so no figure of the limit comes from it. At
+  ss_cold it still grows over the record (peak 256 to 311 mV, ratio 16.54,
+  THD -41.6, H2 -48.6, H3 -42.7 dBc). At ff_hot it decays as at tt
+  (amp02 0.050 V, ratio 16.85).
+
+The cause of the decay is the small-signal gain. The present cell's gain
+is 1.009 at vcm and about 1.05 just below the upper edge, because its
+steering pulls out toward vhi before it clips. That expansion is the
+source of H2 and also part of the loop's growth at tt, which is only 1.5%
+a tone period. The new cell's gain is 0.9955 at vcm (a loop gain near 220),
+which by a linear estimate costs about 20% a tone period against the
+present cell. A symmetric limit
+therefore needs either the loss and strays of the core reduced first or a
+symmetric expansion ahead of the clip, and its first stage needs several
+times more gain. Not merged.
+
+A second round tried to raise the gain of that cell at vcm without
+changing its limit. The figures below come from a DC deck outside the
+project's benches: buffer1's schematic alone in unity gain with the
+window bias and bias cells of the window bench, input at vbias, slope
+over +-10 mV, reltol 1e-4. On that deck the first-round cell reads
+0.9955 at tt, 0.9903 at ss_cold and 0.9933 at ff_hot. Two causes were
+found. First, the loop gain is only about 220 (first stage 11, output
+stage 20), because the mirror load (XL2 at 65 uA, L of 0.5 um) and XO1
+carry most of the conductance on c2 and on out. Second, a common-mode
+term of the same size: at ss_cold pair E's tail has 0.04 V across it at
+vcm, so E's current follows the input level and reaches c1 and c2
+through the XM mirrors, and c1's swing as the diode node leaks it into
+c2. The open-loop gain then reads out/vcm of -0.65 at tt and -1.65 at
+ss_cold, against a differential gain of about 780.
+
+PMOS cascodes between the load (XL with K) and c1 and c2, biased from a
+diode on vdd, with the XM mirrors' drains moved onto the cascodes'
+sources, gave the best balance:
+
+===========================================  =======  =======  =======
+Variant                                      tt       ss_cold  ff_hot
+===========================================  =======  =======  =======
+first-round cell                             0.9955   0.9903   0.9933
+cascoded load                                0.9979   0.9966   0.9925
+and XM drains on the cascodes' sources       0.9985   0.9975   0.9946
+and XO1 at L of 0.7 um                       0.9983   0.9956   0.9970
+and XO1 at L of 1 um                         0.9981   0.9934   0.9972
+===========================================  =======  =======  =======
+
+None reaches 0.998 at every corner, because the corners pull c2 in
+opposite directions. At ff_hot c2 sits only 0.455 V below vdd (XO1's
+gate) and XL alone needs 0.34 V, so the cascode is in triode. At ss_cold
+c2 sits 0.78 V below vdd and a longer XO1 lowers it further, which puts
+the vhi pairs (B2, D3) into triode and drops the first stage's gain to
+4. A folded first stage, whose pair drains sit near vdd and whose gain
+node no longer sets XO1's gate, is the next step. None of these was
+drawn. With the third variant in place of the cell, ``signoff sim
+signoff/hometone.toml pm_schematic --corner tt --samples 0 -j 1`` read
+buffer1's margin at 75.7 to 90.5 degrees and 77.4 to 84.8 at the edges
+(schematic core, commit 5cce4ee with the cell replaced). No other pm,
+window, sampled, growth or tone figure was taken.
+
+The early phases kicked node 1
+------------------------------
+
+The first wiring of the early phases put the four far-side gates (S2, S4,
+S6, S8) on p1e and p2e, so that they turned off about 0.7 ns ahead of the
+node-side gates in both phases. The coefficient bench on the redrawn core
+(commit 9be3b30, extracted, tt) then read a fit residual of 2.3 mV
+against 0.4 mV, gain1 1.20 and a growth of 171% a tone period, and the
+saved plates showed why. When S4 turned off, c4b floated with about
+170 fF of wiring to vss while S3 still joined c4t to node 1, so S4's
+channel charge lifted c4b by 0.12 V and node 1 by 23 mV, and node 1 kept
+that step when S3 turned off. S4 sits at v01, which follows the signal,
+so the step scaled with the signal (hold1_pct 2.8% read with the fit's
+lead moved to 1.5 ns). Bottom-plate timing only helps where the gate that
+turns off first sits at a constant level.
+
+The gates on the early lines are now chosen by that rule. In p1 they are
+the two at vcm, S2 on C4's far plate and S5 on C3's node-side plate, so
+that the charge kept on each capacitor is set by a gate at vcm. In p2
+they are the node-side gates S3 and S7 with their dummies, so that node 1
+and node 2 are cut off before S4 and S8 let their plates float (commit
+0fa2688). The coefficient bench then read a fit residual of 0.6 to 1.4 mV,
+and the growth bench +23.9, +48.0 and +10.5% a tone period at tt, ss_cold
+and ff_hot with the array unchanged (extracted core, 25 MHz). The plan's
+wording, far-side gates first, holds for C4 only.
