@@ -91,9 +91,10 @@ REFERENCE_CORES ?= 6
 reference: all
 	$(SIGNOFF) sim signoff/hometone.toml reference --at fclk=2.5e6,25e6 --at cycles=336 -j $(REFERENCE_CORES) --out build/reference
 
-# shortest bench of each block, and the tone at both clock ends, at the
-# crossings beyond the three corners, each at its own supply and temperature
-CROSSING_BENCHES ?= window window_ac tg buffer2_dc buffer2_ac bias_dc clkgen_tran comparator_tran offset hold core_start coeff pm
+# shortest bench of each block, the core's growth, one calibration and the
+# tone at both clock ends, at the crossings beyond the three corners, each
+# at its own supply and temperature
+CROSSING_BENCHES ?= window window_ac tg buffer2_dc buffer2_ac bias_dc clkgen_tran comparator_tran offset hold core_start coeff growth calib pm
 crossings: all
 	$(SIGNOFF) sim crossings/hometone.toml $(CROSSING_BENCHES) --corner ff_hot_low --at vdd=1.62 --at temp=100 --samples 0 -j 4 --out build/crossings/ff_hot_low; \
 	$(SIGNOFF) sim crossings/hometone.toml $(CROSSING_BENCHES) --corner ss_cold_rc_low --at vdd=1.62 --at temp=-40 --samples 0 -j 4 --out build/crossings/ss_cold_rc_low; \
