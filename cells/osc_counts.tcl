@@ -4,10 +4,10 @@
 set unit_side 2.5
 
 # whole units of C1 C2 C3 C4 and the loss CL
-set counts {C1 55 C2 56 C3 23 C4 27 CL 2}
+set counts {C1 54 C2 55 C3 24 C4 28 CL 2}
 
 # fractional trims as a share of one unit's area; 0 means no trim unit
-set trims {C1 0.25 C2 0.5}
+set trims {C1 0.25 C2 0.5 C3 0.25 C4 0.5 CL 0.5}
 
 # plates: node side first, then far side. CL hangs on C3's node-side plate,
 # so it is switched between vcm and node 2 with C3 and takes charge from
