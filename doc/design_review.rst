@@ -323,22 +323,23 @@ fix and the run that now covers it.
        period at ff_hot (+1.5% at tt, +17% at ss_cold), so the tone there
        lives on its precharge and no row caught it.
      - critical
-     - Not fixed yet. A growth bench and row (at least 10% a period) now
-       show it, and the coefficient bench prints the growth of its fitted
-       linear loop beside a, b, p3 and p4.
-     - Row ``growth`` (bench ``growth``), pending; printed
-       ``coeff_loop_growth``. Growth of +1.39, +18.08 and -11.25% at tt,
-       ss_cold and ff_hot (design failures, "The loop does not grow at
-       ff_hot").
+     - Fixed with the redrawn core, the early phases and the retrim. A
+       growth bench and row (at least 10% a period) show it, and the
+       coefficient bench prints the growth of its fitted linear loop
+       beside a, b, p3 and p4.
+     - Row ``growth`` (bench ``growth``) at every corner, and ``make
+       crossings``; printed ``coeff_loop_growth``. The first drawn core
+       read +1.39, +18.08 and -11.25% at tt, ss_cold and ff_hot (design
+       failures, "Retrim on the redrawn core", gives the present figures).
    * - 32
      - The non-MIM charge on the node-side plates (p4 about 7.1% of C1, about
        6% of C2 on C3's plate) and on the nodes does not follow the MIM's
        corner, so the ratio spreads by +1.6%/-1.7%.
      - critical
-     - Under way: a centre band for C3, C4 and the loss with shared plate
-       diffusions cut p4 to 0.65 to 0.69 and the non-MIM part of p3 to
-       0.50 to 0.55 of the drawn core's; the array is not yet retrimmed
-       and the change is not merged.
+     - Partly fixed: a centre band for C3, C4 and the loss with shared
+       plate diffusions brings the wiring on c3t and c4t to 0.66 to 0.75
+       of the first drawn core's, and the array is retrimmed on it. The
+       ratio's spread now follows the spread of the loop's excess gain.
      - Bench ``coeff`` at every corner; row ``tone_ratio`` (pending);
        pending ``core_strays``.
    * - 33
@@ -346,19 +347,24 @@ fix and the run that now covers it.
        growth floor at ff_hot, with buffer1's asymmetric limit adding
        about -32 dBc of H2.
      - critical
-     - Not fixed. A steering limit made symmetric cut H2 to -45.9 dBc at
-       tt but raised THD at ss_cold to -27.9 dBc, and was not merged.
+     - Not fixed after three attempts: a symmetric steering limit, and
+       mirrored soft-maximum pairs with and without a cascoded load, whose
+       small-signal gain at vcm fell short (0.990 to 0.9985), so the tone
+       decayed. None is merged.
      - Row ``thd`` with the printed ``thd_h2`` and ``thd_h3``; pending
        ``buffer1_symmetric``.
    * - 34
      - The half-size gates alone carry about 3.4% of p4, and a standard
        PMOS would leave a dead zone at ss_cold and 1.62 V.
      - critical
-     - lvt gates kept; each node-side pair shares its plate diffusion, and
-       the clock generator has early phases for bottom-plate timing (not
-       yet wired on main).
-     - Bench ``tg`` at every corner; bench ``clkgen_tran`` for the early
-       phases (on the branch that carries them).
+     - lvt gates kept; each node-side pair shares its pfet plate
+       diffusion, and the clock generator's early phases turn off the
+       gates at vcm first in p1 and the node-side gates first in p2. The
+       plan's far-side gates first would have left a floating plate to be
+       kicked in p2 (design failures, "The early phases kicked node 1").
+     - Bench ``tg`` at every corner; rows ``early_lead_p1``,
+       ``early_lead_p2``, ``early_off_first`` and ``early_gap`` on bench
+       ``clkgen_tran``.
    * - 35
      - Scaling every stray with the MIM alone misses the crossings, where
        junctions follow the transistor corner and C4's transfer is short
@@ -372,6 +378,7 @@ fix and the run that now covers it.
      - The balance of plate and node strays is two-sided: too little plate
        charge over-compensates the ratio.
      - major
-     - The array is to be retrimmed on coefficients measured at every
-       corner once the new core merges.
+     - The array is retrimmed on the redrawn core with the coefficient,
+       growth and tone benches at every corner (design failures, "Retrim
+       on the redrawn core").
      - Row ``tone_ratio``; pending ``core_strays``.

@@ -1601,3 +1601,40 @@ and node 2 are cut off before S4 and S8 let their plates float (commit
 and the growth bench +23.9, +48.0 and +10.5% a tone period at tt, ss_cold
 and ff_hot with the array unchanged (extracted core, 25 MHz). The plan's
 wording, far-side gates first, holds for C4 only.
+
+Retrim on the redrawn core
+--------------------------
+
+With the early phases wired, the array was retrimmed on the redrawn core
+with the present buffer1. Each step below was measured on the extracted
+core at 25 MHz with ``signoff sim signoff/hometone.toml BENCH --corner C
+--samples 0 -j 1`` (tone for the ratio and THD, growth for the growth a
+tone period). The first four steps ran on branch ``integ`` before it
+merged; the last is commit 4ab4ca0.
+
+=============================  ===================  ======================  ===================
+C1, C2, C3, C4, loss           Ratio                Growth, %               THD, dBc
+=============================  ===================  ======================  ===================
+55.25, 56.5, 23, 27, 2         16.67, 16.85, 16.54  23.9, 48.0, 10.5        -29.5, -29.0, -29.2
+55.25, 56.5, 24, 28, 2.5       16.31, 16.43, 16.23  26.6, 50.6, 14.0        -29.2, -28.8, -29.1
+54.25, 55.5, 24, 28, 2.5       16.11, 16.23, 16.04  31.0, 48.6, 17.1        -28.9, -28.5, -28.9
+53.75, 55, 24, 28, 2.75        15.53, 15.68, 15.41  12.4, not run, not run  -30.4, -30.4, -29.2
+54.25, 55.5, 24.25, 28.5, 2.5  15.96, 16.07, 15.89  42.2, 22.8, 21.1        -28.6, -28.2, -28.8
+=============================  ===================  ======================  ===================
+
+Each cell gives tt, ss_cold and ff_hot in that order.
+
+The fourth step read 3.5% low because its layout was not the same: the
+drawing deals the band's units by their counts, and for some count sets
+(C1 at 53 whole units, or C1 and C2 without trim units) c3t carries 48.8
+to 49.8 fF and c4t 40.5 to 41.0 fF instead of 39.9 and 33.0 fF. Every count set was
+therefore extracted before it was simulated, and the last step keeps C1
+at 54 whole units and reaches the ratio with trim units on C3 and C4.
+The ss_cold growth of the last step is low because v02 reaches 309 mV
+within the record and clips, so the fit (4.3 mV residual) reads less
+than the linear loop grows. The spread of the ratio over the corners,
+0.2 at the second step and 0.18 at the last, follows the spread of the
+loop's excess gain, since buffer1's limit lowers the loop's frequency
+more the further it is driven. THD misses at every corner: H3 from the
+excess gain at ss_cold (-28.4 dBc) and buffer1's H2 at ff_hot (-30.2
+dBc) and tt (-33.0 dBc).
