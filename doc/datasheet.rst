@@ -13,10 +13,16 @@ StrongARM comparator compares ``out`` with a replica follower whose gate
 sits at ``vref``, and a successive-approximation search sets the attenuator
 code once after enable.
 
-Every figure on this sheet comes from the clean-clone sign-off run of commit
-576fb1f (``signoff run signoff/hometone.toml`` inside ``.ci/run``, reltol
-3e-3 unless a bench sets tighter options, 30 fixed-seed mismatch samples for
-the offset rows and 3 for the drift row), unless it names another run.
+The figures on this sheet come from two clean-clone sign-off runs
+(``signoff run signoff/hometone.toml`` inside ``.ci/run``, reltol 3e-3
+unless a bench sets tighter options, 30 fixed-seed mismatch samples for the
+offset rows and 3 for the drift row). The rows from the clock-to-tone ratio
+to the supply power in the characteristics table come from the run of
+commit 722383e, with the redrawn core, its early phases and the retrimmed
+array. Every other figure comes from the run of commit 576fb1f, on the
+first drawn core, unless it names another run, and has not been read again
+on the redrawn core. The README's results table gives every row of the run
+of commit 722383e.
 Each figure says whether it comes from the model, the schematic or the
 extracted oscillator core. In the whole-circuit benches (tone, drift,
 startup, calib, coeff, core_start, pm, and the transistor records of the
@@ -219,73 +225,73 @@ logs).
      - Netlist, bench
    * - Clock-to-tone ratio f_clk/f_tone
      - 2.5 MHz, search running
-     - 15.726 (ff_hot)
-     - 15.979
-     - 16.233 (ss_cold)
+     - 15.861 (ff_hot)
+     - 15.945
+     - 16.075 (ss_cold)
      -
      - 15.84 to 16.16
      - extracted, tone
    * - Clock-to-tone ratio f_clk/f_tone
      - 25 MHz, search running
-     - 15.753 (ff_hot)
-     - 16.001
-     - 16.251 (ss_cold)
+     - 15.893 (ff_hot)
+     - 15.962
+     - 16.072 (ss_cold)
      -
      - 15.84 to 16.16
      - extracted, tone
    * - Clock-to-tone ratio f_clk/f_tone (stretch)
      - 40 MHz, search running
-     - 15.857 (ff_hot)
-     - 16.017
-     - 16.352 (ss_cold)
+     - 15.898 (ff_hot)
+     - 15.959
+     - 16.269 (ss_cold)
      -
      - 15.84 to 16.16
      - extracted, tone
    * - Ratio at 25 MHz against 2.5 MHz in one run
      - 3 mismatch samples a corner
-     - 0.044 (tt)
-     - 0.044 to 0.222
-     - 0.433 (ff_hot)
+     - -0.032 (ss_cold)
+     - 0.100 to 0.178
+     - 0.206 (ff_hot)
      - %
      - -1 to 1
      - extracted, drift
    * - THD, harmonics 2 to 5 at v02
      - 25 MHz, Hann window, 8 periods
-     - -31.54 (tt)
-     - -31.54
-     - -30.12 (ff_hot)
+     - -28.85 (ff_hot)
+     - -28.65
+     - -28.17 (ss_cold)
      - dBc
      - at most -30 (stretch -36)
      - extracted, tone
    * - Tone peak at v02
      - 25 MHz, last eight periods
-     - 194.9 (ff_hot)
-     - 310.9
-     - 364.0 (ss_cold)
+     - 314.0 (ff_hot)
+     - 359.6
+     - 403.0 (ss_cold)
      - mV
      - printed only
      - extracted, tone
    * - Tone peak at the load after calibration
      - 25 MHz, 1 pF, offset +/-12 mV
-     - 140.9 (ff_hot)
-     - 233.8 to 257.4
-     - 257.4 (tt)
+     - 227.1 (ff_hot)
+     - 230.4 to 252.4
+     - 252.4 (tt)
      - mV
      - 225 to 275
      - extracted, calib
    * - Tone peak at the load before calibration
      - 25 MHz, code 8
-     - 145.8 (ff_hot)
-     - 220.1
-     - 258.2 (ss_cold)
+     - 228.5 (ff_hot)
+     - 262.5
+     - 287.1 (ss_cold)
      - mV
      - printed only
      - extracted, calib
    * - Final code of the search
      - offset -12 and +12 mV
-     - 0 (ff_hot)
-     - 7 and 2
-     - 13 (ss_cold)
+     - 5 (ff_hot)
+     - 14 and 10
+     - 15 (ss_cold)
      -
      - 1 to 14, design aim
      - extracted, calib
@@ -299,17 +305,17 @@ logs).
      - extracted, calib
    * - Amplitude error 600 cycles after enable
      - 25 MHz
-     - 0.008 (ss_cold)
-     - 0.562
-     - 0.562 (tt)
+     - 0.287 (ff_hot)
+     - 0.603
+     - 0.660 (ss_cold)
      - %
      - at most 10
      - extracted, startup
    * - Supply power
      - 25 MHz, from enable to the end of the record
-     - 3.80 (ss_cold)
-     - 4.68
-     - 5.49 (ff_hot)
+     - 3.82 (ss_cold)
+     - 4.70
+     - 5.52 (ff_hot)
      - mW
      - at most 9 at tt
      - extracted, calib

@@ -1638,3 +1638,38 @@ loop's excess gain, since buffer1's limit lowers the loop's frequency
 more the further it is driven. THD misses at every corner: H3 from the
 excess gain at ss_cold (-28.4 dBc) and buffer1's H2 at ff_hot (-30.2
 dBc) and tt (-33.0 dBc).
+
+The redrawn core at the crossings and at start-up
+-------------------------------------------------
+
+On the redrawn core (commit 722383e, ``make crossings`` with the growth
+and calib benches added, extracted core, no mismatch) every block row was
+met at the three crossings, and the loop grows at each of them: growth
+20.7, 11.6 and 23.4% a tone period at ff_hot_low, ss_cold_rc_low and
+ff_hot_rc_high, where the first drawn core decayed at ss_cold_rc_low. The
+early lines led p1 and p2 by 0.56 to 0.98 ns, buffer1's phase margin was
+58.4 degrees at least (58.4 with node 1 beyond the upper edge, at
+ff_hot_low) and buffer2's 56.5. The calib bench made no decision against
+its comparator's input. Two rows missed:
+
+- The calibrated amplitude at ff_hot_low read 219.5 mV with voff = -12 mV
+  (238.6 mV with +12 mV; final codes 10 and 6) against 225 to 275. At
+  ss_cold_rc_low it read 231.9 and 251.3 mV, at ff_hot_rc_high 236.5 and
+  254.6 mV.
+- The effective a/b read 1.2674, 1.2746 and 1.273 against 1.25 within
+  1%, as at ff_hot (pending ``hometone:spec:coeff_ab_ratio``).
+
+The tone bench at both clock ends read the ratio 15.897 and 15.942 at
+ff_hot_low, 16.041 and 16.056 at ss_cold_rc_low and 15.917 and 15.951 at
+ff_hot_rc_high (2.5 and 25 MHz), all within 1% of 16. THD read -28.78 and
+-28.52 dBc at ff_hot_low, -30.92 and -31.23 dBc at ss_cold_rc_low and
+-26.83 and -26.91 dBc at ff_hot_rc_high, where the MIM is high and the
+loop's excess gain drives buffer1's limit hardest (H3 -28.78 dBc).
+
+With the loop growing at ff_hot, the startup bench's figure there no
+longer follows the simulator's tolerance: 0.287% at reltol 1e-2 (the
+sign-off setting) and 0.36% at reltol 1e-3 (a copy of the deck with only
+``.option reltol`` changed, ``signoff sim`` at commit 722383e, extracted
+core), against the 18.1% and 0.57% of the first drawn core. A first 1e-3
+run was stopped by ``signoff sim`` after 30 minutes on a loaded machine
+and was run again with a longer allowance.

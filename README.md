@@ -43,45 +43,31 @@ make test    # the tools' tests, then every sign-off configuration
 ## Results
 
 Every figure below comes from `signoff run signoff/hometone.toml` inside
-`.ci/run` on a clean clone of commit 576fb1f (reltol 3e-3 unless a bench
+`.ci/run` on a clean clone of commit 722383e (reltol 3e-3 unless a bench
 sets tighter options, 30 fixed-seed mismatch samples for the offset rows
 and 3 for the drift row). Every whole-circuit bench (tone, drift, startup,
-calib, coeff, pm, core_start, and the transistor records of the model
-bench) simulates the oscillator core as extracted from its layout,
+calib, coeff, growth, pm, core_start, and the transistor records of the
+model bench) simulates the oscillator core as extracted from its layout,
 capacitance only. The other blocks are the hand-written netlists with
 estimated junction areas and wire loads, and the benches `pm_schematic`
 and `sampled` keep the core's schematic behind a thin wrapper
 (`cells/osc_core_sch.spice`), whose wire loads on n1, n2, v01 and v02 are
-the drawn core's extracted totals (80, 96, 68 and 66 fF). The model bench
-compares the real-number model with the transistors, the logic bench runs
-the search RTL in Icarus and the flow bench times the routed logic. The
-status column says which netlist each row ran on, taken from each run's
-netlist file, since the sign-off command's own table labels every row
-"on the schematic". Rows that are missed stand in `signoff/pending` with
-their reasons. The run ended SIGNOFF OPEN, and the drawn core's own
-configuration (`signoff/osc_core.toml`) SIGNOFF PASS. Its transistor
-figures are the same, digit for digit, as those of the run of commit
-62856f3, whose netlists are the same.
+the drawn core's extracted totals. The model bench compares the
+real-number model with the transistors, the logic bench runs the search
+RTL in Icarus and the flow bench times the routed logic. The status
+column says which netlist each row ran on, taken from each run's netlist
+file, since the sign-off command's own table labels every row "on the
+schematic". Rows that are missed stand in `signoff/pending` with their
+reasons.
 
-On the extracted core the clock-to-tone ratio misses at ss_cold and
-ff_hot, and the calibrated amplitude at ff_hot. The wiring and junctions on the
-node-side plates of C3 and C4 do not follow the MIM's corner, so the
-loop's coefficients and its excess gain move over the corners (design
-failures, "The extracted core spreads the ratio over the corners"). At
-ff_hot the loop has almost no excess gain, so the startup row's figure
-there and the THD row's pass there are not converged against tight
-references, and at one crossing (ss, 1.62 V, -40 C, passives low) the
-oscillation decays. These stand in `signoff/pending` as well.
-
-Rows added since then, from the clean-clone sign-off run of commit ae3ff36
-(extracted core): the loop's growth from a 20 mV start (row `growth`, at
-least 10% a tone period) reads +1.39% at tt, +18.08% at ss_cold and
--11.13% at ff_hot, missed and listed; the attenuator's largest step
-between adjacent codes (row `atten_step`, at most 4%) reads 2.41, 2.46
-and 2.36%; H2 at v02 reads -33.55, -39.16 and -29.94 dBc. The same run
-read THD at ff_hot at -29.88 dBc, now listed; its other figures were not
-compared row by row with the table below, which differs in places (the
-calibrated amplitude at ff_hot read 137.1 mV against 140.9).
+On the redrawn core with its early phases and retrimmed array, the loop
+grows from a 20 mV start at every corner, the clock-to-tone ratio holds
+15.861 to 16.075 at both clock ends and the calibrated amplitude 227.1 to
+252.4 mV. THD misses at every corner (-27.53 to -28.85 dBc), because
+buffer1's limit is still asymmetric and the loop's excess gain at
+ss_cold drives it hard, and the effective a/b misses at ff_hot. These
+stand in `signoff/pending` (design failures, "Retrim on the redrawn
+core").
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -133,10 +119,13 @@ calibrated amplitude at ff_hot read 137.1 mV against 140.9).
 
 The crossings beyond the three corners (ff at 1.62 V and 100 C, ss at
 -40 C with resistors and capacitors low, ff at 100 C with them high) are
-run by `make crossings` outside the sign-off run. Their results are in
-the design failures ("Crossings"): on the extracted core the oscillation
-decays at ss with resistors and capacitors low, and stands in
-`signoff/pending`.
+run by `make crossings` outside the sign-off run, with the growth and
+calib benches among them. On the redrawn core (commit 722383e) the loop
+grows at all three (11.6% a tone period at least, at ss with resistors
+and capacitors low), the ratio stays within 15.84 to 16.16, and the
+calibrated amplitude misses at ff at 1.62 V (219.5 mV with voff = -12 mV).
+The results are in the design failures ("The redrawn core at the
+crossings and at start-up") and stand in `signoff/pending`.
 
 ### Run time
 
@@ -203,9 +192,12 @@ to 40 MHz), and `doc/model.rst` gives their results.
 
 The node-side plates of C3 and C4 carry no reset gate, the node-side gates
 are half-size (`tgs`) with half-size dummies (`tgd`) on node 1 and node 2,
-the loss is 2 MIM units on C3's node-side plate and the window is
-1.5 (vref - vbias). The array holds C1 = 55.25, C2 = 56.5, C3 = 23 and
-C4 = 27 units, trimmed on the extracted core. The `coeff`
+the loss is 2.5 MIM units on C3's node-side plate and the window is
+1.5 (vref - vbias). The gates at vcm in p1 (S2, S5) and the node-side
+gates in p2 (S3, S7, with their dummies) run on the clock generator's
+early phases p1e and p2e, which turn off 0.5 to 1 ns ahead of p1 and p2.
+The array holds C1 = 54.25, C2 = 55.5, C3 = 24.25 and C4 = 28.5 units,
+trimmed on the extracted core. The `coeff`
 bench runs the core alone from set levels for 40 cycles at reltol 1e-4 and
 fits the charge that each transfer really moves against the state
 equations
@@ -215,32 +207,40 @@ equations
 
 using the levels of node 1, node 2, v01, v02 and vcm at the end of each
 phase. It also prints the step of each node while its transfer gate opens
-(hold1, hold2, as a share of the node's level and as an offset) and buffer1's
-clip levels as C3 samples them. The real-number model is to take its parameters
-from these figures once it is written. Figures from `signoff sim signoff/hometone.toml coeff`
-at each corner at commit 08dc63c (extracted core, 25 MHz):
+(hold1, hold2, as a share of the node's level and as an offset), buffer1's
+clip levels as C3 samples them, and the growth a tone period of the fitted
+linear loop. The `growth` bench starts the same circuit 20 mV off vbias and
+reads the growth of v02's envelope a tone period on transistors. Figures
+from `signoff sim signoff/hometone.toml coeff` and `growth` at each corner
+at commit 4ab4ca0 (extracted core, 25 MHz):
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| a_eff | 0.4310 | 0.4392 | 0.4226 |
-| b_eff | 0.3451 | 0.3536 | 0.3355 |
-| p4_pct | 7.12 | 5.76 | 8.49 |
-| p3_pct | 9.22 | 8.12 | 10.22 |
-| hold1_pct | 0.04 | 0.01 | -0.17 |
-| hold2_pct | -0.01 | -0.06 | -0.10 |
-| clip_high_mv | 366.0 | 378.9 | 341.6 |
-| clip_low_mv | 335.3 | 373.1 | 284.9 |
-| amp02_mv | 302.1 | 353.6 | 247.1 |
+| a_eff | 0.4598 | 0.4706 | 0.4646 |
+| b_eff | 0.3664 | 0.3782 | 0.3526 |
+| p4_pct | 5.74 | 4.22 | 6.08 |
+| p3_pct | 8.09 | 7.24 | 7.88 |
+| hold1_pct | -0.61 | -0.49 | -1.29 |
+| hold2_pct | -0.99 | -0.84 | -1.67 |
+| clip_high_mv | 365.7 | 380.5 | 315.5 |
+| clip_low_mv | 376.8 | 384.1 | 386.6 |
+| amp02_mv | 356.0 | 401.3 | 307.4 |
+| loop_period_growth_pct | 42.6 | 63.5 | 25.9 |
+| growth_pct (growth bench) | 42.2 | 22.8 | 21.1 |
 
-p3 holds the 2-unit loss (about 3% of C2) and the strays on C3's
-node-side plate, and p4 the strays on C4's. Both are mostly wiring and
-junctions, so they move by about a third of their size between ss_cold
-and ff_hot, where the MIM moves by +19.6% and -17.3%. The sign-off run
-prints the same figures at every corner as printed-only rows and holds
-the effective a/b at 1.25 within 1% (`coeff_ab_ratio`). The retrim on the
-extracted core is in the design failures, and the tone bench's agreement
-with the reference in the page on simulation accuracy
-(doc/simulation_accuracy.rst).
+p3 holds the 2.5-unit loss (about 4.5% of C2) and the strays on C3's
+node-side plate, and p4 the strays on C4's. Both are partly wiring and
+junctions, so they still move between ss_cold and ff_hot, where the MIM
+moves by +19.6% and -17.3%, and the loop's excess gain moves with them.
+The growth bench's figure at ss_cold is low because v02 reaches 309 mV
+within the record and clips, so its fit reads less than the linear loop
+grows. The sign-off run prints the same figures at every corner as
+printed-only rows and holds the effective a/b at 1.25 within 1%
+(`coeff_ab_ratio`), which misses at ff_hot, where the fit follows
+buffer1's lower upper clip, and stands in `signoff/pending`. The retrim
+on the redrawn core is in the design failures ("Retrim on the redrawn
+core"), and the tone bench's agreement with the reference in the page on
+simulation accuracy (doc/simulation_accuracy.rst).
 
 ## Oscillator core layout
 
@@ -278,14 +278,18 @@ up, and spare sites are left undrawn, outermost first, while the array
 with its ring would exceed 3 pF. An array that needs a 13th row, which
 happens past 180 units and trims, exceeds 3 pF even with its spare sites
 empty, and the script stops there with an error.
+Note that the dealing changes with the counts, and the wiring on c3t and
+c4t with it: some count sets (C1 at 53 whole units, or C1 and C2 without
+trim units) draw 49 to 50 fF on c3t and 40 to 41 fF on c4t instead of 40
+and 33 fF, so extract a new count set before you simulate it.
 
 The gates form one row above the array, with their clock tracks on the
 side away from it and the node-side gates (S3, S1, S5, S7) above the band.
 S3 and S1 share one pfet diffusion on c4t, and S5 and S7 one on c3t. The
 nfets of these gates stay apart, because two gate contacts of 0.15 um
-devices do not fit on one side of a shared diffusion. The far-side gates
-(S2, S4, S6, S8) take the early phases p1e, p1eb, p2e and p2eb, which are
-ports of osc_core after vss. A testbench that makes its phases from
+devices do not fit on one side of a shared diffusion. The gates at vcm in
+p1 (S2, S5) and the node-side gates in p2 (S3, S7, D3, D7) take the early
+phases p1e, p1eb, p2e and p2eb, which are ports of osc_core after vss. A testbench that makes its phases from
 sources ties them to p1, p1b, p2 and p2b. In the row's lower channel the
 tracks of nets with many gate pins lie nearest the gates, and no two
 node-side tracks are neighbours. The two buffers follow in five rows,
@@ -298,37 +302,41 @@ variables at the top of the script.
 deck and Magic's full rules), LVS against `cells/osc_core.spice` without
 its wiring estimates, the phase margin of both buffers on the extracted
 core (bench `pm`) and one planted layout fault, which LVS must catch. Its
-run at commit 611886b read:
+run on the layout of commit 4ab4ca0 (DRC, LVS, extraction and the pm rows passed, and the planted fault was caught in a second run once its patch followed the gates' new phases) read:
 
 | Item | Result |
 |---|---|
 | size | 131.9 x 256.8 um, 33867 um^2 |
 | DRC, KLayout and Magic | 0 errors |
 | LVS | match |
-| wiring capacitance, all nets | 1955 fF |
-| drawn cap_mim_m3_1, dummies included | 2990.0 fF |
+| wiring capacitance, all nets | 1991 fF |
+| drawn cap_mim_m3_1, dummies included | 2966.1 fF |
 | planted fault (open via on S4b) | caught by LVS |
 | verdict | SIGNOFF PASS |
 
 | Net | Wiring, fF | Net | Wiring, fF |
 |---|---|---|---|
-| n1 | 70.0 | p1, p1b | 3.5, 5.3 |
-| n2 | 95.5 | p2, p2b | 23.7, 21.9 |
-| c3t | 40.1 | p1e, p1eb | 17.6, 20.6 |
-| c4t | 32.8 | p2e, p2eb | 17.1, 19.6 |
-| c3b | 176.2 | rst, rstb | 22.4, 32.9 |
-| c4b | 167.0 | vcm | 63.6 |
-| v01, o1 | 63.5, 46.6 | vbias, vref | 1.7, 13.2 |
-| v02, o2 | 63.1, 138.5 | vhi, vlo | 6.3, 2.4 |
-| ib1, ib2 | 8.5, 151.5 | vdd, vss | 579.4, 1152.5 |
+| n1 | 77.8 | p1, p1b | 8.5, 12.2 |
+| n2 | 102.6 | p2, p2b | 16.4, 20.7 |
+| c3t | 40.2 | p1e, p1eb | 12.2, 14.0 |
+| c4t | 33.4 | p2e, p2eb | 23.7, 20.7 |
+| c3b | 188.4 | rst, rstb | 22.4, 32.9 |
+| c4b | 178.3 | vcm | 63.7 |
+| v01, o1 | 63.2, 46.6 | vbias, vref | 1.7, 13.2 |
+| v02, o2 | 63.2, 138.5 | vhi, vlo | 6.3, 2.4 |
+| ib1, ib2 | 8.6, 151.6 | vdd, vss | 576.6, 1187.8 |
 
 The wiring figures sum every extracted capacitor on the net, coupling
-included. Of c4t, 13.9 fF lies to its own far plate c4b and 6.3 fF to vss,
-and of c3t 11.5 fF to c3b and 10.5 fF to vss. The couplings that bridge a
+included. Of c4t, 14.7 fF lies to its own far plate c4b and 6.7 fF to vss,
+and of c3t 12.0 fF to c3b and 10.4 fF to vss. The couplings that bridge a
 switch or join the two integrators are 2.2 fF (c4t to n1), 3.0 fF (c3t to
-n2), 3.3 fF (c3t to c4t) and 2.3 fF (n1 to n2). Most of the rest of n1 and
-n2 lies to vss (40 and 48 fF). The links of n1 and n2 keep 2 um from other
+n2), 3.4 fF (c3t to c4t) and 1.9 fF (n1 to n2). Most of the rest of n1 and
+n2 lies to vss (46 and 55 fF). The links of n1 and n2 keep 2 um from other
 links.
+
+The phase margins below are those of the layout of commit 611886b. On the
+layout of commit 4ab4ca0 the pm rows passed (at least 55 degrees) but
+their figures were not kept.
 
 | Phase margin, deg, extracted, lowest of both phases | buffer1 | buffer2 |
 |---|---|---|
