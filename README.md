@@ -65,9 +65,15 @@ grows from a 20 mV start at every corner, the clock-to-tone ratio holds
 15.861 to 16.075 at both clock ends and the calibrated amplitude 227.1 to
 252.4 mV. THD misses at every corner (-27.53 to -28.85 dBc), because
 buffer1's limit is still asymmetric and the loop's excess gain at
-ss_cold drives it hard, and the effective a/b misses at ff_hot. These
-stand in `signoff/pending` (design failures, "Retrim on the redrawn
-core").
+ss_cold drives it hard, and the effective a/b misses at ff_hot. On the
+redrawn core three more rows miss: buffer1's sampled transfer at 25 MHz
+(8.99 mV at ff_hot against 5), buffer1's phase margin with node 1 beyond
+the upper edge at ff_hot (54.57 against 55 degrees) and the model's
+agreement with the transistors (1.68% at ff_hot against 1%). These stand
+in `signoff/pending` (design failures, "Retrim on the redrawn core").
+The table below still gives the run of commit 576fb1f on the first drawn
+core, row by row, since the new run's table was not complete when this
+was written.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
