@@ -42,8 +42,8 @@ make test    # the tools' tests, then every sign-off configuration
 
 ## Results
 
-Every figure below comes from `signoff run signoff/hometone.toml` inside
-`.ci/run` on a clean clone of commit 722383e (reltol 3e-3 unless a bench
+The figures in the text below come from `signoff run signoff/hometone.toml`
+inside `.ci/run` on a clean clone of commit 722383e (reltol 3e-3 unless a bench
 sets tighter options, 30 fixed-seed mismatch samples for the offset rows
 and 3 for the drift row). Every whole-circuit bench (tone, drift, startup,
 calib, coeff, growth, pm, core_start, and the transistor records of the
@@ -71,9 +71,9 @@ redrawn core three more rows miss: buffer1's sampled transfer at 25 MHz
 the upper edge at ff_hot (54.57 against 55 degrees) and the model's
 agreement with the transistors (1.68% at ff_hot against 1%). These stand
 in `signoff/pending` (design failures, "Retrim on the redrawn core").
-The table below still gives the run of commit 576fb1f on the first drawn
-core, row by row, since the new run's table was not complete when this
-was written.
+The table below still gives the clean-clone run of commit 576fb1f on the
+first drawn core, row by row, since the new run's table was not complete
+when this was written.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
