@@ -1673,3 +1673,12 @@ sign-off setting) and 0.36% at reltol 1e-3 (a copy of the deck with only
 core), against the 18.1% and 0.57% of the first drawn core. A first 1e-3
 run was stopped by ``signoff sim`` after 30 minutes on a loaded machine
 and was run again with a longer allowance.
+
+The clean-clone sign-off run of commit 722383e found three rows that the
+redrawn core misses and that no bench of this round had run: buffer1's
+sampled transfer at 25 MHz (8.99 mV at ff_hot and 5.52 mV at tt against
+5, schematic core), buffer1's phase margin at ff_hot with node 1 50 mV
+beyond the upper edge (54.57 degrees against 55, extracted core) and the
+model's agreement with the transistors on the ratio (1.68% at ff_hot and
+1.15% at tt against 1%). Their causes were not investigated in this
+round. They stand in ``signoff/pending``.
