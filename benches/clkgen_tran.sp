@@ -114,14 +114,14 @@ meas tran t_p2b_fall when v(p2b)=$&vmid fall=1 td=350n
 let skew_ns = max(abs(t_p1b_fall - t_p1_rise), abs(t_p2b_fall - t_p2_rise))/1n
 print skew_ns
 
-* Far-side falling edges against the main ones
+* Early falling edges against the main ones
 meas tran t_p1e_fall when v(p1e)=$&vmid fall=1 td=350n
 meas tran t_p2e_fall when v(p2e)=$&vmid fall=1 td=370n
 let early_lead_p1 = (t_p1_fall - t_p1e_fall)/1n
 let early_lead_p2 = (t_p2_fall - t_p2e_fall)/1n
 print early_lead_p1 early_lead_p2
 
-* Far-side gates fully off before the main line leaves its rail
+* Early gates fully off before the main line leaves its rail
 meas tran t_p1e_off when v(p1e)=$&vlow fall=1 td=350n
 meas tran t_p1eb_off when v(p1eb)=$&vhigh rise=1 td=350n
 meas tran t_p1_leave when v(p1)=$&vhigh fall=1 td=350n
@@ -135,13 +135,13 @@ let off_p2 = min(t_p2_leave - t_p2e_off, t_p2b_leave - t_p2eb_off)
 let early_off_first = min(off_p1, off_p2)/1n
 print early_off_first
 
-* Far-side lines against the other phase's lines
+* Early lines against the other phase's lines
 meas tran t_p2e_rise when v(p2e)=$&vmid rise=1 td=350n
 meas tran t_p1e_rise when v(p1e)=$&vmid rise=1 td=370n
-let gap_far = min(t_p2e_rise - t_p1e_fall, t_p1e_rise - t_p2e_fall)
+let gap_early = min(t_p2e_rise - t_p1e_fall, t_p1e_rise - t_p2e_fall)
 let gap_mixed = min(t_p2e_rise - t_p1_fall, t_p1e_rise - t_p2_fall)
-let gap_main_far = min(t_p2_rise - t_p1e_fall, t_p1_rise - t_p2e_fall)
-let early_gap = min(min(gap_far, gap_mixed), gap_main_far)/1n
+let gap_main_early = min(t_p2_rise - t_p1e_fall, t_p1_rise - t_p2e_fall)
+let early_gap = min(min(gap_early, gap_mixed), gap_main_early)/1n
 print early_gap
 
 * Time both gates of a phase are on

@@ -120,7 +120,7 @@ xinv y_b y vdd vss clkgen_inv_small
 
 * Sets the early lines' lead on the main phases
 .subckt clkgen_delay_lead a y vdd vss
-xn1 m a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.8 ad=0.1218 as=0.1218 pd=2 ps=2 $ centres the lead between ss_cold and ff_hot
+xn1 m a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.8 ad=0.1218 as=0.1218 pd=2 ps=2 $ L=0.8 gives a lead of 0.56 to 0.98 ns over the corners, inside 0.4 to 1.2 ns
 xp1 m a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.8 ad=0.2436 as=0.2436 pd=2.84 ps=2.84 $ long channel for delay
 xn2 y m vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.8 ad=0.1218 as=0.1218 pd=2 ps=2 $ long channel for delay
 xp2 y m vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.8 ad=0.2436 as=0.2436 pd=2.84 ps=2.84 $ long channel for delay
