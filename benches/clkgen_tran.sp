@@ -148,7 +148,7 @@ print early_gap
 let early_phase_ns = min(t_p1e_fall - t_p1_rise + 40n, t_p2e_fall - t_p2_rise)/1n
 print early_phase_ns
 
-* Far-side edges and skew
+* Early edges and skew
 meas tran t_p1e_up trig v(p1e) val=$&vlow rise=1 td=370n targ v(p1e) val=$&vhigh rise=1 td=370n
 meas tran t_p1e_down trig v(p1e) val=$&vhigh fall=1 td=350n targ v(p1e) val=$&vlow fall=1 td=350n
 meas tran t_p1eb_up trig v(p1eb) val=$&vlow rise=1 td=350n targ v(p1eb) val=$&vhigh rise=1 td=350n
