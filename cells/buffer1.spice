@@ -42,12 +42,13 @@ XO2 out nb vss vss sky130_fd_pr__nfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=
 
 * compensation on the upper MIM, so that cap_mim_m3_1 holds the oscillator array alone
 XCc zc out sky130_fd_pr__cap_mim_m3_2 w=14 l=14
-* nulling resistor, about 3.3 kohm of poly: above 1/gm of XO1 (about 0.6 kohm
+* nulling resistor, about 3.9 kohm of poly: above 1/gm of XO1 (about 0.6 kohm
 * at 120 uA, estimated), so the zero stays in the left half-plane. A triode PMOS here rose to tens of
 * kohm at ss_cold and 1.62 V and left 5 degrees of margin. On the drawn core
 * at ff_hot, with node 1 above the window, l=4.5 left 52.5 degrees and l=5
-* 54.3; l=5.5 gives 56.
-XRz c2 zc vss sky130_fd_pr__res_high_po w=0.69 l=5.5
+* 54.3 and l=5.5 56. The redrawn core left l=5.5 at 54.6 there, and l=6.5
+* gives 57.6.
+XRz c2 zc vss sky130_fd_pr__res_high_po w=0.69 l=6.5
 
 * bias: ib sinks 10 uA
 XG0 ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -81,7 +81,7 @@ set buffer1 {
     XG2 nfet 2 1 1 nb nb vss vss
 }
 set buffer1_passives {
-    XRz res 0.69 5.5 1 c2 zc
+    XRz res 0.69 6.5 1 c2 zc
     XCc cap 14 14 1 zc out
 }
 set buffer1_ports {inp n1 inn v01 out o1 vhi vhi vlo vlo ib ib1 vdd vdd vss vss}
