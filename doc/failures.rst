@@ -1682,3 +1682,27 @@ beyond the upper edge (54.57 degrees against 55, extracted core) and the
 model's agreement with the transistors on the ratio (1.68% at ff_hot and
 1.15% at tt against 1%). Their causes were not investigated in this
 round. They stand in ``signoff/pending``.
+
+Buffer1's margin beyond the upper edge on the redrawn core
+----------------------------------------------------------
+
+With node 1 held 50 mV beyond the upper window edge at ff_hot, buffer1 kept
+54.57 degrees of phase margin on the redrawn core against 55 (clean-clone
+sign-off run of commit 722383e, extracted core). The redrawn core moved the
+load that buffer1 drives, and its nulling resistor (l = 5.5 um, about
+3.3 kohm) no longer put the zero far enough below the output pole. XRz was
+lengthened to l = 6.5 um, about 3.9 kohm, in the cell and in the layout
+script. ``signoff sim`` of the pm bench on the re-extracted core (branch
+commit 805f1fc) then read, in degrees:
+
+=======  ===========  ===========  =======  ========
+Corner   Below edge   Above edge   At vcm   buffer2
+=======  ===========  ===========  =======  ========
+ff_hot   61.95        57.61        60.73    55.52
+tt       75.19        69.44        not run  66.6
+ss_cold  84.12        82.26        not run  80.65
+=======  ===========  ===========  =======  ========
+
+The schematic core (pm_schematic) read 69.24 and 64.37 degrees at ff_hot
+below and above the edges. DRC, LVS and extraction of osc_core passed with
+the longer resistor.
