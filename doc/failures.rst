@@ -1693,14 +1693,15 @@ load that buffer1 drives, and its nulling resistor (l = 5.5 um, about
 3.3 kohm) no longer put the zero far enough below the output pole. XRz was
 lengthened to l = 6.5 um, about 3.9 kohm, in the cell and in the layout
 script. ``signoff sim`` of the pm bench on the re-extracted core (branch
-commit 805f1fc) then read, in degrees:
+commit 805f1fc, tt and ss_cold again at 7d7ee4d) then read, in degrees,
+with buffer2's lowest margin over the three node 1 levels:
 
 =======  ===========  ===========  =======  ========
 Corner   Below edge   Above edge   At vcm   buffer2
 =======  ===========  ===========  =======  ========
 ff_hot   61.95        57.61        60.73    55.52
-tt       75.19        69.44        not run  66.6
-ss_cold  84.12        82.26        not run  80.65
+tt       75.19        69.44        73.01    66.61
+ss_cold  84.12        82.26        91.11    80.65
 =======  ===========  ===========  =======  ========
 
 The schematic core (pm_schematic) read 69.24 and 64.37 degrees at ff_hot
