@@ -1,22 +1,6 @@
 * sampled: buffer1's transfer as C3 samples it, against an unloaded copy
-* The core runs with its real clock generator, C3 and C4 switching and v02
-* loaded by the attenuator. At the end of each sampling phase node 1 is held
-* on C1 alone, and C3 takes v01. A second buffer1 on the same window nodes
-* follows node 1 through a unity copy, with only 50 fF on its output, so at
-* the same instant it has reached the transfer that the loaded v01 should
-* reach. The record holds cycles 16 to 40, a tone period and a half, so it
-* holds at least one crest and one trough; the oscillation reaches the
-* window within its first period. Trapezoidal integration with xmu = 0.49:
-* at the default 0.5, v01 rings by +/-4 mV from one time step to the next at
-* reltol 3e-3, which the unloaded copy does not. The time step is at most
-* 2 ns at both clocks: at 2.5 MHz a step of 0.05/fclk (20 ns) lets C3's
-* plates and the load ring from step to step by +/-6 to 7 mV and the top
-* plate by +/-1 mV, and the step control then spends 500 to 2000 points a
-* cycle on it. abstol = 1 nA: at the default 1 pA the step control follows
-* the residue of that ringing in sub-nA capacitor currents. A 1 nA error
-* held for the 200 ns of a 2.5 MHz phase moves node 1 (C1, 0.76 pF) by
-* 0.3 mV. What is left is the tolerance of reltol 3e-3, about 3.6 mV on a
-* 1.2 V node.
+
+* record from cycle 16 to 40, a tone period and a half
 .param fclk=25e6 voff=0 ncycles1=1e9 fclk2=25e6
 .param ten={2.5/fclk}
 .param tstart={16/fclk} tstop={40/fclk}
@@ -48,14 +32,33 @@ Ex x 0 xcore.xcore.n1 0 1
 Xref x xo xo vhi vlo ib_spare vdd 0 buffer1
 Cref xo 0 50f
 
+* Trapezoidal integration with xmu = 0.49, because at 0.5 v01 rings by
+* +/-4 mV from step to step, which the unloaded copy does not. abstol is
+* 1 nA, since at 1 pA the step control follows sub-nA capacitor currents.
+* Held for a 200 ns phase, 1 nA moves node 1 (C1, 0.76 pF) by 0.3 mV.
 .option xmu=0.49 abstol=1e-9
-.tran {0.01/fclk} {tstop} {tstart} 2e-9
+
+* Sparse 1.3, not KLU. With KLU at reltol 3e-3 and 2 ns steps the solver
+* took about 30 Newton iterations a time point, the held nodes 1 and 2
+* wandered by up to 2 and 140 mV within a phase, and eight cycles at 25 MHz
+* ended 100 mV from a reltol 1e-4 run. A 2.5 MHz record then ran past 45
+* minutes.
+.option sparse
+
+* The step is at most 1/80 of a clock period and 2 ns. At 25 MHz a 2 ns step
+* left v01 ringing from step to step by +/-4 mV at the end of the phase. At
+* 2.5 MHz a 20 ns step let C3's plates and the load ring by +/-7 mV.
+.tran {0.01/fclk} {tstop} {tstart} {min(2e-9, 0.0125/fclk)}
+
+* Record p1e, not p1, for the sampling instants. When p1e falls, S5 lets go
+* of C3's node-side plate at vcm, and the charge C3 carries into node 2 is
+* fixed. v01 only moves the floating plate after that, through to p1.
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(p1) v(v01) v(xo)
+save v(p1e) v(v01) v(xo)
 run
-wrdata tran.txt v(p1) v(v01) v(xo)
+wrdata tran.txt v(p1e) v(v01) v(xo)
 .endc
 .end

@@ -2,12 +2,36 @@
 # Sampled transfer error of buffer1
 #
 # Reads the sampled bench's record, tran.txt: one time column, then the
-# sampling phase p1, v01 and the output of an unloaded copy of buffer1 that
-# follows node 1. At each falling edge of p1 it takes both outputs a short
-# lead before the edge, while C3 still samples v01, and prints the largest
-# difference and the mean difference.
+# early phase p1e, v01 and the output of an unloaded copy of buffer1 that
+# follows node 1. At each falling edge of p1e it takes both outputs a short
+# lead before the edge, and prints the largest difference and the mean
+# difference.
+#
+# The edge of p1e, not of p1, ends the sample. p1e opens the gate between
+# C3's node-side plate and vcm 0.6 to 1 ns ahead of p1, so C3's charge is set
+# then. Until p1 falls v01 only moves the floating plate, and the kick of
+# that gate's channel charge reaches v01 through C3 by 2 to 7 mV.
 
 source [file join [file dirname [file normalize [info script]]] waveform.tcl]
+
+# Value at the last time point at or before each instant
+# Interpolation is avoided here because the next point may already lie in
+# the p1e edge, and its kick would then leak into the sample.
+proc held {times values instants} {
+    set last [expr {[llength $times] - 1}]
+    set index 0
+    set samples {}
+    foreach instant $instants {
+        while {$index < $last && [lindex $times $index+1] <= $instant} {
+            incr index
+        }
+        if {[lindex $times $index] > $instant} {
+            waveform::fail "instant [format %.6g $instant] s lies before the record"
+        }
+        lappend samples [lindex $values $index]
+    }
+    return $samples
+}
 
 waveform::main sampled {
     set options [waveform::options $argv {
@@ -20,14 +44,14 @@ waveform::main sampled {
     lassign [waveform::read [dict get $options tran] 2] - output
     lassign [waveform::read [dict get $options tran] 3] - reference
 
-    # Falling edges of p1 through half its high level
-    set instants [waveform::falling_edges $times $phase p1 $lead]
+    # Falling edges of p1e through half its high level
+    set instants [waveform::falling_edges $times $phase p1e $lead]
     if {[llength $instants] < $minSamples} {
         waveform::fail "record holds [llength $instants] sampling edges, $minSamples are needed"
     }
 
-    set outputs [waveform::sample $times $output $instants]
-    set references [waveform::sample $times $reference $instants]
+    set outputs [held $times $output $instants]
+    set references [held $times $reference $instants]
     set worst 0.0
     set sum 0.0
     foreach y $outputs x $references {
