@@ -45,6 +45,10 @@ Cref xo 0 50f
 * minutes.
 .option sparse
 
+* reltol 1e-3, because at 3e-3 ss_cold read 3.47 mV at 25 MHz where a
+* reltol 1e-5 run with 25 ps steps read 4.08 mV. At 1e-3 it read 4.46 mV.
+.option reltol=1e-3
+
 * The step is at most 1/80 of a clock period and 2 ns. At 25 MHz a 2 ns step
 * left v01 ringing from step to step by +/-4 mV at the end of the phase. At
 * 2.5 MHz a 20 ns step let C3's plates and the load ring by +/-7 mV.

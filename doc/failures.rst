@@ -1706,3 +1706,95 @@ ss_cold  84.12        82.26        not run  80.65
 The schematic core (pm_schematic) read 69.24 and 64.37 degrees at ff_hot
 below and above the edges. DRC, LVS and extraction of osc_core passed with
 the longer resistor.
+
+Buffer1's sampled transfer read the p1e edge and the solver
+-----------------------------------------------------------
+
+On the redrawn core the clean-clone sign-off run of commit 722383e read
+buffer1's sampled transfer at 8.99 mV at ff_hot, 5.52 mV at tt and 4.38 mV
+at ss_cold at 25 MHz (limit 5 mV), and its three 2.5 MHz runs had not
+finished after 45 minutes. ``signoff sim`` of the bench at tt and 25 MHz on
+commit 7d7ee4d read 5.434 mV and took 6 minutes. Three causes were found,
+two in the bench and one in the simulator settings. All runs below are on
+the schematic core.
+
+The bench sampled the wrong instant. In p1 the gate between C3's
+node-side plate and vcm (S5) runs on p1e, and the gate between v01 and the
+far plate (S6) runs on p1. When p1e falls, the node-side plate floats and
+the charge that C3 carries into node 2 is fixed. Until p1 falls, v01 only
+moves the floating plate. The bench took v01 0.5 ns before p1 fell, which
+at the early lines' lead of 0.56 to 0.98 ns lies in or just after the p1e
+edge, where S5's channel charge kicks v01 through C3. Within 0.4 ns after
+p1e crosses mid-supply, v01 moved against the copy by up to 4.1 mV at tt,
+8.2 mV at ff_hot and 1.0 mV at ss_cold (``signoff sim`` records of commit
+b421b94). The bench now samples 0.5 ns before p1e's falling edge, at the
+last time point at or before that instant. A linear interpolation there
+could reach a point inside the edge: at ss_cold and 2.5 MHz it read
+0.714 mV, the last point before the instant 0.000 mV.
+
+KLU did not converge at 2 ns steps. On copies of the tt deck, the solver
+took about 30 Newton iterations a time point, and at 2.5 MHz it spent 3200
+to 3500 time points a cycle once the reset ended (432 s for the first six
+cycles), while node 2, which holds in p1, moved by 58 to 140 mV within the
+phase (0.1 mV under Sparse 1.3). Node 1 at 300 ns, near a crest, over the
+first eight cycles at tt and 25 MHz (ngspice on copies of the deck, only
+the options changed):
+
+=========================================  ==========  ===============  ======
+Solver and options                         Node 1, V   Iterations/pt    Time
+=========================================  ==========  ===============  ======
+KLU, reltol 3e-3, step 2 ns, abstol 1 nA   1.2713      30.2             58 s
+KLU, reltol 3e-3, step 2 ns, abstol 1 pA   0.8542      32.8             123 s
+KLU, reltol 3e-3, step 0.1 ns              1.1668      3.5              16 s
+Sparse, reltol 3e-3, step 2 ns             1.1670      4.9              8 s
+Sparse, reltol 1e-4, step 0.1 ns           1.1663      2.9              18 s
+KLU, reltol 1e-4, step 0.1 ns              1.1679      3.5              21 s
+=========================================  ==========  ===============  ======
+
+KLU agrees with Sparse once the step is short, so the fault shows only with
+long steps. The bench now selects Sparse 1.3, as the offset bench does.
+Other benches that run KLU with steps of 2 ns or longer (tone, drift,
+hold, startup) were not checked against this here.
+
+At 25 MHz a 2 ns step left v01 ringing from one step to the next by
++/-4 to 5 mV at the end of the phase at ff_hot (trapezoidal rule,
+xmu = 0.49). With Sparse and the p1e instant, ff_hot at 25 MHz read
+4.014 mV at a 2 ns step, 0.043 mV at 0.5 ns and 0.006 mV in a reference
+copy (reltol 1e-4, abstol 1 pA, step 0.05 ns). Gear's method at 2 ns gave
+a different tone, with only 23 sampling edges in the record. The step is
+now at most 1/80 of a clock period and 2 ns, 0.5 ns at 25 MHz.
+
+With Sparse, the p1e instant and the 0.5 ns step, the old instant (p1
+less 0.5 ns) still read 8.01 mV at ff_hot and 2.32 mV at tt at 25 MHz, the
+new one 0.043 and 0.139 mV (ngspice on copies of the decks, p1 saved as
+well).
+
+At ss_cold and 25 MHz these settings read 3.468 mV, a reference copy
+(reltol 1e-4, abstol 1 pA, step 0.05 ns) 4.094 mV and a tighter one
+(reltol 1e-5, step 25 ps) 4.081 mV. The bench at reltol 3e-3 therefore read
+0.6 mV low. It now runs at reltol 1e-3, which reads 4.457 mV there and
+takes 25 to 41 s a run. ``signoff sim`` of the bench at that reltol read,
+in mV, with each reference a copy of the run's deck at reltol 1e-4,
+abstol 1 pA and a step of 0.05 ns at 25 MHz or 0.2 ns at 2.5 MHz:
+
+========  ========  ===========  ========  ===========
+Corner    2.5 MHz   Reference    25 MHz    Reference
+========  ========  ===========  ========  ===========
+tt        0.000     0.000        0.129     0.118
+ss_cold   0.000     0.000        4.457     4.094
+ff_hot    0.000     0.000        0.005     0.006
+========  ========  ===========  ========  ===========
+
+What is left at ss_cold and 25 MHz is buffer1's own settling. The largest
+differences fall in the three or four samples where the tone's trough
+holds v01 at the lower window edge (0.574 to 0.587 V). There the input
+pair's common mode is vlo, the lvt pair needs about 0.56 V of Vgs at
+-40 C, and tail A sits at 17 mV, so its tail device is deep in triode and
+the first stage runs on a fraction of its current. v01 then settles with a
+time constant of about 5.5 ns, from -21 mV 11 ns before the sample. The
+row is met there by about 0.5 mV on the bench and 0.9 mV on the reference.
+A tail device and tail mirror four times as wide (w = 32 and 8 um) read
+3.086 mV against 3.468 mV at reltol 3e-3 (ngspice on a copy of the ss_cold
+deck). That change was not taken: it gains little, and it would move
+buffer1's phase margin and the drawn core. A wider input pair would lower
+its Vgs but loads node 1 and would need the array retrimmed.

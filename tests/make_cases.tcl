@@ -152,8 +152,8 @@ foreach time [jittered_grid $change [expr {$change + 192 / $fclk}] [expr {1.0 / 
 }
 write_record drift.txt $rows
 
-# Sampled transfer records: p1, v01 and the reference a cycle each at
-# 25 MHz. p1 is high for 40% of the cycle with 0.1 and 0.2 ns edges; v01
+# Sampled transfer records: p1e, v01 and the reference a cycle each at
+# 25 MHz. p1e is high for 40% of the cycle with 0.1 and 0.2 ns edges; v01
 # differs from the reference by a repeating pattern of errors, constant
 # within each cycle.
 proc sampled_record {name cycles errors {swing 1.8}} {

@@ -1,16 +1,5 @@
 #!/usr/bin/env tclsh
 # Sampled transfer error of buffer1
-#
-# Reads the sampled bench's record, tran.txt: one time column, then the
-# early phase p1e, v01 and the output of an unloaded copy of buffer1 that
-# follows node 1. At each falling edge of p1e it takes both outputs a short
-# lead before the edge, and prints the largest difference and the mean
-# difference.
-#
-# The edge of p1e, not of p1, ends the sample. p1e opens the gate between
-# C3's node-side plate and vcm 0.6 to 1 ns ahead of p1, so C3's charge is set
-# then. Until p1 falls v01 only moves the floating plate, and the kick of
-# that gate's channel charge reaches v01 through C3 by 2 to 7 mV.
 
 source [file join [file dirname [file normalize [info script]]] waveform.tcl]
 
@@ -45,6 +34,10 @@ waveform::main sampled {
     lassign [waveform::read [dict get $options tran] 3] - reference
 
     # Falling edges of p1e through half its high level
+    # p1e, not p1, ends the sample. It opens the gate between C3's node-side
+    # plate and vcm 0.6 to 1 ns ahead of p1, which fixes C3's charge. After
+    # that v01 only moves the floating plate, and that gate's channel charge
+    # kicks v01 through C3 by up to 8 mV.
     set instants [waveform::falling_edges $times $phase p1e $lead]
     if {[llength $instants] < $minSamples} {
         waveform::fail "record holds [llength $instants] sampling edges, $minSamples are needed"
