@@ -1773,7 +1773,7 @@ At ss_cold and 25 MHz these settings read 3.468 mV, a reference copy
 (reltol 1e-4, abstol 1 pA, step 0.05 ns) 4.094 mV and a tighter one
 (reltol 1e-5, step 25 ps) 4.081 mV. The bench at reltol 3e-3 therefore read
 0.6 mV low. It now runs at reltol 1e-3, which reads 4.457 mV there and
-takes 25 to 41 s a run. ``signoff sim`` of the bench at that reltol read,
+takes 25 to 52 s a run. ``signoff sim`` of the bench at that reltol read,
 in mV, with each reference a copy of the run's deck at reltol 1e-4,
 abstol 1 pA and a step of 0.05 ns at 25 MHz or 0.2 ns at 2.5 MHz:
 
