@@ -1793,8 +1793,9 @@ pair's common mode is vlo, the lvt pair needs about 0.56 V of Vgs at
 the first stage runs on a fraction of its current. v01 then settles with a
 time constant of about 5.5 ns, from -21 mV 11 ns before the sample. The
 row is met there by about 0.5 mV on the bench and 0.9 mV on the reference.
-A tail device and tail mirror four times as wide (w = 32 and 8 um) read
-3.086 mV against 3.468 mV at reltol 3e-3 (ngspice on a copy of the ss_cold
-deck). That change was not taken: it gains little, and it would move
-buffer1's phase margin and the drawn core. A wider input pair would lower
+Tail devices and tail mirrors four and eight times as wide (XTA and XTB
+at w = 32 and 64 um, XS4 and XS5 at 8 and 16 um) read 3.960 and 3.753 mV
+against 4.457 mV (ngspice on copies of the ss_cold deck of commit
+7e0d951, schematic). That change was not taken: it gains little, and it
+would move buffer1's phase margin and the drawn core. A wider input pair would lower
 its Vgs but loads node 1 and would need the array retrimmed.
