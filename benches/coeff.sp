@@ -16,10 +16,10 @@
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(p1) v(p2) v(xcore.n1) v(xcore.n2) v(v01) v(v02) v(vcm)
+save v(p1) v(p2) v(xcore.n1) v(xcore.n2) v(v01) v(v02) v(vcm) v(p1e) v(p2e)
 run
 let n1 = v(xcore.n1)
 let n2 = v(xcore.n2)
-wrdata coeff.txt v(p1) v(p2) n1 n2 v(v01) v(v02) v(vcm)
+wrdata coeff.txt v(p1) v(p2) n1 n2 v(v01) v(v02) v(vcm) v(p1e) v(p2e)
 .endc
 .end

@@ -27,9 +27,23 @@ with buffer 2's output at the end of the transfer,
 v02[n] = (1 - e2) g2(node2[n]) + e2 v02'[n-1], where g2 is buffer 2's
 static transfer and e2 the share of its step left at the end of the phase.
 The primed values are those at the end of the sampling phase. When the
-node-side gates open, each node steps by a small fraction of its level
-(hold1, hold2), and buffer 1 and buffer 2 are then sampled
-(f_s(node1'), v02').
+node-side gates open, each node steps by a small share of both nodes'
+levels,
+
+    node1'[n] = node1[n] + h11 node1[n] + h12 node2[n] + d1
+    node2'[n] = node2[n] + h21 node1[n] + h22 node2[n] + d2
+
+and buffer 1 and buffer 2 are then sampled (f_s(node1'), v02'). All four
+shares are fitted on the running core, and the cross terms h12 and h21
+matter as much as the others (h21 is about +0.4% at tt against -0.9% for
+h22).
+
+A phase ends where its early line falls (p1e, p2e). The gates on the
+early lines turn off first, so they fix the charge on C3 and C4 and cut
+the nodes from the capacitors, and the buffers are kicked after them.
+The core's levels that the coefficients, the steps and buffer 1's tables
+are fitted to are therefore read 0.5 ns before an early line falls, not
+before p1 or p2.
 
 f_s and f_t are buffer 1's transfer at the end of the sampling and of the
 transfer phase. Each is the buffer's static transfer under the window bias,
@@ -136,9 +150,11 @@ is the extracted one wherever the configuration gives it a layout.
      - effective C4/C1 and C3/C2, the loss and stray on node 2 and node 1,
        and the constant charge of each transfer
      - core: the coefficient deck (``benches/coeff.sp``, 42 cycles, reltol
-       1e-4), fitted by ``tools/coeff.tcl``
-   * - hold1_node1, hold1_offset, hold2_node2, hold2_offset
-     - step of each node as its gates open
+       1e-4), fitted by ``tools/coeff.tcl --early``
+   * - hold1_node1, hold1_node2, hold1_offset, hold2_node1, hold2_node2,
+       hold2_offset
+     - step of each node as its gates open, per volt of node 1 and of
+       node 2 (h11, h12, h21, h22) and as an offset
      - core, ``tools/coeff.tcl``
    * - clip_high, clip_low
      - buffer 1's clip levels as C3 samples them (printed; the table sets

@@ -29,9 +29,10 @@ module hometone_analog (
   real offset1 = 0.0;
   real offset2 = 0.0;
 
-  // step of each node as its node-side gates open
-  real hold1_node1 = 0.0, hold1_offset = 0.0;
-  real hold2_node2 = 0.0, hold2_offset = 0.0;
+  // step of each node as its node-side gates open, per volt of node 1 and
+  // of node 2
+  real hold1_node1 = 0.0, hold1_node2 = 0.0, hold1_offset = 0.0;
+  real hold2_node1 = 0.0, hold2_node2 = 0.0, hold2_offset = 0.0;
 
   // buffer1: sampled transfer about vcm at the end of each phase
   real clip_high = 0.375;
@@ -78,7 +79,7 @@ module hometone_analog (
   end
 
   // Scalar parameters by number, for the reader
-  localparam int SCALARS = 26;
+  localparam int SCALARS = 28;
 
   function automatic string scalar_name(input int k);
     case (k)
@@ -91,23 +92,25 @@ module hometone_analog (
        6: return "offset1";
        7: return "offset2";
        8: return "hold1_node1";
-       9: return "hold1_offset";
-      10: return "hold2_node2";
-      11: return "hold2_offset";
-      12: return "clip_high";
-      13: return "clip_low";
-      14: return "buffer1_points";
-      15: return "buffer2_gain";
-      16: return "buffer2_offset";
-      17: return "buffer2_settle";
-      18: return "buffer2_clip_high";
-      19: return "buffer2_clip_low";
-      20: return "start_node1";
-      21: return "start_node2";
-      22: return "atten_offset";
-      23: return "follower_gain";
-      24: return "follower_level";
-      25: return "replica_level";
+       9: return "hold1_node2";
+      10: return "hold1_offset";
+      11: return "hold2_node1";
+      12: return "hold2_node2";
+      13: return "hold2_offset";
+      14: return "clip_high";
+      15: return "clip_low";
+      16: return "buffer1_points";
+      17: return "buffer2_gain";
+      18: return "buffer2_offset";
+      19: return "buffer2_settle";
+      20: return "buffer2_clip_high";
+      21: return "buffer2_clip_low";
+      22: return "start_node1";
+      23: return "start_node2";
+      24: return "atten_offset";
+      25: return "follower_gain";
+      26: return "follower_level";
+      27: return "replica_level";
       default: return "";
     endcase
   endfunction
@@ -123,23 +126,25 @@ module hometone_analog (
        6: offset1 = value;
        7: offset2 = value;
        8: hold1_node1 = value;
-       9: hold1_offset = value;
-      10: hold2_node2 = value;
-      11: hold2_offset = value;
-      12: clip_high = value;
-      13: clip_low = value;
-      14: buffer1_points = int'(value);
-      15: buffer2_gain = value;
-      16: buffer2_offset = value;
-      17: buffer2_settle = value;
-      18: buffer2_clip_high = value;
-      19: buffer2_clip_low = value;
-      20: start_node1 = value;
-      21: start_node2 = value;
-      22: atten_offset = value;
-      23: follower_gain = value;
-      24: follower_level = value;
-      25: replica_level = value;
+       9: hold1_node2 = value;
+      10: hold1_offset = value;
+      11: hold2_node1 = value;
+      12: hold2_node2 = value;
+      13: hold2_offset = value;
+      14: clip_high = value;
+      15: clip_low = value;
+      16: buffer1_points = int'(value);
+      17: buffer2_gain = value;
+      18: buffer2_offset = value;
+      19: buffer2_settle = value;
+      20: buffer2_clip_high = value;
+      21: buffer2_clip_low = value;
+      22: start_node1 = value;
+      23: start_node2 = value;
+      24: atten_offset = value;
+      25: follower_gain = value;
+      26: follower_level = value;
+      27: replica_level = value;
       default: ;
     endcase
   endtask
@@ -325,8 +330,8 @@ module hometone_analog (
         transfer_v02 = buffer2(new2) + buffer2_settle * (sampled_v02 - buffer2(new2));
 
         // Step both nodes as their gates open
-        node1 = new1 + hold1_node1 * new1 + hold1_offset;
-        node2 = new2 + hold2_node2 * new2 + hold2_offset;
+        node1 = new1 + hold1_node1 * new1 + hold1_node2 * new2 + hold1_offset;
+        node2 = new2 + hold2_node1 * new1 + hold2_node2 * new2 + hold2_offset;
 
         // Sample the buffer outputs
         sampled_v01 = f_sampled(node1);

@@ -181,12 +181,16 @@ sampled_record sampled_no_clock.txt 40 {0.0} 0.0
 proc clip {v high low} {
     expr {min($high, max(-$low, $v))}
 }
-proc coeff_record {name cycles a b p3 p4 {hold {0.02 -0.01 0.001 -0.002}} {columns {}}} {
+proc coeff_record {name cycles a b p3 p4 {hold {0.02 -0.01 0.001 -0.002}} {columns {}} {early 0}} {
     global fclk banner cases
     if {$hold eq ""} {
         set hold {0.02 -0.01 0.001 -0.002}
     }
-    lassign $hold h1 h2 d1 d2
+    lassign $hold h1 h2 d1 d2 c12 c21
+    if {$c12 eq ""} {
+        set c12 0.0
+        set c21 0.0
+    }
     set vcm 0.95
     set high 0.30
     set low 0.26
@@ -195,6 +199,9 @@ proc coeff_record {name cycles a b p3 p4 {hold {0.02 -0.01 0.001 -0.002}} {colum
     set v2 0.15
     if {$columns eq ""} {
         set columns {v(p1) v(p2) n1 n2 v(v01) v(v02) v(vcm)}
+        if {$early} {
+            lappend columns v(p1e) v(p2e)
+        }
     }
     set channel [open [file join $cases $name] w]
     puts $channel $banner
@@ -221,20 +228,42 @@ proc coeff_record {name cycles a b p3 p4 {hold {0.02 -0.01 0.001 -0.002}} {colum
 
         set held [list [expr {$vcm + $v1}] [expr {$vcm + $v2}] [expr {$vcm + $g}] [expr {$vcm + $s}] $vcm]
         set moved [list [expr {$vcm + $v1n}] [expr {$vcm + $v2n}] [expr {$vcm + $f}] [expr {$vcm + $h}] $vcm]
-        foreach {offset p1 p2 levels} [list 0.0 0 0 $held 0.5e-9 0 0 $held 0.6e-9 1.8 0 $held \
-                18.5e-9 1.8 0 $held 18.6e-9 0 0 $held 20.5e-9 0 0 $held 20.6e-9 0 1.8 $moved \
-                38.5e-9 0 1.8 $moved 38.6e-9 0 0 $moved] {
+
+        # Drop each early line 1 ns ahead of its phase and kick the levels
+        # in proportion after it, so that only instants taken from the early
+        # lines see the levels of the equations
+        if {$early} {
+            set kick {0.01 -0.02 0.06 -0.04 0.0}
+            set heldKicked [lmap level $held share $kick {expr {$level + $share * ($level - $vcm)}}]
+            set movedKicked [lmap level $moved share $kick {expr {$level + $share * ($level - $vcm)}}]
+            set rows [list 0.0 0 0 0 0 $held 0.5e-9 0 0 0 0 $held 0.6e-9 1.8 0 1.8 0 $held \
+                17.5e-9 1.8 0 1.8 0 $held 17.6e-9 1.8 0 0 0 $held 17.7e-9 1.8 0 0 0 $heldKicked \
+                18.5e-9 1.8 0 0 0 $heldKicked 18.6e-9 0 0 0 0 $heldKicked 20.5e-9 0 0 0 0 $heldKicked \
+                20.6e-9 0 1.8 0 1.8 $moved 37.5e-9 0 1.8 0 1.8 $moved 37.6e-9 0 1.8 0 0 $moved \
+                37.7e-9 0 1.8 0 0 $movedKicked 38.5e-9 0 1.8 0 0 $movedKicked 38.6e-9 0 0 0 0 $movedKicked]
+        } else {
+            set rows {}
+            foreach {offset p1 p2 levels} [list 0.0 0 0 $held 0.5e-9 0 0 $held 0.6e-9 1.8 0 $held \
+                    18.5e-9 1.8 0 $held 18.6e-9 0 0 $held 20.5e-9 0 0 $held 20.6e-9 0 1.8 $moved \
+                    38.5e-9 0 1.8 $moved 38.6e-9 0 0 $moved] {
+                lappend rows $offset $p1 $p2 {} {} $levels
+            }
+        }
+        foreach {offset p1 p2 p1e p2e levels} $rows {
             lassign $levels n1 n2 v01 v02 level
             set row [format "%.8e %.3f %.3f" [expr {$start + $offset}] $p1 $p2]
             foreach value [list $n1 $n2 $v01 $v02 $level] {
                 append row [format " %.9e" $value]
             }
+            if {$early} {
+                append row [format " %.3f %.3f" $p1e $p2e]
+            }
             puts $channel $row
         }
 
         # Hold step as the node-side gates open
-        set v1 [expr {$v1n + $h1 * $v1n + $d1}]
-        set v2 [expr {$v2n + $h2 * $v2n + $d2}]
+        set v1 [expr {$v1n + $h1 * $v1n + $c12 * $v2n + $d1}]
+        set v2 [expr {$v2n + $c21 * $v1n + $h2 * $v2n + $d2}]
     }
     close $channel
     puts "wrote $name ($cycles cycles)"
@@ -243,6 +272,7 @@ coeff_record coeff_known.txt 40 0.47 0.376 0.09 0.03
 coeff_record coeff_negative.txt 40 0.47 0.376 -0.02 -0.015
 coeff_record coeff_short.txt 6 0.47 0.376 0.09 0.03
 coeff_record coeff_no_node2.txt 40 0.47 0.376 0.09 0.03 {} {v(p1) v(p2) n1 n3 v(v01) v(v02) v(vcm)}
+coeff_record coeff_early.txt 40 0.47 0.376 0.09 0.03 {0.02 -0.01 0.001 -0.002 -0.004 0.006} {} 1
 set channel [open [file join $cases coeff_known.txt]]
 set text [read $channel]
 close $channel

@@ -419,6 +419,11 @@ expect_figures "coeff: known coefficients, strays and clip levels" coeff \
     [list --file [case coeff_known.txt]] $known
 expect_figures "coeff: strays of the other sign" coeff \
     [list --file [case coeff_negative.txt]] {a_eff 0.47 0.0005 b_eff 0.376 0.0005 p4_pct -1.5 0.01 p3_pct -2.0 0.01}
+expect_figures "coeff: phase ends taken from the early lines" coeff \
+    [list --early --file [case coeff_early.txt]] [concat $known {hold1_cross_pct -0.4 0.01 hold2_cross_pct 0.6 0.01}]
+expect_figures "coeff: no cross steps in a record without them" coeff \
+    [list --file [case coeff_known.txt]] {hold1_cross_pct 0.0 0.01 hold2_cross_pct 0.0 0.01}
+expect_failure "coeff: early lines missing" coeff [list --early --file [case coeff_known.txt]] "no vector named 'v(p1e)'"
 expect_failure "coeff: too few transfers" coeff [list --file [case coeff_short.txt]] "8 are needed"
 expect_failure "coeff: node 2 missing" coeff [list --file [case coeff_no_node2.txt]] "no vector named 'n2'"
 expect_failure "coeff: record of another bench" coeff [list --file [case tone_held.txt]] "no vector named"

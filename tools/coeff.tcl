@@ -5,7 +5,7 @@ source [file join [file dirname [file normalize [info script]]] waveform.tcl]
 
 waveform::main coeff {
     set options [waveform::options $argv {
-        file required lead 0.5e-9 skip 1 verbose flag
+        file required lead 0.5e-9 skip 1 early flag verbose flag
     }]
     set lead [waveform::number $options lead nonnegative]
     set skip [waveform::count $options skip 0]
@@ -13,6 +13,9 @@ waveform::main coeff {
 
     # Read the record
     set columns {p1 v(p1) p2 v(p2) n1 n1 n2 n2 v01 v(v01) v02 v(v02) vcm v(vcm)}
+    if {[dict get $options early]} {
+        lappend columns p1e v(p1e) p2e v(p2e)
+    }
     set names [dict keys $columns]
     foreach name $names {
         lassign [waveform::read $path [dict get $columns $name]] scale values($name)
@@ -23,9 +26,17 @@ waveform::main coeff {
         }
     }
 
-    # Pair each sampling phase with the transfer after it
-    set holds [waveform::falling_edges $times $values(p1) p1 $lead]
-    set ends [waveform::falling_edges $times $values(p2) p2 $lead]
+    # Pair each sampling phase with the transfer after it. With --early each
+    # phase ends where its early line falls, since the gates on that line
+    # turn off first and fix the charge, and the buffers are kicked after.
+    set sampling p1
+    set transfer p2
+    if {[dict get $options early]} {
+        set sampling p1e
+        set transfer p2e
+    }
+    set holds [waveform::falling_edges $times $values($sampling) $sampling $lead]
+    set ends [waveform::falling_edges $times $values($transfer) $transfer $lead]
     set pairs {}
     set previous {}
     foreach end $ends {
@@ -153,6 +164,8 @@ waveform::main coeff {
         fit2_rms_mv %.4f [expr {1000.0 * $rms2}] \
         hold1_pct %.4f [expr {100.0 * [lindex $hold1 0]}] \
         hold2_pct %.4f [expr {100.0 * [lindex $hold2 1]}] \
+        hold1_cross_pct %.4f [expr {100.0 * [lindex $hold1 1]}] \
+        hold2_cross_pct %.4f [expr {100.0 * [lindex $hold2 0]}] \
         hold1_mv %.4f [expr {1000.0 * [lindex $hold1 2]}] \
         hold2_mv %.4f [expr {1000.0 * [lindex $hold2 2]}] \
         clip_high_mv %.3f [expr {1000.0 * $clipHigh}] \

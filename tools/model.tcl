@@ -349,7 +349,7 @@ waveform::main model {
     }
 
     # Coefficients of the running core
-    set coeff [waveform::tool_figures [list [file join $root tools coeff.tcl] --file [file join $coeffDir coeff.txt]]]
+    set coeff [waveform::tool_figures [list [file join $root tools coeff.tcl] --early --file [file join $coeffDir coeff.txt]]]
     set a [figure $coeff a_eff]
     set b [figure $coeff b_eff]
     set p3 [expr {[figure $coeff p3_pct] / 100.0}]
@@ -370,13 +370,14 @@ waveform::main model {
         }
     }
 
-    # Node and buffer levels at the end of each phase in the running core
+    # Node and buffer levels at the end of each phase in the running core,
+    # where the early lines fall
     set path [file join $coeffDir coeff.txt]
-    foreach {name column} {p1 1 p2 2 n1 3 n2 4 v01 5 v02 6 vcm 7} {
+    foreach {name column} {p1e v(p1e) p2e v(p2e) n1 n1 n2 n2 v01 v(v01) v02 v(v02) vcm v(vcm)} {
         lassign [waveform::read $path $column] times trace($name)
     }
-    set holds [waveform::falling_edges $times $trace(p1) p1 0.5e-9]
-    set ends [waveform::falling_edges $times $trace(p2) p2 0.5e-9]
+    set holds [waveform::falling_edges $times $trace(p1e) p1e 0.5e-9]
+    set ends [waveform::falling_edges $times $trace(p2e) p2e 0.5e-9]
     while {[llength $ends] > 0 && [lindex $ends 0] < [lindex $holds 0]} {
         set ends [lrange $ends 1 end]
     }
@@ -475,7 +476,9 @@ waveform::main model {
             offset1 [expr {[figure $coeff offset1_mv] / 1000.0}] \
             offset2 [expr {[figure $coeff offset2_mv] / 1000.0}] \
             hold1_node1 [expr {[figure $coeff hold1_pct] / 100.0}] \
+            hold1_node2 [expr {[figure $coeff hold1_cross_pct] / 100.0}] \
             hold1_offset [expr {[figure $coeff hold1_mv] / 1000.0}] \
+            hold2_node1 [expr {[figure $coeff hold2_cross_pct] / 100.0}] \
             hold2_node2 [expr {[figure $coeff hold2_pct] / 100.0}] \
             hold2_offset [expr {[figure $coeff hold2_mv] / 1000.0}] \
             clip_high [expr {[figure $coeff clip_high_mv] / 1000.0}] \
