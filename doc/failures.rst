@@ -1706,3 +1706,88 @@ ss_cold  84.12        82.26        not run  80.65
 The schematic core (pm_schematic) read 69.24 and 64.37 degrees at ff_hot
 below and above the edges. DRC, LVS and extraction of osc_core passed with
 the longer resistor.
+
+The model missed the ratio on the redrawn core
+----------------------------------------------
+
+On the redrawn core the model read the ratio low at every corner:
+model_err_pct 1.15, 0.78 and 1.68% at tt, ss_cold and ff_hot in the
+clean-clone sign-off run of commit 722383e, and 1.150, 0.806 and 1.673% at
+commit 7d7ee4d (model bench, extracted core). Two errors added up, one in
+where the bench read the core's levels and one in the model's equations.
+
+The bench read the levels 0.5 ns before p1 and p2 fall. The early lines
+fall 0.65 ns before them at tt and 0.535 ns at ff_hot (coefficient deck,
+25 MHz), and the gates on them turn off first. At the end of the sampling
+phase they fix the charge on C3 and C4, and at the end of the transfer
+they cut node 1 and node 2 from C4 and C3. Buffer 1 is kicked as they turn
+off, and the old instant fell 0.15 ns (tt) and 0.035 ns (ff_hot) after
+that. There buffer 1's output left its static transfer by up to 10.5 mV at
+tt and 25 mV at ff_hot, in a bow that the table's fitted line cannot
+follow, while 0.5 ns before p1e falls it lies within 0.8 and 1.2 mV of it.
+The fit and buffer 1's table then described a level that no capacitor
+holds, and the model's THD at v02 read -26.8 dBc at tt and -23.7 dBc at
+ff_hot against -28.7 and -28.8 dBc on transistors.
+
+The model also stepped each node by a share of its own level only as the
+gates open. The fit measures both nodes' shares, and the cross terms are
+not small: at tt node 2 steps by +0.42% of node 1 against -0.93% of its
+own level. Without them the fitted linear loop's ratio is 0.7% lower at
+tt.
+
+The coefficient deck now records p1e and p2e, ``tools/coeff.tcl --early``
+takes each phase's end 0.5 ns before the early lines fall, and the model
+bench reads every level of the core there and gives the model the cross
+terms (hold1_node2 and hold2_node1). Neither change alone brings tt and
+ff_hot within 1%. The table gives the model's ratio and model_err_pct.
+
+=======  ===========  ================  ================  ================  ================
+Corner   Transistors  Before            Cross terms only  Early lines only  Both
+=======  ===========  ================  ================  ================  ================
+tt       15.962       15.778 (1.150%)   15.896 (0.415%)   15.804 (0.990%)   15.933 (0.181%)
+ss_cold  16.077       15.948 (0.806%)   16.038 (0.241%)   15.960 (0.728%)   16.048 (0.181%)
+ff_hot   15.893       15.627 (1.673%)   15.748 (0.916%)   15.709 (1.158%)   15.850 (0.270%)
+=======  ===========  ================  ================  ================  ================
+
+The transistor ratios are the tone bench's in the model bench (``signoff
+sim signoff/hometone.toml model --corner C --samples 0 -j 1``, extracted
+core). At tt, "Before" is that run at commit 7d7ee4d. At ss_cold and
+ff_hot, "Both" is that run with the changes of commit 6c73a0e, and
+"Before" is the model of commit 7d7ee4d on the same records
+(``tools/model.tcl --reuse``). The other columns ran the model alone on
+the same records, with the cross terms set to zero for "Early lines only"
+and with the levels read before p1 and p2 for "Cross terms only". At tt
+the coefficient deck was run once more to record the early lines. The
+model bench at commit 6c73a0e (``make logic-params``, tt) then read
+0.1816% at tt. With both changes the model's THD at v02 reads -28.98,
+-27.73 and -28.76 dBc at tt, ss_cold and ff_hot against -28.71, -28.18
+and -28.76 dBc on transistors, and its v02 peak lies within 3 mV of the
+transistors'.
+
+The reference deck (``signoff sim signoff/hometone.toml reference --corner
+C --at fclk=25e6 --at cycles=336``, reltol 1e-4, step limit 0.2 ns, commit
+6c73a0e, extracted core) read the transistor ratio over cycles 64 to 200
+as 15.965 at tt and 15.893 at ff_hot, against the tone bench's 15.962 and
+15.893, so the comparison is not the simulator's. The coefficient deck
+already runs at those options.
+
+The coefficient bench's own rows still read the levels before p1 and p2
+(its post command does not give ``--early``). On the same records the fit
+at the early lines reads a/b 1.276 at tt and 1.294 at ff_hot against 1.254
+and 1.317 before p1 and p2, buffer 1's clip levels 380 and 363 mV at tt
+and 364 and 339 mV at ff_hot against 366 and 377 mV and 316 and 386 mV,
+and node 1's step -0.51% at tt and -0.59% at ff_hot against -0.61% and
+-1.29%. At ff_hot the fit residual on node 1 halves (0.39 against
+0.72 mV rms). Much of the asymmetry that the fit read at ff_hot was
+therefore the kick after the early gates and not buffer 1's limit.
+
+The regenerated tt parameters made the logic bench fail one case (scale
+1.0, voff +6 mV: code 12, table 11 only). The bench took each code's peak
+out - rep over the last trial's strobes only. The tone is not a whole
+number of clocks a period, so the crest that the strobes catch drifts over
+the search: on the model at tt v02's sampled peak moves between 353.9 and
+358.5 mV over the record, and the second trial, which tried code 12, saw
+more of it than the last. The bench now takes each code's peak over each
+trial's strobes and accepts the codes between those that the smallest and
+the largest of the four give. With the deliberate test bug ctrl_hit_and
+applied, the bench still reports 28 failures.

@@ -220,12 +220,14 @@ below on the model in about a minute and writes them to
 Results
 -------
 
-The corner figures below come from ``make model-params`` at commit cc8751a
-and ``make model-records`` on its parameter files. The model bench ran
-through ``signoff sim`` with the core extracted from its layout
-(capacitance only) and the other blocks from their netlists, at the
-sign-off options for the whole circuit and reltol 1e-4 for the coefficient
-deck.
+The model bench figures below come from commit 6c73a0e on the redrawn core
+(``signoff sim signoff/hometone.toml model --corner C --samples 0 -j 1``,
+and ``make logic-params`` at tt). The bench ran with the core extracted
+from its layout (capacitance only) and the other blocks from their
+netlists, at the sign-off options for the whole circuit and reltol 1e-4 for
+the coefficient deck. The later sections come from ``make model-params`` at
+commit cc8751a and ``make model-records`` on its parameter files, on the
+first drawn core, and have not been run again.
 
 Model bench at 25 MHz
 ~~~~~~~~~~~~~~~~~~~~~
@@ -242,35 +244,35 @@ Model bench at 25 MHz
      - Calibrated tone at the load, model, mV
      - ngspice CPU, s
    * - tt
-     - 16.004
-     - 16.001
-     - 0.0190
-     - -32.66 / -31.54
-     - 311.2 / 310.9
-     - 255.8 (code 1)
-     - 385
+     - 15.933
+     - 15.962
+     - 0.1816
+     - -28.98 / -28.71
+     - 358.7 / 359.9
+     - 247.0 (code 10)
+     - 538
    * - ss_cold
-     - 16.264
-     - 16.251
-     - 0.0773
-     - -31.12 / -30.50
-     - 362.5 / 364.0
-     - 250.6 (code 10)
-     - 314
+     - 16.048
+     - 16.077
+     - 0.1808
+     - -27.73 / -28.18
+     - 399.9 / 402.8
+     - 246.2 (code 15)
+     - 633
    * - ff_hot
-     - 15.765
-     - 15.753
-     - 0.0771
-     - -31.20 / -30.12
-     - 204.6 / 194.9
-     - 170.9 (code 0)
-     - 280
+     - 15.850
+     - 15.893
+     - 0.2697
+     - -28.76 / -28.76
+     - 312.7 / 313.6
+     - 237.2 (code 5)
+     - 603
 
-The model holds the ratio within 0.08% at every corner, against the 1% of
-the model agreement row. At tt and ss_cold it holds the peak of v02 within
-1.5 mV, and at ff_hot it reads v02 5% high. Its THD is 0.6 to 1.1 dB lower
-than the transistors'. The bench's five ngspice runs take 4.7 to 6.4
-CPU-minutes a corner, three quarters of it in the whole-circuit record.
+The model holds the ratio within 0.27% at every corner, against the 1% of
+the model agreement row, and reads it low at each. It holds the peak of v02
+within 3 mV and THD within 0.5 dB. The reference deck read the transistor
+ratio 15.965 at tt and 15.893 at ff_hot over the same cycles (design
+failures, "The model missed the ratio on the redrawn core").
 
 Model speed
 ~~~~~~~~~~~

@@ -62,7 +62,8 @@ module ctrl_bench;
 
     int  failures = 0;
     int  cases = 0;
-    real peak [16];
+    real peak_low [16];
+    real peak_high [16];
     int  lowest_right;
     int  highest_right;
 
@@ -76,8 +77,11 @@ module ctrl_bench;
         #(PERIOD / 2) clk = 1'b0;
     endtask
 
-    // Fill the table with each code's largest out - rep over the last
-    // trial's strobes; the offset only adds to it
+    // Fill the table with each code's largest out - rep over the strobes of
+    // each trial, and keep the smallest and the largest of the four. The tone
+    // is not a whole number of clocks a period, so the crest that the strobes
+    // catch drifts over the search, and a trial may see more or less of it
+    // than the last one.
     task automatic build_table();
         real highest;
         for (int c = 0; c < 16; c++) begin
@@ -88,20 +92,29 @@ module ctrl_bench;
                 #(PERIOD / 2) table_clk = 1'b0;
             end
             table_en = 1'b1;
-            highest = -1.0;
-            for (int n = 1; n <= DONE_CLOCKS - 1; n++) begin
+            repeat (2 + 64) begin
                 #(PERIOD / 2) table_clk = 1'b1;
                 #(PERIOD / 2) table_clk = 1'b0;
-                if (n >= DONE_CLOCKS - 29 && table_out - table_rep > highest)
-                    highest = table_out - table_rep;
             end
-            peak[c] = highest;
+            peak_low[c] = 1.0;
+            peak_high[c] = -1.0;
+            for (int trial = 0; trial < 4; trial++) begin
+                highest = -1.0;
+                for (int n = 1; n <= 32; n++) begin
+                    #(PERIOD / 2) table_clk = 1'b1;
+                    #(PERIOD / 2) table_clk = 1'b0;
+                    if (n >= 4 && table_out - table_rep > highest)
+                        highest = table_out - table_rep;
+                end
+                if (highest < peak_low[c]) peak_low[c] = highest;
+                if (highest > peak_high[c]) peak_high[c] = highest;
+            end
         end
 
         for (int c = 1; c < 16; c++)
-            if (peak[c] > peak[c - 1] + TOLERANCE)
+            if (peak_high[c] > peak_high[c - 1] + TOLERANCE || peak_low[c] > peak_low[c - 1] + TOLERANCE)
                 fail($sformatf("table rises from code %0d to %0d (%.2f to %.2f mV)",
-                               c - 1, c, peak[c - 1] * 1e3, peak[c] * 1e3));
+                               c - 1, c, peak_high[c - 1] * 1e3, peak_high[c] * 1e3));
     endtask
 
     // Find the codes that a search may end on at this offset
@@ -109,8 +122,8 @@ module ctrl_bench;
         lowest_right = 0;
         highest_right = 0;
         for (int c = 0; c < 16; c++) begin
-            if (peak[c] + voff > TOLERANCE) lowest_right = c;
-            if (peak[c] + voff > -TOLERANCE) highest_right = c;
+            if (peak_low[c] + voff > TOLERANCE) lowest_right = c;
+            if (peak_high[c] + voff > -TOLERANCE) highest_right = c;
         end
     endtask
 
