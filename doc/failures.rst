@@ -1751,25 +1751,25 @@ ff_hot   15.893       15.627 (1.673%)   15.748 (0.916%)   15.709 (1.158%)   15.8
 
 The transistor ratios are the tone bench's in the model bench (``signoff
 sim signoff/hometone.toml model --corner C --samples 0 -j 1``, extracted
-core). At tt, "Before" is that run at commit 7d7ee4d. At ss_cold and
-ff_hot, "Both" is that run with the changes of commit 6c73a0e, and
-"Before" is the model of commit 7d7ee4d on the same records
-(``tools/model.tcl --reuse``). The other columns ran the model alone on
-the same records, with the cross terms set to zero for "Early lines only"
-and with the levels read before p1 and p2 for "Cross terms only". At tt
-the coefficient deck was run once more to record the early lines. The
-model bench at commit 6c73a0e (``make logic-params``, tt) then read
-0.1816% at tt. With both changes the model's THD at v02 reads -28.98,
--27.73 and -28.76 dBc at tt, ss_cold and ff_hot against -28.71, -28.18
-and -28.76 dBc on transistors, and its v02 peak lies within 3 mV of the
-transistors'.
+core). "Before" is that run at commit 7d7ee4d at tt and ff_hot, and at
+ss_cold the model of that commit on the records of the "Both" run
+(``tools/model.tcl --reuse``). "Both" is that run at commit 7b9e203 at
+ss_cold and ff_hot and at commit 6c73a0e at tt (``make logic-params``,
+0.1816%). The other columns ran the model alone on the same records, with
+the cross terms set to zero for "Early lines only" and with the levels
+read before p1 and p2 for "Cross terms only". At tt the coefficient deck
+was run once more for those columns, to record the early lines. With both
+changes the model's THD at v02 reads -28.98, -27.73 and -28.76 dBc at tt,
+ss_cold and ff_hot against -28.71, -28.18 and -28.76 dBc on transistors,
+and its v02 peak lies within 3 mV of the transistors'.
 
 The reference deck (``signoff sim signoff/hometone.toml reference --corner
-C --at fclk=25e6 --at cycles=336``, reltol 1e-4, step limit 0.2 ns, commit
-6c73a0e, extracted core) read the transistor ratio over cycles 64 to 200
-as 15.965 at tt and 15.893 at ff_hot, against the tone bench's 15.962 and
-15.893, so the comparison is not the simulator's. The coefficient deck
-already runs at those options.
+C --at fclk=25e6 --at cycles=336``, reltol 1e-4, step limit 0.2 ns, the
+deck and netlists of commit 6c73a0e, extracted core) read the transistor
+ratio over cycles 64 to 200 as 15.965, 16.080 and 15.893 at tt, ss_cold
+and ff_hot, against the tone bench's 15.962, 16.077 and 15.893, so the
+comparison is not the simulator's. The coefficient deck already runs at
+those options.
 
 The coefficient bench's own rows still read the levels before p1 and p2
 (its post command does not give ``--early``). On the same records the fit

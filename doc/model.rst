@@ -220,9 +220,10 @@ below on the model in about a minute and writes them to
 Results
 -------
 
-The model bench figures below come from commit 6c73a0e on the redrawn core
-(``signoff sim signoff/hometone.toml model --corner C --samples 0 -j 1``,
-and ``make logic-params`` at tt). The bench ran with the core extracted
+The model bench figures below come from the redrawn core (``signoff sim
+signoff/hometone.toml model --corner C --samples 0 -j 1`` at commit
+7b9e203 at ss_cold and ff_hot, and ``make logic-params`` at commit 6c73a0e
+at tt, whose model and tools are the same). The bench ran with the core extracted
 from its layout (capacitance only) and the other blocks from their
 netlists, at the sign-off options for the whole circuit and reltol 1e-4 for
 the coefficient deck. The later sections come from ``make model-params`` at
@@ -271,8 +272,9 @@ Model bench at 25 MHz
 The model holds the ratio within 0.27% at every corner, against the 1% of
 the model agreement row, and reads it low at each. It holds the peak of v02
 within 3 mV and THD within 0.5 dB. The reference deck read the transistor
-ratio 15.965 at tt and 15.893 at ff_hot over the same cycles (design
-failures, "The model missed the ratio on the redrawn core").
+ratio 15.965, 16.080 and 15.893 at tt, ss_cold and ff_hot over the same
+cycles (design failures, "The model missed the ratio on the redrawn
+core").
 
 Model speed
 ~~~~~~~~~~~
