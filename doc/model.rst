@@ -27,9 +27,23 @@ with buffer 2's output at the end of the transfer,
 v02[n] = (1 - e2) g2(node2[n]) + e2 v02'[n-1], where g2 is buffer 2's
 static transfer and e2 the share of its step left at the end of the phase.
 The primed values are those at the end of the sampling phase. When the
-node-side gates open, each node steps by a small fraction of its level
-(hold1, hold2), and buffer 1 and buffer 2 are then sampled
-(f_s(node1'), v02').
+node-side gates open, each node steps by a small share of both nodes'
+levels,
+
+    node1'[n] = node1[n] + h11 node1[n] + h12 node2[n] + d1
+    node2'[n] = node2[n] + h21 node1[n] + h22 node2[n] + d2
+
+and buffer 1 and buffer 2 are then sampled (f_s(node1'), v02'). All four
+shares are fitted on the running core, and the cross terms h12 and h21
+matter as much as the others (h21 is about +0.4% at tt against -0.9% for
+h22).
+
+A phase ends where its early line falls (p1e, p2e). The gates on the
+early lines turn off first, so they fix the charge on C3 and C4 and cut
+the nodes from the capacitors, and the buffers are kicked after them.
+The core's levels that the coefficients, the steps and buffer 1's tables
+are fitted to are therefore read 0.5 ns before an early line falls, not
+before p1 or p2.
 
 f_s and f_t are buffer 1's transfer at the end of the sampling and of the
 transfer phase. Each is the buffer's static transfer under the window bias,
@@ -136,9 +150,11 @@ is the extracted one wherever the configuration gives it a layout.
      - effective C4/C1 and C3/C2, the loss and stray on node 2 and node 1,
        and the constant charge of each transfer
      - core: the coefficient deck (``benches/coeff.sp``, 42 cycles, reltol
-       1e-4), fitted by ``tools/coeff.tcl``
-   * - hold1_node1, hold1_offset, hold2_node2, hold2_offset
-     - step of each node as its gates open
+       1e-4), fitted by ``tools/coeff.tcl --early``
+   * - hold1_node1, hold1_node2, hold1_offset, hold2_node1, hold2_node2,
+       hold2_offset
+     - step of each node as its gates open, per volt of node 1 and of
+       node 2 (h11, h12, h21, h22) and as an offset
      - core, ``tools/coeff.tcl``
    * - clip_high, clip_low
      - buffer 1's clip levels as C3 samples them (printed; the table sets
@@ -204,12 +220,15 @@ below on the model in about a minute and writes them to
 Results
 -------
 
-The corner figures below come from ``make model-params`` at commit cc8751a
-and ``make model-records`` on its parameter files. The model bench ran
-through ``signoff sim`` with the core extracted from its layout
-(capacitance only) and the other blocks from their netlists, at the
-sign-off options for the whole circuit and reltol 1e-4 for the coefficient
-deck.
+The model bench figures below come from the redrawn core (``signoff sim
+signoff/hometone.toml model --corner C --samples 0 -j 1`` at commit
+7b9e203 at ss_cold and ff_hot, and ``make logic-params`` at commit 6c73a0e
+at tt, whose model and tools are the same). The bench ran with the core extracted
+from its layout (capacitance only) and the other blocks from their
+netlists, at the sign-off options for the whole circuit and reltol 1e-4 for
+the coefficient deck. The later sections come from ``make model-params`` at
+commit cc8751a and ``make model-records`` on its parameter files, on the
+first drawn core, and have not been run again.
 
 Model bench at 25 MHz
 ~~~~~~~~~~~~~~~~~~~~~
@@ -226,35 +245,36 @@ Model bench at 25 MHz
      - Calibrated tone at the load, model, mV
      - ngspice CPU, s
    * - tt
-     - 16.004
-     - 16.001
-     - 0.0190
-     - -32.66 / -31.54
-     - 311.2 / 310.9
-     - 255.8 (code 1)
-     - 385
+     - 15.933
+     - 15.962
+     - 0.1816
+     - -28.98 / -28.71
+     - 358.7 / 359.9
+     - 247.0 (code 10)
+     - 538
    * - ss_cold
-     - 16.264
-     - 16.251
-     - 0.0773
-     - -31.12 / -30.50
-     - 362.5 / 364.0
-     - 250.6 (code 10)
-     - 314
+     - 16.048
+     - 16.077
+     - 0.1808
+     - -27.73 / -28.18
+     - 399.9 / 402.8
+     - 246.2 (code 15)
+     - 633
    * - ff_hot
-     - 15.765
-     - 15.753
-     - 0.0771
-     - -31.20 / -30.12
-     - 204.6 / 194.9
-     - 170.9 (code 0)
-     - 280
+     - 15.850
+     - 15.893
+     - 0.2697
+     - -28.76 / -28.76
+     - 312.7 / 313.6
+     - 237.2 (code 5)
+     - 603
 
-The model holds the ratio within 0.08% at every corner, against the 1% of
-the model agreement row. At tt and ss_cold it holds the peak of v02 within
-1.5 mV, and at ff_hot it reads v02 5% high. Its THD is 0.6 to 1.1 dB lower
-than the transistors'. The bench's five ngspice runs take 4.7 to 6.4
-CPU-minutes a corner, three quarters of it in the whole-circuit record.
+The model holds the ratio within 0.27% at every corner, against the 1% of
+the model agreement row, and reads it low at each. It holds the peak of v02
+within 3 mV and THD within 0.5 dB. The reference deck read the transistor
+ratio 15.965, 16.080 and 15.893 at tt, ss_cold and ff_hot over the same
+cycles (design failures, "The model missed the ratio on the redrawn
+core").
 
 Model speed
 ~~~~~~~~~~~
