@@ -1800,3 +1800,29 @@ against 4.457 mV (ngspice on copies of the ss_cold deck of commit
 7e0d951, schematic). That change was not taken: it gains little, and it
 would move buffer1's phase margin and the drawn core. A wider input pair would lower
 its Vgs but loads node 1 and would need the array retrimmed.
+
+The tone bench reads the ratio 0.1% low at ff_hot and 2.5 MHz
+-------------------------------------------------------------
+
+On the redrawn core (commit af0cc7d, extracted core) the tone bench was
+compared with the tight reference at ss_cold and ff_hot, 2.5 and 25 MHz
+(simulation accuracy notes, "Redrawn core"). At ff_hot and 2.5 MHz it read
+the ratio 15.8605 against the reference's 15.8767, 0.103% low, where the
+comparison allows 0.1%. The other three points agree within 0.04%.
+
+To tell the solver from the tolerance, a copy of the bench's ff_hot deck
+ran with Sparse 1.3 in place of KLU, nothing else changed:
+
+=====================  =========  ==========  ========  =======
+Run                    Ratio      THD, dBc    v02, mV   Time
+=====================  =========  ==========  ========  =======
+tone bench, KLU        15.8605    -28.71      313.6     513 s
+copy with Sparse 1.3   15.8604    -28.71      313.6     641 s
+reference, 192 to 328  15.8767    -28.47      314.8     922 s
+=====================  =========  ==========  ========  =======
+
+Times are wall times with other runs sharing the machine. KLU is
+therefore not the cause at the tone bench's steps. A copy at a
+tighter reltol or a shorter step was not run, so the cause of the 0.1% is
+open. The difference lowers the bench's ratio towards the row's limit of
+15.84, so the tone_ratio row's pass at ff_hot is not owed to it.

@@ -240,3 +240,101 @@ limit. At 25 MHz and ff_hot a 600-cycle reference of the same commit
 run's -30.12 dBc, with the ratio at 15.772 over cycles 64 to 200 against
 15.753. The THD row's pass at ff_hot therefore rests on figures that are
 not converged to its margin, and ``signoff/pending`` lists it.
+
+Redrawn core
+------------
+
+The core was redrawn with the early phases and the array retrimmed (C1
+54.25, C2 55.5, C3 24.25 and C4 28.5 units, loss 2.5 units), and the
+comparison was made again on the extracted core of commit af0cc7d. The
+reference ran with ``signoff sim signoff/hometone.toml reference --corner C
+--samples 0 -j 1 --at fclk=F --at cycles=336``, and the tone bench beside
+it with ``signoff sim signoff/hometone.toml tone --corner C --samples 0 -j 1
+--at fclk=F`` at its sign-off settings (reltol 3e-3, KLU, step 0.05 of a
+cycle). Both runs carry the same extracted ``osc_core``.
+
+The reference starts node 1 and node 2 at 250 and 150 mV from vbias. At
+ss_cold v02 settles near 400 mV, so over cycles 64 to 200 the reference's
+tone is still growing (ratio 16.059 and v02 394.4 mV at 2.5 MHz, 16.072
+and 397.3 mV over cycles 192 to 328), while the tone bench's oscillator has
+settled by cycle 64. The reference's THD and amplitude in the table are
+therefore read over cycles 192 to 328, with ``tools/tone.tcl --vector
+'v(v02)' --start`` at cycle 192 ``--cycles 136`` on the reference's record.
+Note also that the reference holds the attenuator at code 8, while the
+search ends at code 15 at ss_cold, so v02 drives a slightly different load.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Clock
+     - Tone bench ratio
+     - Reference ratio, 64 to 200
+     - Reference ratio, 192 to 328
+     - Tone bench THD, dBc
+     - Reference THD, dBc
+     - Tone bench v02, mV
+     - Reference v02, mV
+   * - ss_cold
+     - 2.5 MHz
+     - 16.0746
+     - 16.0590
+     - 16.0716
+     - -27.49
+     - -27.50
+     - 397.7
+     - 397.3
+   * - ff_hot
+     - 2.5 MHz
+     - 15.8605
+     - 15.8768
+     - 15.8767
+     - -28.71
+     - -28.47
+     - 313.6
+     - 314.8
+   * - ss_cold
+     - 25 MHz
+     - 16.0772
+     - 16.0797
+     - 16.0828
+     - -28.18
+     - -27.97
+     - 402.8
+     - 403.1
+   * - ff_hot
+     - 25 MHz
+     - 15.8932
+     - 15.8930
+     - 15.8930
+     - -28.76
+     - -28.60
+     - 313.5
+     - 313.9
+
+Against the settled reference the tone bench agrees within 0.04% on the
+ratio, 0.25 dB on THD and 1.2 mV on v02 at three of the four points. At
+ff_hot and 2.5 MHz it reads the ratio 0.103% low (15.8605 against 15.8767,
+with the reference's two windows within 0.001% of each other), just
+outside the 0.1% bound. A copy of that run's deck with KLU replaced by
+Sparse 1.3 and nothing else changed read 15.8604, THD -28.71 dBc and v02
+313.6 mV in 641 s, so the solver is not the cause. The bench's tolerance
+and step were not tightened in this round. The bench errs towards the
+row's lower limit of 15.84 there, and the reference would put the ratio
+0.037 rather than 0.021 above it, so the row's pass does not rest on the
+difference. The tone bench keeps its settings.
+
+The drift and startup benches ran at ff_hot on the same commit and the
+extracted core (``signoff sim signoff/hometone.toml BENCH --corner ff_hot
+--samples 0 -j 1``, no mismatch). The drift bench (KLU, reltol 3e-3, 20 ns
+step limit) read 0.136% against its row's 1% in 11 minutes of wall time,
+and the startup bench (reltol 1e-2, 2 ns step limit) read 0.182% against
+10% in 10.6 minutes, both with other runs sharing the machine. Neither was
+compared with a tight copy of its own deck in this round: a copy of each
+with Sparse 1.3 in place of KLU was started, and neither finished before
+the round ended. The startup figure stands beside the 0.287% (reltol 1e-2)
+and 0.36% (reltol 1e-3) of commit 722383e in the design failures ("The
+redrawn core at the crossings and at start-up"). The drift bench runs KLU
+at steps of up to 20 ns, longer than the 2 ns at which the sampled bench
+found KLU taking about 30 Newton iterations a time point, so its figure is
+not yet shown to be converged.
