@@ -6,13 +6,57 @@
 * done.
 .subckt atten in vcm vbias top code0 code1 code2 code3 atop atopb abot abotb p1 p1b p2 p2b vdd vss
 
-* 40 fixed units and switched units 1 2 4 8 (14 fF each). The 2 output-side
-* units sit in the follower, behind its input low-pass.
-XCF top botf sky130_fd_pr__cap_mim_m3_1 w=2.5 l=100
+* Every capacitor of the ratio is a 2.5 um unit (14 fF), so that the MIM's
+* edge term leaves the ratio alone at every corner. The top plate carries
+* about 9 units more to ground at tt (keeper, reset gates, follower and
+* wiring), which sets the largest gain near 0.82.
+
+* fixed: 26 units, so that code 15 has 26/41 of code 0's gain, for v02 from
+* about 300 to 410 mV, and the last step (1/26 of the gain) stays below 4%
+XCF1 top botf sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+XCF2 top botf sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+XCF3 top botf sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+XCF4 top botf sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+XCF5 top botf sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+XCF6 top botf sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+XCF7 top botf sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+XCF8 top botf sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+XCF9 top botf sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+XCF10 top botf sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+XCF11 top botf sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+XCF12 top botf sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+XCF13 top botf sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+XCF14 top botf sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+XCF15 top botf sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+XCF16 top botf sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+XCF17 top botf sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+XCF18 top botf sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+XCF19 top botf sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+XCF20 top botf sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+XCF21 top botf sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+XCF22 top botf sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+XCF23 top botf sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+XCF24 top botf sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+XCF25 top botf sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+XCF26 top botf sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+
+* switched groups of 1, 2, 4 and 8 units
 XC0 top bot0 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
-XC1 top bot1 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=5
-XC2 top bot2 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=10
-XC3 top bot3 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=20
+XC1A top bot1 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+XC1B top bot1 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+XC2A top bot2 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+XC2B top bot2 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+XC2C top bot2 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+XC2D top bot2 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+XC3A top bot3 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+XC3B top bot3 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+XC3C top bot3 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+XC3D top bot3 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+XC3E top bot3 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+XC3F top bot3 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+XC3G top bot3 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+XC3H top bot3 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+
 
 * group selects: to in when neither the bit nor abot is set
 XG0 sel0 code0 abot vdd vss nor2
@@ -37,14 +81,19 @@ XS3 in bot3 sel3 sel3b vdd vss tg
 XR3 vcm bot3 sel3b sel3 vdd vss tg
 
 * top plate reset
-XRT vbias top atop atopb vdd vss tg
+* A full tg left about 15 mV of channel charge on the top plate, which the
+* keeper takes 20 cycles to remove, so the search compared a raised tone.
+* The half-size gate settles the top in 8 time constants at ss_cold, and its
+* dummy, clocked against it, takes the charge back.
+XRT vbias top atop atopb vdd vss tgs
+XDT top atopb atop vdd vss tgd
 
 * level keeper: Cs shares with top in p1 and with vbias in p2. The top plate
 * settles where Cs restores each cycle what leakage and switch charge take:
 * offset = q_switch/Cs, so the switches are minimum devices, whose channel
 * charge of about 0.1 fC is 3 mV on Cs at most and cancels in part. Cs of
-* 36 fF against the top plate's 0.9 pF gives a time constant of 25 cycles,
-* and the keeper's loss of 4% a cycle costs the tone at f_clk/16 about 1%
+* 36 fF against the top plate's 0.67 pF gives a time constant of 19 cycles,
+* and the keeper's loss of 5% a cycle costs the tone at f_clk/16 about 1%
 * of amplitude, which the search absorbs.
 XCS ks vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 * 0.42/0.15 lvt: about 10 kohm, a time constant of 0.4 ns on Cs

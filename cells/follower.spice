@@ -3,13 +3,12 @@
 * the source, so the gain is set by gm against the sink's output conductance.
 .subckt follower in out ib vdd vss
 
-* input low-pass, about 10 ns
+* input low-pass, about 15 ns on the gate's own 34 fF
 * C3 and C4 kick the attenuator's top plate by tens of mV in the first 5 ns
 * of the sampling phase. The comparator strobes at the end of that phase and
-* never sees the kick, so it is kept off the load here. The capacitor is the
-* attenuator's output-side capacitance, moved behind the resistor.
-XRF in gate vss sky130_fd_pr__res_high_po_0p35 l=250
-XCF gate vss sky130_fd_pr__cap_mim_m3_1 w=2.5 l=5
+* never sees the kick, so it is kept off the load here. No capacitor is added
+* at the gate, because every fF there comes off the attenuator's largest gain.
+XRF in gate vss sky130_fd_pr__res_high_po_0p35 l=450
 
 * follower, weak inversion for the lowest Vgs at ss -40 C, 40 um2 of gate
 * for a Vt sigma of 0.86 mV
