@@ -9,10 +9,11 @@
 * Every capacitor of the ratio is a 2.5 um unit (14 fF), so that the MIM's
 * edge term leaves the ratio alone at every corner. The top plate carries
 * about 9 units more to ground at tt (keeper, reset gates, follower and
-* wiring), which sets the largest gain near 0.82.
+* wiring), which holds the largest gain near 0.83.
 
-* fixed: 26 units, so that code 15 has 26/41 of code 0's gain, for v02 from
-* about 300 to 410 mV, and the last step (1/26 of the gain) stays below 4%
+* fixed: 26 units, so that code 15 has 26/41 of code 0's gain, for v02
+* from about 300 to 410 mV, and the last step, about 1/27 of the gain,
+* stays below 4%
 XCF1 top botf sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
 XCF2 top botf sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
 XCF3 top botf sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5

@@ -1706,3 +1706,104 @@ ss_cold  84.12        82.26        not run  80.65
 The schematic core (pm_schematic) read 69.24 and 64.37 degrees at ff_hot
 below and above the edges. DRC, LVS and extraction of osc_core passed with
 the longer resistor.
+
+The attenuator's range on the redrawn core
+------------------------------------------
+
+On the redrawn core v02 swings about 314 mV peak at ff_hot, 360 mV at tt
+and 398 to 403 mV at ss_cold (tone bench), and the attenuator of 40 fixed
+and 15 switched units ran out of range at ss_cold: the search ended on
+code 15 with voff = -12 and +12 mV alike (247.1 mV, clean-clone sign-off
+run of commit 722383e, extracted core).
+
+The attenuator now has 26 fixed units besides the switched 1, 2, 4 and 8,
+each a single 2.5 um unit, so that code 15 keeps 26/41 of code 0's gain.
+An AC run of the attenuator and follower at tt (keeper connected,
+1.56 MHz) found 9.3 units to ground on the top plate besides the 41
+signal units: 2.6 from the keeper's Cs, 1.4 from the two wiring
+estimates, 2 from the follower's gate capacitor and the rest from the
+follower's gate, the reset gate and the keeper's switches. They cap the
+largest gain, which v02 at ff_hot needs. Two changes were made there:
+
+- The follower's 2-unit gate capacitor was removed and its resistor
+  lengthened from 250 to 450 um. With the gate's own capacitance the
+  low-pass then cuts more above 16 MHz (-30.6 against -26.7 dB at
+  100 MHz, AC at tt) and less at the tone. This saves 1.4 units, since
+  the longer resistor carries 0.6 unit of its own.
+- The top plate's reset gate was a full tg, whose channel charge was taken
+  to raise the top plate during the search. It is now a tgs with a tgd
+  dummy clocked against it. The dummy's channel, on outside the reset,
+  adds 1.2 units, and the level that the search meets rose by only
+  about 4 mV (the threshold paragraph below gives the real cause).
+
+The model bench at tt (commit 01028a6) read the gain at the top plate as
+0.833 at code 0 and 0.535 at code 15, and atten_step_max_pct 3.713%
+against 4%. The calib bench (``signoff sim``, extracted core, 25 MHz,
+circuit of commit 01028a6) read:
+
+=======  ======  ==========  =========  ==============
+Corner   voff    Final code  Amplitude  Code 8, before
+=======  ======  ==========  =========  ==============
+tt       -12 mV  10          227.74 mV  242.25 mV
+tt       +12 mV  7           248.93 mV  242.25 mV
+ss_cold  -12 mV  14          224.28 mV  268.53 mV
+ss_cold  +12 mV  11          247.16 mV  268.52 mV
+ff_hot   -12 mV  5           228.38 mV  206.59 mV
+ff_hot   +12 mV  1           253.04 mV  206.52 mV
+=======  ======  ==========  =========  ==============
+
+No run made a decision against its comparator's input. A first step
+with the old reset gate and follower (26 fixed units, same benches) read
+220.40 mV on code 14 at ss_cold with voff = -12 mV and 247.84 mV on code 2
+at ff_hot with +12 mV.
+
+The search now ends inside the range at every corner, but it does not
+hold v02 from 300 to 410 mV with margin. At ss_cold with voff = -12 mV
+it ends one code from the end of the range, at ff_hot with +12 mV one
+code from code 0, and the amplitude at ss_cold with voff = -12 mV misses
+225 mV by 0.7 mV. The other five runs are met, with 2.7 mV to spare at
+tt with -12 mV. Fewer fixed units cannot widen the range much. The last
+step is about 1/(F + 1) of the gain for F fixed units, so the 4% limit
+allows no fewer than 25, and each unit taken off the top plate raises
+both ends of the table together.
+
+The threshold that the search meets is low. From each record the load
+passes the replica at the strobes with a tone of 216 to 224 mV at ss_cold
+with voff = -12 mV, 221 to 228 mV at tt with -12 mV and 247 to 253 mV at
+ff_hot with +12 mV. That is 3 to 17 mV below the follower's gain (0.978
+in the model bench) times 250 mV + voff. The keeper makes the top plate
+a high-pass of about 19 cycles (25 with the old top plate), which leads
+the tone at f_clk/16 by about 0.13 rad. Each
+reset sets the top plate to vbias plus the gain times (v02 - vcm), the
+level without a keeper, and the difference from the keeper's steady state
+then decays as a step. In the ss_cold record with voff = -12 mV the
+load's mean against the replica sat 15 to 21 mV above its settled value
+in the first 16 cycles of each trial and within 3 mV of it in the
+second, so the comparator accepts a smaller tone than it would settled.
+A copy of that run saving the top plate showed the release of the first
+trial near a zero crossing of v02, where the step is largest, and a mean
+of the top plate 21.6 mV above vbias over the first 16 cycles. The
+search's trials all start on the same phase of the tone, so the error is
+the same in every trial of a run and changes from run to run with the
+phase at enable. The old attenuator at ss_cold ended on code 15 with
+247.1 mV only because the range ran out above this threshold.
+
+Not fixed. The keeper is needed only after the search, since each trial
+resets the top plate within 32 cycles. A keeper switched off until the
+search is done, or a slower keeper, would remove the step. Either needs
+a signal or a clock phase that the attenuator does not have today, and
+the hold row would have to be run again.
+
+The reference copy of the ss_cold run with voff = -12 mV (reltol 1e-4,
+0.1 ns step limit, nothing else changed) read 223.94 mV on code 14, with
+the tone at code 8 at 268.32 mV and no decision against the comparator's
+input, against 224.28 and 268.53 mV at the sign-off options. It ran for
+50 minutes against about 15.
+
+The hold bench read -0.23 mV at ss_cold and 0.14 mV at ff_hot against
+5 mV (not run at tt). The attenuator and the follower are not drawn, so
+no layout changed. Not run on the new attenuator: the model bench at
+ff_hot, the offset, strobe, pm and tone benches. The offset bench's lumped
+attenuator was set from 55 to 41 units and was not run again. The
+follower's change reaches the replica and the offset bench. The model's
+parameter file for tt still holds the old gain table and follower gain.
