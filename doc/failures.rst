@@ -1737,8 +1737,8 @@ largest gain, which v02 at ff_hot needs. Two changes were made there:
   about 4 mV (the threshold paragraph below gives the real cause).
 
 The model bench at tt (commit 01028a6) read the gain at the top plate as
-0.833 at code 0 and 0.535 at code 15, and atten_step_max_pct 3.713%
-against 4%. The calib bench (``signoff sim``, extracted core, 25 MHz,
+0.833 at code 0 and 0.535 at code 15, and atten_step_max_pct 3.713% at tt
+and 3.757% at ss_cold against 4%. The calib bench (``signoff sim``, extracted core, 25 MHz,
 circuit of commit 01028a6) read:
 
 =======  ======  ==========  =========  ==============
