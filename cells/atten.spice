@@ -1,9 +1,9 @@
 * atten: 4-bit capacitive attenuator
 * Bottom plates take in, or vcm where the code bit is set; a set bit removes
 * that group from the signal. Reset holds every bottom plate at vcm and the top
-* at vbias, and the top is released first. A 36 fF switched capacitor keeps
-* the top plate's level at vbias against junction leakage once the search is
-* done.
+* at vbias, and the top is released first. A one-unit (14 fF) switched
+* capacitor keeps the top plate's level at vbias against junction leakage
+* once the search is done.
 .subckt atten in vcm vbias top code0 code1 code2 code3 atop atopb abot abotb p1 p1b p2 p2b vdd vss
 
 * Every capacitor of the ratio is a 2.5 um unit (14 fF), so that the MIM's
@@ -92,11 +92,14 @@ XDT top atopb atop vdd vss tgd
 * level keeper: Cs shares with top in p1 and with vbias in p2. The top plate
 * settles where Cs restores each cycle what leakage and switch charge take:
 * offset = q_switch/Cs, so the switches are minimum devices, whose channel
-* charge of about 0.1 fC is 3 mV on Cs at most and cancels in part. Cs of
-* 36 fF against the top plate's 0.67 pF gives a time constant of 19 cycles,
-* and the keeper's loss of 5% a cycle costs the tone at f_clk/16 about 1%
-* of amplitude, which the search absorbs.
-XCS ks vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+* charge of about 0.1 fC is 7 mV on Cs at most and cancels in part. Cs is
+* one 14 fF unit against the top plate's 0.67 pF, a time constant of about
+* 48 cycles. The keeper is a high-pass, and each trial of the search starts
+* the tone from a reset top plate, so its level steps off vbias and decays
+* back with that time constant while the strobes look for the crest. At 19
+* cycles (36 fF) the load sat 15 to 21 mV high in a trial's first 16 cycles
+* at ss_cold. The keeper's loss of 2% a cycle costs the tone about 0.4%.
+XCS ks vss sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
 * 0.42/0.15 lvt: about 10 kohm, a time constant of 0.4 ns on Cs
 XK1N top p1 ks vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XK2N vbias p2 ks vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42

@@ -78,9 +78,10 @@ not yet met, and the row stands in ``signoff/pending``.
      - With no output-side capacitor the attenuator cannot bring every
        corner's precal amplitude to 250 mV.
      - critical
-     - atten has 40 fixed units, switched units of 1, 2, 4 and 8, and an
-       output-side capacitor of 2 units, so code 8 lands near the typical
-       precal amplitude and the largest step is 1/40.
+     - atten has 26 fixed units and switched units of 1, 2, 4 and 8, all
+       of one 2.5 um shape, so that code 15 keeps 26/41 of code 0's gain
+       for v02 from about 300 to 410 mV and the largest step is about
+       1/27.
      - Row ``amplitude`` (bench ``calib``) at every corner.
    * - 7
      - The amplitude budget left out the staircase phase and the mean of
@@ -129,9 +130,9 @@ not yet met, and the row stands in ``signoff/pending``.
      - After the search the attenuator's top plate floats, and junction
        leakage at 100 C moves the follower's bias by about 1 V/s.
      - major
-     - A 36 fF switched capacitor with minimum switches ties the top plate
-       to vbias every clock, about 1 Mohm at 25 MHz and 11 Mohm at
-       2.5 MHz, with a time constant of about 25 cycles. Without it the
+     - A one-unit (14 fF) switched capacitor with minimum switches ties
+       the top plate to vbias every clock, about 2.8 Mohm at 25 MHz and
+       28 Mohm at 2.5 MHz, with a time constant of about 48 cycles. Without it the
        top plate falls by about 7 mV a millisecond at ff_hot.
      - Project row ``top_plate_hold`` (bench ``hold``: the level at which
        keeper and leakage balance at 2.5 MHz, within 5 mV of vbias at every

@@ -1807,3 +1807,30 @@ ff_hot, the offset, strobe, pm and tone benches. The offset bench's lumped
 attenuator was set from 55 to 41 units and was not run again. The
 follower's change reaches the replica and the offset bench. The model's
 parameter file for tt still holds the old gain table and follower gain.
+
+A slower keeper was tried next. Its Cs went from 36 fF (w=4 l=4) to one
+2.5 um unit of 14 fF, a time constant of about 48 cycles on the top
+plate. Both the high-pass's lead at f_clk/16 and the step that each reset
+leaves fall with the time constant, so the error that a trial sees falls
+to about 0.4 of the old one. The calib bench (``signoff sim
+signoff/hometone.toml calib --corner C --samples 0 -j 1 --at voff=V``,
+extracted core, 25 MHz, circuit of the commit that made this change)
+read:
+
+=======  ======  ==========  =========  ==============
+Corner   voff    Final code  Amplitude  Code 8, before
+=======  ======  ==========  =========  ==============
+tt       -12 mV  10          229.88 mV  243.62 mV
+tt       +12 mV  6           258.26 mV  243.60 mV
+ss_cold  -12 mV  14          226.81 mV  271.70 mV
+ss_cold  +12 mV  11          249.92 mV  271.71 mV
+ff_hot   -12 mV  4           235.69 mV  207.98 mV
+ff_hot   +12 mV  1           254.28 mV  207.98 mV
+=======  ======  ==========  =========  ==============
+
+Every point is met, and no decision went against the comparator's input.
+The search ends one code inside each end of the range, on code 14 at
+ss_cold with -12 mV and code 1 at ff_hot with +12 mV. The amplitudes with
+-12 mV rose by 1.5 to 7.3 mV against the faster keeper, as the threshold
+came closer to the follower's gain times 250 mV + voff. The hold bench at
+ff_hot (2.5 MHz) read 0.404 mV against 5 mV with the smaller Cs.
