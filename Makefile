@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl cells layout picture plots flow test tools-test logic logic-params signoff times demo reference crossings model-params model-records clean
+.PHONY: all rtl cells layout picture plots flow test tools-test logic logic-params signoff times results demo reference crossings model-params model-records clean
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
@@ -78,6 +78,10 @@ signoff: all
 # run time of each bench in the last sign-off run
 times:
 	tclsh tools/run_times.tcl build/signoff/hometone
+
+# the sign-off run's results table, each row's status naming its netlist
+results:
+	tclsh tools/results_table.tcl build/signoff/hometone
 
 test: tools-test signoff
 	$(MAKE) times

@@ -2039,3 +2039,35 @@ ss_cold with -12 mV and code 1 at ff_hot with +12 mV. The amplitudes with
 -12 mV rose by 1.5 to 7.3 mV against the faster keeper, as the threshold
 came closer to the follower's gain times 250 mV + voff. The hold bench at
 ff_hot (2.5 MHz) read 0.404 mV against 5 mV with the smaller Cs.
+
+The coefficient rows read at the early lines' fall
+--------------------------------------------------
+
+The model bench reads the core's levels 0.5 ns before the early lines
+fall ("The model missed the ratio on the redrawn core"), and the
+coefficient bench's rows (coeff_ab_ratio and the printed a, b, p3, p4
+and clip levels) now take the same instant (``tools/coeff.tcl
+--early``), so that the rows and the model's parameters describe the
+same charge. Before, the rows read the levels 0.5 ns before p1 and p2
+fall, after the early gates had turned off and kicked buffer 1. The
+move changes what the rows print, not the circuit. The coefficient bench
+(``signoff sim signoff/hometone.toml coeff --corner C --samples 0 -j 1``,
+extracted core, 25 MHz) read:
+
+=======  ================  ================  ============  ============
+Corner   a/b, before       a/b, early        p4, early     p3, early
+=======  ================  ================  ============  ============
+tt       1.2549            1.2760            4.97%         7.90%
+ss_cold  1.2443            1.2562            3.92%         7.14%
+ff_hot   1.3176            1.2944            6.02%         8.54%
+=======  ================  ================  ============  ============
+
+"Before" is the run of commit 4ab4ca0, "early" the run of commit
+14b7060. At the early instant the fitted a is 0.4670, 0.4740 and 0.4585
+and b 0.3660, 0.3773 and 0.3543 at tt, ss_cold and ff_hot. The
+coeff_ab_ratio row now misses at tt as well as at ff_hot (1.2375 to
+1.2625), while the tone bench's ratio holds at every corner. The spread
+of p4 over the corners is 2.10% and of p3 1.40%, against 1.86% and 0.85%
+at the old instant; neither moves the pending rows stray_spread and
+core_strays within their aim. The fitted linear loop's ratio reads
+15.31, 15.18 and 15.48 without the cross terms that the model adds.
