@@ -7,6 +7,8 @@
 .include $ROOT/cells/bias.spice
 .include $ROOT/cells/buffer2.spice
 .include $ROOT/cells/tg.spice
+.include $ROOT/cells/tgs.spice
+.include $ROOT/cells/tgd.spice
 .include $ROOT/cells/inv.spice
 .include $ROOT/cells/nor2.spice
 .include $ROOT/cells/follower.spice

@@ -13,26 +13,20 @@ StrongARM comparator compares ``out`` with a replica follower whose gate
 sits at ``vref``, and a successive-approximation search sets the attenuator
 code once after enable.
 
-The figures on this sheet come from two clean-clone sign-off runs
-(``signoff run signoff/hometone.toml`` inside ``.ci/run``, reltol 3e-3
-unless a bench sets tighter options, 30 fixed-seed mismatch samples for the
-offset rows and 3 for the drift row). The rows from the clock-to-tone ratio
-to the supply power in the characteristics table come from the run of
-commit 722383e, with the redrawn core, its early phases and the retrimmed
-array. Every other figure comes from the run of commit 576fb1f, on the
-first drawn core, unless it names another run, and has not been read again
-on the redrawn core. The README's results table gives every row of the run
-of commit 722383e.
-Each figure says whether it comes from the model, the schematic or the
+The figures on this sheet come from the clean-clone sign-off run of commit
+9eaa648 (``signoff run signoff/hometone.toml`` inside ``.ci/run``, reltol
+3e-3 unless a bench sets tighter options, 30 fixed-seed mismatch samples for
+the offset rows and 3 for the drift row), unless a figure names another
+run. Each figure says whether it comes from the model, the schematic or the
 extracted oscillator core. In the whole-circuit benches (tone, drift,
-startup, calib, coeff, core_start, pm, and the transistor records of the
-model bench) the oscillator core is the Magic extraction of its layout,
+startup, calib, coeff, growth, core_start, pm, and the transistor records of
+the model bench) the oscillator core is the Magic extraction of its layout,
 capacitance only, and the other blocks are hand-written netlists with
 estimated junction areas and wire loads. The model bench compares the
 real-number model, with its parameters from block runs at the same corner,
-against the transistors. Note that the sign-off run's own results table
+against the transistors. Note that the sign-off command's own results table
 labels every row as schematic. The netlist named here is read from each
-run's netlist.
+run's netlist instead, as ``make results`` prints it.
 
 Pins
 ----
@@ -77,7 +71,7 @@ Pins
        window's half-width of 1.5 (vref - vbias)
    * - out
      - output
-     - about 0.19 to 0.68 V at tt after the search, centred near 0.44 V
+     - about 0.18 to 0.69 V at tt after the search, centred near 0.43 V
      - tone into the receiver's 1 pF
    * - code0 to code3
      - output
@@ -125,8 +119,9 @@ over supply and temperature where a block bench sweeps them.
      - 1.98 V
      - 100 C
 
-The block benches (window, window_ac, tg, buffer2_dc, buffer2_ac) run each
-corner's devices at 1.62, 1.8 and 1.98 V and at -40, 27 and 100 C.
+The block benches window, tg, buffer2_dc and buffer2_ac run each corner's
+devices at 1.62, 1.8 and 1.98 V and at -40, 27 and 100 C. The window_ac
+bench runs them at 1.62 and 1.98 V and at -40 and 100 C.
 
 Biasing
 -------
@@ -151,9 +146,10 @@ Start-up and calibration
 While ``en`` is low, the oscillator is held in reset and C2 is precharged to
 about half the final amplitude from a resistor tap at vbias + 0.16 V, which
 draws from ``vref`` only during the reset. The reset is released on the
-first rising clock edge after ``en`` rises. The loop then grows by itself
-and settles within about 100 cycles at tt and ss_cold (see the start-up
-plot). At ff_hot it has almost no excess gain (see the known limits).
+first rising clock edge after ``en`` rises. The loop then grows by itself,
+and its envelope settles within about 50 cycles at every corner (see the
+start-up plot). From a 20 mV start the growth bench reads a growth of 41.9%
+a tone period at tt, 22.6% at ss_cold and 20.5% at ff_hot.
 
 The search runs from the same clock. Its timing, counted in clock cycles
 after ``en`` rises, is:
@@ -209,8 +205,8 @@ holds the sign-off row's limit, which is the specification's for the
 whole-circuit rows and the design's own for the block rows. A figure marked
 "printed only" has no limit. The figures come from the run's results table
 and its values, except the tone peak at v02 (the tone runs' post-processing
-logs) and the final code and power at ss_cold and ff_hot (the calib runs'
-logs).
+logs), the final codes and the power at ss_cold and ff_hot (the calib runs'
+logs) and the model's ratio, THD and tone (the model runs' logs).
 
 .. list-table::
    :header-rows: 1
@@ -225,73 +221,89 @@ logs).
      - Netlist, bench
    * - Clock-to-tone ratio f_clk/f_tone
      - 2.5 MHz, search running
-     - 15.861 (ff_hot)
-     - 15.945
+     - 15.863 (ff_hot)
+     - 15.948
      - 16.075 (ss_cold)
      -
      - 15.84 to 16.16
      - extracted, tone
    * - Clock-to-tone ratio f_clk/f_tone
      - 25 MHz, search running
-     - 15.893 (ff_hot)
-     - 15.962
-     - 16.072 (ss_cold)
+     - 15.894 (ff_hot)
+     - 15.964
+     - 16.075 (ss_cold)
      -
      - 15.84 to 16.16
      - extracted, tone
    * - Clock-to-tone ratio f_clk/f_tone (stretch)
      - 40 MHz, search running
-     - 15.898 (ff_hot)
-     - 15.959
-     - 16.269 (ss_cold)
+     - 15.907 (ff_hot)
+     - 15.977
+     - 16.289 (ss_cold)
      -
      - 15.84 to 16.16
      - extracted, tone
    * - Ratio at 25 MHz against 2.5 MHz in one run
      - 3 mismatch samples a corner
-     - -0.032 (ss_cold)
-     - 0.100 to 0.178
-     - 0.206 (ff_hot)
+     - 0.023 (ss_cold)
+     - 0.097 to 0.192
+     - 0.237 (ff_hot)
      - %
      - -1 to 1
      - extracted, drift
    * - THD, harmonics 2 to 5 at v02
      - 25 MHz, Hann window, 8 periods
-     - -28.85 (ff_hot)
-     - -28.65
-     - -28.17 (ss_cold)
+     - -28.74 (ff_hot)
+     - -28.64
+     - -28.09 (ss_cold)
      - dBc
      - at most -30 (stretch -36)
      - extracted, tone
+   * - Second harmonic at v02
+     - 25 MHz, as for THD
+     - -43.98 (ss_cold)
+     - -33.16
+     - -29.99 (ff_hot)
+     - dBc
+     - printed only
+     - extracted, tone
+   * - Third harmonic at v02
+     - 25 MHz, as for THD
+     - -35.15 (ff_hot)
+     - -30.81
+     - -28.35 (ss_cold)
+     - dBc
+     - printed only
+     - extracted, tone
    * - Tone peak at v02
      - 25 MHz, last eight periods
-     - 314.0 (ff_hot)
-     - 359.6
-     - 403.0 (ss_cold)
+     - 313.4 (ff_hot)
+     - 360.1
+     - 403.1 (ss_cold)
      - mV
      - printed only
      - extracted, tone
    * - Tone peak at the load after calibration
      - 25 MHz, 1 pF, offset +/-12 mV
-     - 227.1 (ff_hot)
-     - 230.4 to 252.4
-     - 252.4 (tt)
+     - 226.8 (ss_cold)
+     - 229.9 to 258.3
+     - 258.3 (tt)
      - mV
      - 225 to 275
      - extracted, calib
    * - Tone peak at the load before calibration
      - 25 MHz, code 8
-     - 228.5 (ff_hot)
-     - 262.5
-     - 287.1 (ss_cold)
+     - 208.0 (ff_hot)
+     - 243.6
+     - 271.7 (ss_cold)
      - mV
      - printed only
      - extracted, calib
    * - Final code of the search
      - offset -12 and +12 mV
-     - 5 (ff_hot)
-     - 14 and 10
-     - 15 (ss_cold)
+     - 1 (ff_hot, +12 mV)
+     - 10 and 6
+     - 14 (ss_cold, -12 mV)
      -
      - 1 to 14, design aim
      - extracted, calib
@@ -305,12 +317,20 @@ logs).
      - extracted, calib
    * - Amplitude error 600 cycles after enable
      - 25 MHz
-     - 0.287 (ff_hot)
-     - 0.603
-     - 0.660 (ss_cold)
+     - 0.299 (tt)
+     - 0.299
+     - 0.618 (ss_cold)
      - %
      - at most 10
      - extracted, startup
+   * - Growth of v02's envelope a tone period
+     - linear loop, 20 mV start, 25 MHz
+     - 20.5 (ff_hot)
+     - 41.9
+     - 41.9 (tt)
+     - %
+     - at least 10
+     - extracted, growth
    * - Supply power
      - 25 MHz, from enable to the end of the record
      - 3.82 (ss_cold)
@@ -321,73 +341,73 @@ logs).
      - extracted, calib
    * - Phase margin, buffer1, lower of the two phases
      - switched load
-     - 59.3 (ff_hot)
-     - 71.2
-     - 89.0 (ss_cold)
+     - 60.7 (ff_hot)
+     - 73.0
+     - 91.1 (ss_cold)
      - deg
      - at least 55
      - extracted, pm
    * - Phase margin, buffer2, lower of the two phases
      - switched load
-     - 55.5 (ff_hot)
-     - 66.6
+     - 55.6 (ff_hot)
+     - 66.5
      - 80.6 (ss_cold)
      - deg
      - at least 55
      - extracted, pm
    * - Phase margin, buffer1, lower of the two phases
      - switched load
-     - 64.5 (ff_hot)
-     - 77.4
-     - 96.5 (ss_cold)
+     - 67.9 (ff_hot)
+     - 81.2
+     - 99.5 (ss_cold)
      - deg
      - at least 55
      - schematic, pm_schematic
    * - Phase margin, buffer2, lower of the two phases
      - switched load
-     - 66.4 (ff_hot)
-     - 77.1
+     - 66.3 (ff_hot)
+     - 77.0
      - 90.2 (ss_cold)
      - deg
      - at least 55
      - schematic, pm_schematic
    * - Phase margin, buffer1, node 1 50 mV beyond a window edge
      - each phase, both edges
-     - 56.0 (ff_hot)
-     - 67.6 to 74.9
-     - 84.0 (ss_cold)
+     - 57.6 (ff_hot)
+     - 69.4 to 77.3
+     - 85.1 (ss_cold)
      - deg
      - at least 55
      - extracted, pm
    * - Phase margin, buffer1, node 1 50 mV beyond a window edge
      - each phase, both edges
-     - 61.0 (ff_hot)
-     - 74.0 to 81.3
-     - 90.7 (ss_cold)
+     - 64.4 (ff_hot)
+     - 77.2 to 84.7
+     - 93.3 (ss_cold)
      - deg
      - at least 55
      - schematic, pm_schematic
    * - Comparison path offset, sigma
      - 30 mismatch samples a corner
-     - 2.52 (ff_hot)
-     - 2.57
-     - 2.68 (ss_cold)
+     - 3.30 (ff_hot)
+     - 3.40
+     - 3.85 (ss_cold)
      - mV
      - at most 4
      - schematic, offset
    * - Comparison path offset, mean
      - 30 mismatch samples a corner
-     - 0.02 (ff_hot)
-     - 0.26
-     - 0.30 (ss_cold)
+     - -0.02 (ff_hot)
+     - 0.07
+     - 0.07 (tt)
      - mV
      - -2 to 2
      - schematic, offset
    * - Comparator offset alone, sigma
      - 30 mismatch samples a corner
-     - 2.31 (ff_hot)
-     - 2.47
-     - 3.17 (ss_cold)
+     - 2.52 (ff_hot)
+     - 2.80
+     - 3.38 (ss_cold)
      - mV
      - at most 4
      - schematic, offset
@@ -447,74 +467,130 @@ logs).
      - ohm
      - at most 1700
      - schematic, tg
+   * - Lead of p1e's fall before p1's
+     - mid-supply
+     - 0.56 (ff_hot)
+     - 0.68
+     - 0.96 (ss_cold)
+     - ns
+     - 0.4 to 1.2
+     - schematic, clkgen_tran
+   * - Lead of p2e's fall before p2's
+     - mid-supply
+     - 0.57 (ff_hot)
+     - 0.69
+     - 0.98 (ss_cold)
+     - ns
+     - 0.4 to 1.2
+     - schematic, clkgen_tran
+   * - Early line off before the main line leaves its rail
+     - 10% and 90%, both phases and polarities
+     - 0.47 (ff_hot)
+     - 0.58
+     - 0.85 (ss_cold)
+     - ns
+     - at least 0.2
+     - schematic, clkgen_tran
+   * - Non-overlap of the early and main phases
+     - mid-supply, worst pair
+     - 0.88 (ff_hot)
+     - 1.10
+     - 1.60 (ss_cold)
+     - ns
+     - at least 0.5
+     - schematic, clkgen_tran
    * - buffer1 output as C3 samples it, against an unloaded copy
      - 2.5 and 25 MHz
-     - 0.008 (ss_cold, 2.5 MHz)
-     - 0.018 and 2.04
-     - 2.96 (ss_cold, 25 MHz)
+     - 0.000 (2.5 MHz, every corner)
+     - 0.000 and 0.129
+     - 4.456 (ss_cold, 25 MHz)
      - mV
      - at most 5
      - schematic, sampled
    * - Attenuator top plate against vbias after the search
      - 2.5 MHz
-     - -0.253 (ss_cold)
-     - 0.103
-     - 0.113 (ff_hot)
+     - -0.332 (ss_cold)
+     - 0.521
+     - 0.521 (tt)
      - mV
      - -5 to 5
      - schematic, hold
+   * - Largest gain step between adjacent attenuator codes
+     - against the smaller gain
+     - 3.720 (ss_cold)
+     - 3.744
+     - 3.744 (tt)
+     - %
+     - at most 4
+     - schematic, model
    * - Effective (C4/C1)/(C3/C2)
      - 25 MHz, running core
-     - 1.2417 (ss_cold)
-     - 1.2490
-     - 1.2597 (ff_hot)
+     - 1.2562 (ss_cold)
+     - 1.2760
+     - 1.2944 (ff_hot)
      -
      - 1.2375 to 1.2625
      - extracted, coeff
    * - Effective a = C4/C1
      - 25 MHz, running core
-     - 0.4227 (ff_hot)
-     - 0.4311
-     - 0.4391 (ss_cold)
+     - 0.4585 (ff_hot)
+     - 0.4670
+     - 0.4740 (ss_cold)
      -
      - printed only
      - extracted, coeff
    * - Effective b = C3/C2
      - 25 MHz, running core
-     - 0.3355 (ff_hot)
-     - 0.3451
-     - 0.3536 (ss_cold)
+     - 0.3543 (ff_hot)
+     - 0.3660
+     - 0.3773 (ss_cold)
      -
      - printed only
      - extracted, coeff
    * - Node-2 loss p3
      - 25 MHz, running core
-     - 8.12 (ss_cold)
-     - 9.22
-     - 10.22 (ff_hot)
+     - 7.14 (ss_cold)
+     - 7.90
+     - 8.54 (ff_hot)
      - %
      - printed only
      - extracted, coeff
    * - Stray p4 on C4's node-side plate
      - 25 MHz, running core
-     - 5.76 (ss_cold)
-     - 7.12
-     - 8.49 (ff_hot)
+     - 3.92 (ss_cold)
+     - 4.97
+     - 6.02 (ff_hot)
      - %
      - printed only
      - extracted, coeff
-   * - buffer1's clip levels about vcm as C3 samples them, upper and lower
+   * - buffer1's upper clip level above vcm as C3 samples it
      - 25 MHz, running core
-     - 341.7 and 284.8 (ff_hot)
-     - 366.0 and 335.4
-     - 378.9 and 373.3 (ss_cold)
+     - 363.5 (ff_hot)
+     - 380.4
+     - 380.4 (tt)
      - mV
+     - printed only
+     - extracted, coeff
+   * - buffer1's lower clip level below vcm as C3 samples it
+     - 25 MHz, running core
+     - 339.1 (ff_hot)
+     - 363.4
+     - 387.4 (ss_cold)
+     - mV
+     - printed only
+     - extracted, coeff
+   * - Growth a tone period of the fitted linear loop
+     - 25 MHz, running core
+     - 24.3 (ff_hot)
+     - 42.0
+     - 62.3 (ss_cold)
+     - %
      - printed only
      - extracted, coeff
    * - First transfers after the precharge, node 1 and node 2
      - tt only
      -
-     - +80.7 and -42.4
+     - +77.0 and -42.1
      -
      - mV
      - at least +10, at most -10
@@ -522,45 +598,45 @@ logs).
    * - cap_mim_m3_1 of the oscillator array, dummies included
      - count of devices at typical capacitance
      -
-     - 2.93
+     - 2.91
      -
      - pF
      - at most 3
      - schematic, mim
    * - Model against transistors on the ratio at 25 MHz
      - 100 abs(K_model / K_transistor - 1)
-     - 0.019 (tt)
-     - 0.019
-     - 0.077 (ss_cold)
+     - 0.1809 (ss_cold)
+     - 0.1985
+     - 0.2705 (ff_hot)
      - %
      - at most 1
      - model and extracted, model
    * - Model ratio at 25 MHz
      - cycles 64 to 200
-     - 15.765 (ff_hot)
-     - 16.004
-     - 16.264 (ss_cold)
+     - 15.851 (ff_hot)
+     - 15.932
+     - 16.046 (ss_cold)
      -
      - printed only
      - model, model
    * - Model THD at v02
      - 25 MHz, 8 periods
-     - -32.66 (tt)
-     - -32.66
-     - -31.12 (ss_cold)
+     - -28.98 (tt)
+     - -28.98
+     - -27.74 (ss_cold)
      - dBc
      - printed only
      - model, model
    * - Model tone at the load after calibration
      - 25 MHz, voff 0
-     - 170.9 (ff_hot)
-     - 255.8
-     - 255.8 (tt)
+     - 248.9 (tt)
+     - 248.9
+     - 250.0 (ff_hot)
      - mV
      - printed only
      - model, model
    * - Failed checks of the logic's testbench on the model
-     - 35 searches, en toggled, clock stopped
+     - 37 searches, en toggled and clock stopped among them
      - 0
      - 0
      - 0
@@ -594,32 +670,46 @@ logs).
 
 The tone bench runs the whole circuit with the search and reads v02 from
 61.5 to 197.5 cycles after enable, sampled once a clock, so its record
-spans the search's trials. The phase-margin
-figures at tt give the lower of the two clock phases. The
-tone peak before calibration is half the peak-to-peak swing at the load
-from 33.5 to 65.5 cycles after enable, at code 8. The amplitude after
-calibration is the mean of half the peak-to-peak swing in each of the eight
-tone periods that start four cycles after ``done``. At ff_hot
-the search ended on code 0 with both offsets, so the attenuator ran out of
-range there (see the known limits).
+spans the search's trials. The phase-margin figures give the lower of the
+two clock phases at each corner. The tone peak before calibration is half
+the peak-to-peak swing at the load from 33.5 to 65.5 cycles after enable,
+at code 8. The amplitude after calibration is the mean of half the
+peak-to-peak swing in each of the eight tone periods that start four cycles
+after ``done``. The coefficient bench reads the node levels 0.5 ns before
+the early lines fall, the instant at which the model reads them.
+
+The search ended inside the aim of codes 1 to 14 in all six calib runs. With
+the -12 and +12 mV offsets it ended on codes 10 and 6 at tt, 14 and 11 at
+ss_cold, and 4 and 1 at ff_hot, and the amplitude after calibration read
+229.9 and 258.3 mV, 226.8 and 249.9 mV, and 235.7 and 254.3 mV.
+
+The stretch rows gate nothing. THD misses the stretch limit of -36 dBc at
+every corner, and the ratio at 40 MHz reads 16.289 at ss_cold against
+15.84 to 16.16.
 
 Power
 -----
 
 The calib bench averages the supply power from enable to the end of its
-record at a 25 MHz clock, search included. At tt it reads 4.68 mW with
+record at a 25 MHz clock, search included. At tt it reads 4.70 mW with
 either comparison offset, against the specification's 9 mW at typical. The
-same runs read 3.80 mW at ss_cold and 5.49 mW at ff_hot (their logs). No
-power figure was taken at 2.5 MHz.
+same runs read 3.82 mW at ss_cold and 5.52 mW at ff_hot. No power figure was
+taken at 2.5 MHz.
 
 Layout
 ------
 
-Only the oscillator core is drawn. Its sign-off configuration passed in the
-same run (DRC clean in KLayout and Magic, LVS match with 308 devices and 19
-ports, the planted open via caught by LVS). The other blocks are netlists
-and have no area yet. The drawn MIM total is the count in the README's
-section "Oscillator core layout".
+Only the oscillator core is drawn. The other blocks are netlists and have no
+area yet. In the run of commit 9eaa648 the core's own sign-off configuration
+(``signoff/osc_core.toml``) passed DRC, LVS, extraction and the planted
+fault, but it failed because its pm deck did not include the tgs and tgd
+cells that the attenuator now uses. With that deck mended, the same
+configuration on commit 9eaa648 ended SIGNOFF PASS. Its DRC was clean in
+KLayout and Magic, LVS matched 308 devices and 23 ports, all 3 spec items
+passed (buffer1 and buffer2 margins of 60.7 and 55.6 degrees at ff_hot), and
+LVS caught the planted open via. The figures below come from that mended
+run, with the drawn MIM counted from its extracted netlist at typical
+capacitance.
 
 .. list-table::
    :header-rows: 1
@@ -627,11 +717,11 @@ section "Oscillator core layout".
    * - Item
      - Value
    * - osc_core size
-     - 134.4 x 248.9 um, 33447 um^2
-   * - drawn cap_mim_m3_1, dummies included
-     - 2759.2 fF
+     - 131.9 x 256.8 um, 33867 um^2
+   * - drawn cap_mim_m3_1 of the array, dummies included
+     - 2966.1 fF
    * - extracted wiring capacitance, all nets
-     - 1922 fF
+     - 1991 fF
 
 .. image:: osc_core.png
    :alt: Drawn oscillator core
@@ -643,37 +733,39 @@ Plots
 -----
 
 ``make plots RUN_DIR=... RUN_NAME="..."`` draws these from a sign-off run's
-folder. Each plot names its run and its netlist, and ``doc/plots/README.rst``
-lists the run folder of each.
+folder. Every plot comes from the run of commit 9eaa648 and names its
+netlist, and ``doc/plots/README.rst`` lists the run folder of each.
 
-The tone at the load after the search, with the replica's output that the
-comparator compares it with, and v02 at the end of the tone bench's record
-(the calib bench does not save v02):
+The tone at the load after the search at tt, with the replica's output that
+the comparator compares it with, and v02 at the end of the tone bench's
+record (the calib bench does not save v02):
 
 .. image:: plots/tone.png
    :alt: Tone at the load and v02
 
-The spectrum of v02 as the THD row takes it, sampled once a clock over eight
-tone periods with a Hann window:
+The spectrum of v02 at tt and 25 MHz as the THD row takes it, sampled once a
+clock over eight tone periods with a Hann window:
 
 .. image:: plots/spectrum.png
    :alt: Spectrum of v02
 
-The ratio over the clock at each corner, with the 1% limits:
+The ratio over the clock at each corner, with the 1% limits. Only the
+stretch point at ss_cold and 40 MHz lies outside them:
 
 .. image:: plots/ratio.png
    :alt: Ratio over the clock
 
 The search at tt with the -12 mV offset. The code is rebuilt from the
 comparator's decisions, because the calib bench writes the decisions and not
-the code pins. The rebuilt final code matches the code that the run printed:
+the code pins. The rebuilt final code of 10 matches the code that the run
+printed:
 
 .. image:: plots/search.png
    :alt: Search trace
 
-The start-up envelope of v02 at each corner. The startup bench runs at
-reltol 1e-2, and at ff_hot its envelope is not converged: at reltol 1e-3
-v02 holds near 215 mV there, and at 3e-3 it decays (see the known limits):
+The start-up envelope of v02 at each corner, from the startup bench at
+reltol 1e-2. Each corner holds its level from about 50 cycles after enable
+to the 600-cycle mark:
 
 .. image:: plots/startup.png
    :alt: Start-up envelope
@@ -685,7 +777,8 @@ The comparison path's offset over the 30 mismatch samples of each corner:
 
 The ratio at both clocks in each mismatch sample of the drift bench. With
 three samples a corner the values are shown one by one rather than as a
-histogram:
+histogram. Note that ff_hot sample 3 reads 15.833 at 2.5 MHz, just below
+the 15.84 of the ratio rows, which the tone bench judges without mismatch:
 
 .. image:: plots/drift.png
    :alt: Ratio over the mismatch samples
@@ -693,49 +786,76 @@ histogram:
 Known limits
 ------------
 
-The sign-off run ended SIGNOFF OPEN. These items stand open in
-``signoff/pending``, each with its best figure:
+The run of commit 9eaa648 ended SIGNOFF OPEN. Of its 42 spec items 40
+passed, and only the thd and coeff_ab_ratio rows failed, both of them listed
+in ``signoff/pending``. These items stand open there, each with its best
+figure:
 
-- Clock-to-tone ratio. It reads 15.726 at ff_hot and 2.5 MHz and 16.251 at
-  ss_cold and 25 MHz against 15.84 to 16.16, while tt reads 15.979 and
-  16.001. The strays on the node-side plates of C3 and C4 are wiring and
-  junctions, which do not follow the MIM's corner, so the ratio moves by
-  about 3% between ss_cold and ff_hot. Three attempts are recorded in the
-  design failures ("The extracted core spreads the ratio over the corners").
-- Tone amplitude after calibration. It reads 140.9 and 152.7 mV at ff_hot
-  with the +12 and -12 mV offsets against 225 to 275 mV (233.8 to 257.4 mV
-  at tt and ss_cold). v02 swings only 195 mV peak at ff_hot against 311 mV
-  at tt and 364 mV at ss_cold, so the search ends on code 0, the
-  attenuator's largest gain. A smaller loss capacitor (1 unit) raised v02
-  to 303 mV at ff_hot but worsened THD to -27.6 dBc at ss_cold (design
-  failures, "The extracted core spreads the ratio over the corners").
-- Attenuator range. The range is to be set again once v02 holds at least
-  272 mV at every corner. Until then the search ends on code 0 at ff_hot.
-- Spread of the strays. p4 runs from 5.76 to 8.49% and p3 from 8.12 to
-  10.22% over the corners, against a budget of 0.3% each.
-- Loop gain at ff_hot and at the crossings. The loop has almost no excess
-  gain where the strays are largest against the MIM. At ff_hot a tight
-  reference still loses 0.3% of amplitude a period at cycle 600, and the
-  startup bench's figure there depends on the simulator's tolerance
-  (settle_err_pct 18.1% at reltol 3e-3, 0.57% at 1e-3, met at the
-  sign-off setting of 1e-2), so that row's pass at ff_hot is not converged.
-  At ss with 1.62 V, -40 C and the passives low (a crossing outside the
-  sign-off corners) the oscillation decays, v02 falling from 105 to 32 mV
-  peak over eight periods at 2.5 MHz. At ff with 1.62 V, 100 C and the
-  passives low the effective a/b reads 1.228 against 1.25 within 1%, and
-  at ff with 1.98 V, 100 C and the passives high THD reads -29.45 dBc
-  (design failures, "Crossings" and "The loop has almost no excess gain at
-  ff_hot").
-- THD at ff_hot. The row passes on the tone bench's -30.42 dBc at 2.5 MHz
-  and -30.12 dBc at 25 MHz, but tight references of the same netlists read
-  -29.74 and -29.84 dBc (simulation accuracy notes, "Extracted core").
-- Sign-off time. The whole ``.ci/run`` took 33 minutes of wall time and
-  234 CPU-minutes (14066 s of user time) on 8 cores against the aim of 150 CPU-minutes. The drift,
-  calib and tone runs take most of it.
-- Netlist labels. The sign-off command's results table labels every row
-  "on the schematic", also those whose decks simulate the extracted core.
-  Each figure on this sheet takes its netlist from the run's own netlist
-  file instead.
-- Stretch rows. THD reads -30.1 to -31.5 dBc against the stretch limit of
-  -36 dBc, and the ratio at 40 MHz reads 15.857 to 16.352 against 15.84 to
-  16.16. Stretch rows gate nothing.
+- THD. The row reads -28.74 to -28.09 dBc at 25 MHz against -30 dBc, worst
+  at ss_cold, and the tone bench reads -27.41 dBc at ss_cold and 2.5 MHz.
+  H3 comes from the loop's excess gain at ss_cold (-28.35 dBc at 25 MHz)
+  and from buffer1's asymmetric limit, and H2 reads -29.99 dBc at ff_hot
+  and -33.16 dBc at tt. The growth row needs the excess gain at ff_hot, and
+  no symmetric limit for buffer1 has been merged after three attempts
+  (design failures, "Retrim on the redrawn core").
+- Effective a/b. The coefficient bench reads 1.2760 at tt, 1.2562 at
+  ss_cold and 1.2944 at ff_hot against 1.2375 to 1.2625, with the levels
+  read at the early lines' fall as the model reads them. The fit gives a
+  0.4670 and b 0.3660 at tt and 0.4585 and 0.3543 at ff_hot, with p4 4.97
+  and 6.02% and p3 7.90 and 8.54%. At the old instant, 0.5 ns before p1 and
+  p2 fall, the same core read 1.2549, 1.2443 and 1.3176 (commit 4ab4ca0).
+  The tone bench's ratio holds 15.84 to 16.16 at every corner (design
+  failures, "The coefficient rows read at the early lines' fall").
+- Crossings. The calibrated amplitude misses at ff_hot_low, where it reads
+  219.92 mV with the -12 mV offset against 225 mV, on code 6 (calib bench
+  on the circuit of commit 9eaa648, extracted core, no mismatch). The other
+  crossings read 233.4 to 261.3 mV. THD reads -26.91 dBc at ff_hot_rc_high
+  and -28.52 dBc at ff_hot_low against -30 dBc, and the effective a/b reads
+  1.267 to 1.275 against 1.25 within 1%. These two figures come from the
+  tone and coeff benches at commit 722383e, which have not been run again
+  since buffer1's nulling resistor was lengthened. At that commit the loop
+  grows at all three crossings (20.7, 11.6 and 23.4% a tone period) and the
+  ratio reads 15.897 to 16.056 (design failures, "The crossings with the
+  new attenuator" and "The redrawn core at the crossings and at
+  start-up").
+- Sign-off time. The run of commit 9eaa648 took 77 minutes of wall time
+  and 519 CPU-minutes (31167 s of user time) on 8 cores against 30 minutes
+  and 150 CPU-minutes, with one reference ngspice run sharing the machine
+  for 55 minutes. Four benches have runs over 10 minutes (at most calib
+  25.8, drift 21.4, startup 17.6 and tone 13.2 minutes), two to three times
+  their figures on the first drawn core (commit 576fb1f). The attenuator is
+  not the cause, because the tone run at tt and 25 MHz took 511 s with it
+  and 518 s with the attenuator and follower of commit 722383e. Drift
+  (168 minutes for 9 runs), calib (128 for 6), tone (98 for 9) and startup
+  (44 for 3) carry most of it (README, "Run time").
+- Spread of the strays. Over tt, ss_cold and ff_hot p4 runs from 3.92 to
+  6.02% and p3 from 7.14 to 8.54%, spreads of 2.10% and 1.40% against a
+  budget of 0.3% each. The wiring, junctions and channel charge on the
+  node-side plates do not follow the MIM's corner (design failures, "The
+  coefficient rows read at the early lines' fall").
+- Strays of the redrawn core. The extraction of commit 4ab4ca0 gives 40.2 fF
+  of wiring on c3t and 33.4 fF on c4t, 0.66 to 0.75 of the first drawn
+  core's 53.8 and 50.6 fF, short of the 0.4 to 0.6 aimed for. About 14 fF
+  of each couples to its own far plate under the units' contacts. The
+  coefficient bench reads p4 4.97, 3.92 and 6.02% at tt, ss_cold and ff_hot
+  (design failures, "The loop does not grow at ff_hot").
+- buffer1's asymmetric limit. The tone bench reads H2 -33.16 dBc at tt and
+  -29.99 dBc at ff_hot at 25 MHz against about -38 dBc aimed for. Three
+  attempts are
+  recorded, and none is merged: a symmetric steering limit (H2 -45.9 dBc,
+  but THD -27.93 dBc at ss_cold), mirrored soft-maximum pairs with fixed
+  tails (symmetric in a DC sweep, but with a small-signal gain of 0.990 to
+  0.9955 at vcm, so the tone decays at tt and ff_hot and the window's edges
+  differ by more than 2% at 1.62 V and -40 C), and that cell with a
+  cascoded load (a gain of 0.9975 to 0.9985 at tt and ss_cold but 0.9946 at
+  ff_hot). See the design failures, "The loop does not grow at ff_hot".
+- Ratio with mismatch. The drift bench's third mismatch sample at ff_hot
+  reads the ratio 15.833 at 2.5 MHz against 15.84 (15.854 and 15.868 in
+  the other two samples, 15.856 to 15.892 at 25 MHz). Each of its segments
+  is 72 cycles, shorter than the tone bench's window, and the tone bench
+  itself reads 0.103% below the tight reference at ff_hot and 2.5 MHz. No
+  longer window or reference was run on the mismatch samples.
+- Netlist labels. The sign-off command's results table and values label
+  every row "on the schematic", also those whose decks simulate the
+  extracted core. Each figure on this sheet takes its netlist from the
+  run's own netlist file instead, as ``make results`` prints it.

@@ -341,8 +341,8 @@ fix and the run that now covers it.
        plate diffusions brings the wiring on c3t and c4t to 0.66 to 0.75
        of the first drawn core's, and the array is retrimmed on it. The
        ratio's spread now follows the spread of the loop's excess gain.
-     - Bench ``coeff`` at every corner; row ``tone_ratio`` (pending);
-       pending ``core_strays``.
+     - Bench ``coeff`` at every corner; row ``tone_ratio``; pending
+       ``core_strays`` and ``stray_spread``.
    * - 33
      - No MIM loss meets both ends: the THD ceiling at ss_cold and the
        growth floor at ff_hot, with buffer1's asymmetric limit adding

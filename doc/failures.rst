@@ -2040,6 +2040,13 @@ ss_cold with -12 mV and code 1 at ff_hot with +12 mV. The amplitudes with
 came closer to the follower's gain times 250 mV + voff. The hold bench at
 ff_hot (2.5 MHz) read 0.404 mV against 5 mV with the smaller Cs.
 
+A reference copy of the ss_cold run with voff = -12 mV (reltol 1e-4,
+0.1 ns step limit, nothing else changed) read 226.45 mV on code 14, with
+the tone at code 8 at 271.32 mV and no decision against the comparator's
+input, so the sign-off options read 0.36 mV high there and the row holds
+with 1.45 mV to spare against the reference. It ran for 59 minutes of
+wall time with the clean-clone run sharing the machine.
+
 The coefficient rows read at the early lines' fall
 --------------------------------------------------
 
@@ -2071,3 +2078,69 @@ of p4 over the corners is 2.10% and of p3 1.40%, against 1.86% and 0.85%
 at the old instant; neither moves the pending rows stray_spread and
 core_strays within their aim. The fitted linear loop's ratio reads
 15.31, 15.18 and 15.48 without the cross terms that the model adds.
+
+The drawn core's pm deck and the plots after the attenuator change
+-----------------------------------------------------------------
+
+The clean-clone run of commit 9eaa648 failed in the drawn core's own
+configuration. Its pm deck includes each leaf cell that the top level
+needs, because that configuration lists osc_core alone, and the new
+attenuator's half-size reset gate and dummy (tgs, tgd) were missing, so
+ngspice stopped on an unknown subcircuit at every corner. The hometone
+configuration lists both cells and never saw it. The deck now includes
+them, and ``signoff run signoff/osc_core.toml`` on that commit with the
+mend ended SIGNOFF PASS.
+
+``make plots`` on the same run stopped with "file 'file3' does not
+exist". The netlist reader in the waveform tools called ``read`` inside
+its own namespace, where the tools' record reader of that name answers
+instead of Tcl's, so it took the channel for a file name. It now calls
+``::read``, and the tools' tests read one extracted and one schematic
+run folder.
+
+The crossings with the new attenuator
+-------------------------------------
+
+The benches that the attenuator, follower and buffer1's nulling resistor
+reach were run again at the three crossings (``signoff sim
+crossings/hometone.toml calib offset hold`` and ``pm`` with each
+crossing's supply and temperature, circuit of commit 9eaa648, extracted
+core, no mismatch). The calib bench read:
+
+==============  ======  ==========  =========  ==============
+Crossing        voff    Final code  Amplitude  Code 8, before
+==============  ======  ==========  =========  ==============
+ff_hot_low      -12 mV  6           219.92 mV  203.32 mV
+ff_hot_low      +12 mV  2           244.51 mV  203.26 mV
+ss_cold_rc_low  -12 mV  7           233.38 mV  225.02 mV
+ss_cold_rc_low  +12 mV  4           252.38 mV  225.03 mV
+ff_hot_rc_high  -12 mV  11          238.37 mV  261.80 mV
+ff_hot_rc_high  +12 mV  8           261.27 mV  261.78 mV
+==============  ======  ==========  =========  ==============
+
+No decision went against the comparator's input. The amplitude at
+ff_hot_low with voff = -12 mV still misses 225 mV, by 5.1 mV (219.5 mV
+with the old attenuator at commit 722383e). The search ends on code 6
+there, inside the range, so the threshold that it meets is low, not the
+range: the load's tone is 17 to 18 mV below 250 mV + voff at ff_hot_low
+with both offsets, against 2 to 8 mV at ff_hot with 1.98 V. The cause
+at 1.62 V and 100 C was not investigated. The top plate held within
+0.41 mV of vbias, the path's nominal offset was -0.04 to 0.31 mV, and
+buffer1's lowest phase margin was 61.3 degrees (node 1 beyond the upper
+edge at ff_hot_low) and buffer2's 56.4 degrees. The tone, growth and
+coefficient benches were not run again at the crossings; their figures
+in "The redrawn core at the crossings and at start-up" come from commit
+722383e, before buffer1's nulling resistor was lengthened.
+
+The ratio with mismatch at ff_hot
+---------------------------------
+
+The drift bench of the clean-clone run of commit 9eaa648 holds three
+mismatch samples a corner, each a 72-cycle segment at 2.5 MHz and one at
+25 MHz. Measured again with the run's own drift.tcl command, the ratio at
+ff_hot reads 15.854, 15.868 and 15.833 at 2.5 MHz and 15.892, 15.892 and
+15.856 at 25 MHz, so the third sample falls 0.04% below 15.84 at 2.5 MHz.
+The tone bench without mismatch reads 15.863 there, and it reads 0.103%
+below the tight reference at that point ("The tone bench reads the ratio
+0.1% low at ff_hot and 2.5 MHz"). Neither a longer window nor a reference
+was run on the mismatch samples, so the miss is listed as it stands.

@@ -469,5 +469,17 @@ expect_failure "decisions: garbled record" decisions \
 expect_failure "decisions: truncated record" decisions \
     [list --file [case truncated_midline.txt] {*}$columns] "truncated"
 
+puts "# netlist_of"
+
+# Write one run folder with the extracted core and one with the schematic
+set netlistDir [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] netlist_of_test_[pid]]
+file mkdir [file join $netlistDir extracted] [file join $netlistDir schematic] [file join $netlistDir empty]
+write_file [file join $netlistDir extracted cells.spice] "* The cells of bench tone\n* osc_core, extracted by Magic\n.subckt osc_core a b\n.ends\n"
+write_file [file join $netlistDir schematic cells.spice] "* The cells of bench tone\n.subckt osc_core a b\n.ends\n"
+check "netlist_of: extracted core" {[waveform::netlist_of [file join $netlistDir extracted]] eq "extracted core"} "read the extracted folder as the schematic"
+check "netlist_of: schematic" {[waveform::netlist_of [file join $netlistDir schematic]] eq "schematic"} "read the schematic folder as extracted"
+expect_error "netlist_of: no cells.spice" {waveform::netlist_of [file join $netlistDir empty]} "no cells.spice"
+file delete -force $netlistDir
+
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

@@ -1,19 +1,8 @@
 #!/usr/bin/env tclsh
 # Results table with netlists
-#
-# Reads a sign-off output folder (default build/signoff/hometone) and prints
-# its spec/table.md with the status column naming the netlist that each row
-# ran on, since the sign-off command's own table labels every row "on the
-# schematic". Each row is matched to its bench through the about text (or
-# the name, where a row has none) and the figure of its [[spec]] entry in
-# signoff/hometone.limits.toml and signoff/hometone.toml. The netlist is read
-# from the bench's run folders: "the extracted core" where every run's
-# cells.spice holds osc_core as extracted by Magic and its deck does not
-# instantiate the schematic wrapper osc_core_sch, "the schematic" where no
-# run does, and an error where the runs disagree. Three benches name what
-# else they run: model ("the model and" the netlist), logic ("the RTL") and
-# flow ("the routed layout"). A row, bench or run folder that can't be
-# matched is an error.
+
+# The sign-off table labels every row "on the schematic", so each row's
+# status is rewritten with the netlist that its bench's runs hold.
 
 proc fail {message} {
     puts stderr "results_table: $message"
@@ -22,8 +11,9 @@ proc fail {message} {
 
 set dir [expr {[llength $argv] > 0 ? [lindex $argv 0] : "build/signoff/hometone"}]
 
-# about text (or name) -> bench, from every [[spec]] entry
+# map each row's text to its bench
 set bench_of [dict create]
+set name_of [dict create]
 foreach config {signoff/hometone.limits.toml signoff/hometone.toml} {
     if {![file exists $config]} {
         fail "no configuration $config"
@@ -65,10 +55,11 @@ foreach config {signoff/hometone.limits.toml signoff/hometone.toml} {
             fail "rows of benches [dict get $bench_of $label] and $bench share the text \"$label\""
         }
         dict set bench_of $label $bench
+        dict set name_of $label [dict get $entry name]
     }
 }
 
-# bench -> netlist label, from its run folders
+# name the netlist of a bench's runs
 proc netlist {dir bench} {
     switch -- $bench {
         logic { return "the RTL" }
@@ -139,8 +130,15 @@ foreach line $lines {
         dict set labels $bench [netlist $dir $bench]
     }
     set status [string trim [lindex $cells end]]
-    if {![regsub {on the schematic} $status "on [dict get $labels $bench]" status]} {
-        fail "status \"$status\" of row \"$row\" names no netlist"
+    set on "on [dict get $labels $bench]"
+
+    # the gain table is measured on the attenuator's own netlist
+    if {[dict get $name_of $row] eq "atten_step"} {
+        set on "on the schematic"
+    }
+    if {![regsub {on the schematic} $status $on status]
+        && ![regsub {^(met|missed|measured)\M} $status "\\1 $on" status]} {
+        fail "status \"$status\" of row \"$row\" is not understood"
     }
     puts "|[join [lreplace $cells end end " $status "] |]|"
     incr count

@@ -322,7 +322,7 @@ proc waveform::netlist_of {folder} {
         fail "no cells.spice in '$folder'"
     }
     set channel [open $path r]
-    set head [read $channel 4000]
+    set head [::read $channel 4000]
     close $channel
     if {[string match "*extracted by Magic*" $head]} {
         return "extracted core"

@@ -2,7 +2,7 @@ Datasheet plots
 ===============
 
 ``make plots`` generates these pictures with ``tools/plots.tcl`` from one
-sign-off run's folder. Every plot here comes from the clean-clone sign-off run of commit 576fb1f.
+sign-off run's folder. Every plot here comes from the clean-clone sign-off run of commit 9eaa648.
 The folders are relative to that run's output folder.
 
 .. list-table::
