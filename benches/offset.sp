@@ -34,10 +34,10 @@ Bpath pstair_src 0 v = stair(floor(time*fclk) - 1, pspan, pstep)
 + + (stair(floor(time*fclk), pspan, pstep) - stair(floor(time*fclk) - 1, pspan, pstep))*ramp(time*fclk)
 Rpath pstair_src pstair 200
 
-* Attenuator seen from the follower gate: 41 units from the bottom plates
-* and the wiring to ground. A bleed to vref, ten times weaker than the
-* attenuator's keeper, sets the gate's level without a reset switch, whose
-* charge moved the staircase by 20 to 30 mV.
+* Attenuator seen from the follower gate: one finger of 41 units' area from
+* the bottom plates, and the wiring to ground. A bleed to vref, about three
+* times weaker than the attenuator's keeper at 25 MHz, sets the gate's level
+* without a reset switch, whose charge moved the staircase by 20 to 30 mV.
 XCatt pstair gate sky130_fd_pr__cap_mim_m3_1 w=2.5 l=102.5
 Cwire gate 0 20f
 Rbleed vref gate 10Meg

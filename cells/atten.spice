@@ -8,8 +8,8 @@
 
 * Every capacitor of the ratio is a 2.5 um unit (14 fF), so that the MIM's
 * edge term leaves the ratio alone at every corner. The top plate carries
-* about 9 units more to ground at tt (keeper, reset gates, follower and
-* wiring), which holds the largest gain near 0.83.
+* about 7 units more to ground at tt (keeper, reset gates, follower and
+* wiring), which holds the largest gain near 0.85.
 
 * fixed: 26 units, so that code 15 has 26/41 of code 0's gain, for v02
 * from about 300 to 410 mV, and the last step, about 1/27 of the gain,
@@ -58,7 +58,6 @@ XC3F top bot3 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
 XC3G top bot3 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
 XC3H top bot3 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
 
-
 * group selects: to in when neither the bit nor abot is set
 XG0 sel0 code0 abot vdd vss nor2
 XG1 sel1 code1 abot vdd vss nor2
@@ -82,9 +81,8 @@ XS3 in bot3 sel3 sel3b vdd vss tg
 XR3 vcm bot3 sel3b sel3 vdd vss tg
 
 * top plate reset
-* A full tg left about 15 mV of channel charge on the top plate, which the
-* keeper takes 20 cycles to remove, so the search compared a raised tone.
-* The half-size gate settles the top in 8 time constants at ss_cold, and its
+* A full tg leaves its channel charge on the top plate at release. The
+* half-size gate settles the top in 8 time constants at ss_cold, and its
 * dummy, clocked against it, takes the charge back.
 XRT vbias top atop atopb vdd vss tgs
 XDT top atopb atop vdd vss tgd
@@ -98,7 +96,8 @@ XDT top atopb atop vdd vss tgd
 * the tone from a reset top plate, so its level steps off vbias and decays
 * back with that time constant while the strobes look for the crest. At 19
 * cycles (36 fF) the load sat 15 to 21 mV high in a trial's first 16 cycles
-* at ss_cold. The keeper's loss of 2% a cycle costs the tone about 0.4%.
+* at ss_cold. Its exchange of 2% a cycle moves the tone at f_clk/16 by
+* well under 1%, which the search absorbs.
 XCS ks vss sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
 * 0.42/0.15 lvt: about 10 kohm, a time constant of 0.4 ns on Cs
 XK1N top p1 ks vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42

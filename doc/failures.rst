@@ -2038,7 +2038,10 @@ The search ends one code inside each end of the range, on code 14 at
 ss_cold with -12 mV and code 1 at ff_hot with +12 mV. The amplitudes with
 -12 mV rose by 1.5 to 7.3 mV against the faster keeper, as the threshold
 came closer to the follower's gain times 250 mV + voff. The hold bench at
-ff_hot (2.5 MHz) read 0.404 mV against 5 mV with the smaller Cs.
+ff_hot (2.5 MHz) read 0.404 mV against 5 mV with the smaller Cs, and
+-0.332 and 0.521 mV at ss_cold and tt in the clean-clone sign-off run of
+commit 9eaa648 (attenuator and follower on the schematic, 0.404 mV at
+ff_hot there too).
 
 A reference copy of the ss_cold run with voff = -12 mV (reltol 1e-4,
 0.1 ns step limit, nothing else changed) read 226.45 mV on code 14, with
