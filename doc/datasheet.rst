@@ -6,12 +6,13 @@ receiver in the SKY130 PDK. After you raise ``en`` it drives a tone of
 250 mV peak at f_clk/16 into the receiver's 1 pF front end, so that the link
 can check its own gain. A switched-capacitor sine oscillator with two
 unity-gain buffers makes the tone. The first buffer limits softly at a
-window set from your reference voltages, so the amplitude follows ``vref``
-and ``vbias`` rather than the transistor thresholds. A 4-bit capacitive
-attenuator and a deep n-well source follower deliver the tone to ``out``. A
-StrongARM comparator compares ``out`` with a replica follower whose gate
-sits at ``vref``, and a successive-approximation search sets the attenuator
-code once after enable.
+window set from ``vref`` and ``vbias`` rather than from the transistor
+thresholds. The oscillator's tone (v02) still moves with process, supply and
+temperature. A 4-bit capacitive attenuator and a deep n-well source follower
+deliver the tone to ``out``. A StrongARM comparator compares ``out`` with a
+replica follower whose gate sits at ``vref``, and a successive-approximation
+search sets the attenuator code once after enable, which takes out that
+movement at the supply and temperature of the moment.
 
 The figures on this sheet come from the clean-clone sign-off run of commit
 9eaa648 (``signoff run signoff/hometone.toml`` inside ``.ci/run``, reltol
@@ -54,7 +55,7 @@ Pins
      - input
      - logic level
      - low holds the reset and precharges the oscillator, high starts the
-       tone and the search
+       tone and the search, lower and raise again to repeat the search
    * - ibias
      - input
      - 10 uA into the pin
@@ -194,6 +195,12 @@ replica's output. ``done`` rose at 194.54 to 194.55 cycles after ``en`` in
 all six calib runs. Once ``done`` is high the comparator clock stops, so no
 kickback reaches the tone. Within the attenuator's range the calibrated
 tone lies between the threshold and one attenuator step above it.
+
+The code is held once ``done`` rises and is not tracked afterwards, so the
+tone at ``out`` moves with supply and temperature from then on. If either
+has moved since the search, lower ``en`` and raise it again to repeat the
+search. The oscillator is reset, the tone restarts from its precharge and
+the search runs again as in the table above.
 
 Electrical characteristics
 --------------------------

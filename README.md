@@ -8,12 +8,13 @@ and the temperature from -40 to 100 C.
 
 The tone comes from a switched-capacitor sine oscillator with two unity-gain
 buffers and no virtual ground. The first buffer limits softly at a window of
-vbias +/- 1.5 (vref - vbias), so the oscillation amplitude follows the bench
-references and not the transistor thresholds. A 4-bit capacitive
-attenuator and a deep n-well source follower deliver the tone. A StrongARM
-comparator compares the follower output with a replica follower at vref,
-and a successive-approximation search in SystemVerilog sets the attenuator
-code once after enable.
+vbias +/- 1.5 (vref - vbias), so the window follows the references and not
+the transistor thresholds. The tone at v02 still moves with process, supply
+and temperature. A 4-bit capacitive attenuator and a deep n-well source
+follower deliver the tone. A StrongARM comparator compares the follower
+output with a replica follower at vref, and a successive-approximation
+search in SystemVerilog sets the attenuator code once after enable, which
+takes out that movement at the supply and temperature of the moment.
 
 ```
  clk ──► clkgen ──p1/p2──────────────────┐
@@ -397,7 +398,7 @@ the design failure notes describe.
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V |
 | clk | input | 2.5 to 25 MHz, 50% duty |
-| en | input | low holds the reset; high starts the tone and the search |
+| en | input | low holds the reset; high starts the tone and the search; lower and raise again to repeat the search |
 | ibias | input | 10 uA into the IP |
 | vbias | input | 0.95 V; attenuator reset level and the oscillator's common mode |
 | vref | input | vbias + 250 mV; replica gate, calibration threshold, and the window's half-width as 1.5 (vref - vbias) |
