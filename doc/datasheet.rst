@@ -196,10 +196,9 @@ all six calib runs. Once ``done`` is high the comparator clock stops, so no
 kickback reaches the tone. Within the attenuator's range the calibrated
 tone lies between the threshold and one attenuator step above it.
 
-The code is held once ``done`` rises and is not tracked afterwards, so the
-tone at ``out`` moves with supply and temperature from then on. If either
-has moved since the search, lower ``en`` and raise it again to repeat the
-search. The oscillator is reset, the tone restarts from its precharge and
+The code is held once ``done`` rises and is not tracked afterwards. If the
+supply or the temperature has moved since the search, lower ``en`` and raise
+it again. The oscillator is reset, the tone restarts from its precharge and
 the search runs again as in the table above.
 
 Electrical characteristics
